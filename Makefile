@@ -1,0 +1,40 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+BUILD ?= build
+BLOCKS_DIR ?= blocks
+LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
+BLOCKS := rstring256
+CONFIGS := rstring256 dac8 rom16x8
+
+.PHONY: all $(BLOCKS) signoff test recipe clean
+
+all: $(BLOCKS)
+
+$(BLOCKS): %: $(BUILD)/gds/%.gds
+
+# Magic's log is kept in build/log; its tail is shown when a recipe fails
+$(BUILD)/gds/%.gds: $(BLOCKS_DIR)/%.tcl $(LIBRARY)
+	@mkdir -p $(BUILD)/log
+	ACA_BUILD=$(BUILD) $(MAGIC) acatap.tcl $< </dev/null >$(BUILD)/log/$*.log 2>&1 \
+		|| { tail -n 30 $(BUILD)/log/$*.log; exit 1; }
+	@test -s $@
+
+# any one recipe in batch: make recipe RECIPE=path/to/script.tcl
+recipe:
+	@test -n "$(RECIPE)" || { echo "make recipe needs RECIPE=script.tcl"; exit 1; }
+	ACA_BUILD=$(BUILD) $(MAGIC) acatap.tcl $(RECIPE) </dev/null
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,53 @@
+# Rule values for every aca:: generator, in um
+
+namespace eval aca {
+    variable rule
+    array set rule {
+        grid             0.005
+        xpc_head         2.16
+        res_l_delta      0.16
+        res_l_min        0.50
+        res_space        0.87
+        res_row_gap      1.00
+        res_to_tap       0.48
+        contact          0.17
+        diff_cont_end    0.12
+        li_cont_end      0.08
+        mcon_inset       0.06
+        met1_min         0.14
+        met1_space       0.14
+        met2_width       0.50
+        via1             1.00
+        via1_m1_end      0.085
+        via1_m2_end      0.06
+        ring_width       0.80
+        ring_cont_width  0.34
+    }
+
+    # high-resistance poly widths by device suffix
+    variable res_width
+    array set res_width {
+        0p35 0.35
+        0p69 0.69
+        1p41 1.41
+        2p85 2.85
+        5p73 5.73
+    }
+}
+
+proc aca::on_grid {value} {
+    variable rule
+    set steps [expr {$value / $rule(grid)}]
+    expr {abs($steps - round($steps)) < 1e-3}
+}
+
+# A length rounded to the grid, printed for Magic
+proc aca::snap {value} {
+    variable rule
+    format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]
+}
+
+# 2.000 -> 2p00, for cell names
+proc aca::tag {value} {
+    string map {. p} [format %.2f $value]
+}

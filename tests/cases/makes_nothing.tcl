@@ -1,0 +1,2 @@
+# A recipe that runs cleanly and writes no layout
+set nothing {}

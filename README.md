@@ -1,0 +1,54 @@
+# acatap
+
+acatap is a Magic Tcl layout library for SKY130 1.8 V devices, and the blocks built from it.
+Every layout and netlist is painted by the project's own Tcl in Magic 8.3, from parameters.
+No kit PCell or macro is called, and Magic recognises the devices from the painted layers.
+
+The first release holds two blocks:
+
+- dac8, an 8-bit resistor-string DAC whose mixed array and tree decoder puts two neighbouring
+  taps on REF0 and REF1;
+- rom16x8, a 16-word by 8-bit contact-programmed NOR ROM with its read path.
+
+Today the library draws the unit poly resistor, the guard ring and the folded resistor string.
+The block `rstring256` is dac8's string alone, and it is signed off on its own.
+
+## Set-up and use
+
+The tools are magic, netgen, ngspice and klayout, the sky130A kit under `$PDK_ROOT`, make,
+Python 3 with pytest, and `signoff`, the sign-off command that this project needs. It judges
+DRC, LVS, extraction and every row of the specification on the extracted netlists. Only a run
+whose last line is `SIGNOFF PASS` is signed off.
+
+On a fresh machine these two commands do all the set-up and the work:
+
+    bash .ci/run        # installs what is missing, builds every block, tests, signs off each one
+    make test           # the tests alone
+
+While working:
+
+    make rstring256     # build/gds, build/mag and build/netlist from blocks/rstring256.tcl
+    make signoff        # signoff run on every configuration under signoff/
+    make recipe RECIPE=path/to/script.tcl
+
+Every Magic run is `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+acatap.tcl RECIPE.tcl`. acatap.tcl loads the library and runs the recipes inside one catch, so an
+error exits 1. Magic alone exits 0 after an error in a sourced script.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| acatap.tcl | loads lib/ into namespace aca and runs recipes in batch |
+| lib/ | the aca:: commands and the rule table |
+| lib/leaf/ | the leaf cells, one file a cell |
+| blocks/ | the recipes of the blocks |
+| benches/ | ngspice decks |
+| measure/ | Python that turns simulator output into figures |
+| signoff/ | a configuration for each block, the locked limits and corners, and `pending` |
+| views/ | committed LEF and behavioural Verilog (none yet) |
+| doc/ | datasheets and design notes |
+| tests/ | pytest and tcltest cases; tests/cases/ holds the project's own inputs |
+
+`signoff/pending` lists every item of the specification that is not built or not met yet.
+CI prints it on every run.
