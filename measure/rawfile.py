@@ -13,7 +13,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_bytes().decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise RawError(f"{path}: not an ASCII raw file") from error
     plots = {}
     index = 0
     while index < len(lines):
@@ -21,6 +24,8 @@ def read(path):
             index += 1
             continue
         name, vectors, index = _plot(lines, index, path)
+        if name in plots:
+            raise RawError(f"{path}: two plots are named '{name}'")
         plots[name] = vectors
     if not plots:
         raise RawError(f"{path}: no plot in the file")

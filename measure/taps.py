@@ -29,9 +29,10 @@ def tap_volts(plots, taps=TAPS):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder):
+    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not name:
         raise SystemExit("taps: no folder given and SIGNOFF_DIR is not set")
+    folder = Path(name)
     figures = linearity(tap_volts(read(folder / "taps.raw")))
     print(f"inl_lsb = {figures['inl_lsb']:.6g}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.6g}")
