@@ -1,5 +1,3 @@
-# Sourced by Magic: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc acatap.tcl [RECIPE.tcl ...]
-
 namespace eval aca::leaf {}
 namespace eval aca {
     variable root [file dirname [file normalize [info script]]]

@@ -1,4 +1,2 @@
-# dac8 string: 256 units of 5.73 um high-resistance poly at l = 2 um, 32 rows of 8
-
 aca::rstring -name rstring256 -units 256 -device res_high_po_5p73 -length 2 -dummies 2 -ring ptap
 aca::write_gds rstring256

@@ -1,5 +1,3 @@
-# Painting, placing and saving in Magic, always in um
-
 proc aca::paint_rect {layer x0 y0 x1 y1} {
     lassign [lmap value [list $x0 $y0 $x1 $y1] {aca::snap $value}] x0 y0 x1 y1
     box values 0 0 0 0

@@ -1,8 +1,3 @@
-# aca::guardring -cell NAME -type ptap [-space S] [-net VSS]
-# Places ring segments around everything already drawn in cell NAME, inside that cell,
-# and labels the ring's net on met1.
-# Returns the ring's outer box {x0 y0 x1 y1} in um.
-
 proc aca::guardring {args} {
     variable rule
     set opt [aca::options aca::guardring {cell "" type ptap space 0.48 net VSS} $args]
@@ -38,7 +33,7 @@ proc aca::guardring {args} {
     set out_x1 [expr {$in_x1 + $width}]
     set out_y1 [expr {$in_y1 + $width}]
 
-    # SEGMENTS
+    # segments, drawn inside the cell around what it holds
     set across [expr {$out_x1 - $out_x0}]
     set along [expr {$in_y1 - $in_y0}]
     set horizontal [aca::leaf::ringseg $type $across h]

@@ -1,5 +1,3 @@
-# SPICE subcircuits written beside the layout. Each placing procedure adds its own line.
-
 namespace eval aca::netlist {
     variable cell ""
     variable ports {}

@@ -1,5 +1,3 @@
-# Option parsing for aca:: commands: -name value pairs against a dict of defaults
-
 proc aca::options {command defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$command: options come in pairs: $arguments"

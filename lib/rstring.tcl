@@ -1,9 +1,3 @@
-# aca::rstring -units N -device D -length L -dummies N -ring TYPE [-row 8] [-name CELL] [-gap G]
-# A folded serpentine string of unit resistors. Row r holds taps T[row*r] to T[row*(r+1)],
-# runs left to right when r is even and right to left when r is odd, and shares its end taps
-# with the rows beside it. Each row has -dummies units at both ends, and a dummy row lies
-# above and below. Dummy heads and the ring are VSS. Writes NAME.spice beside the layout.
-
 proc aca::rstring {args} {
     variable rule
     variable res_width
@@ -50,6 +44,8 @@ proc aca::rstring {args} {
     suspendall
 
     # ACTIVE UNITS
+    # Row r runs left to right when r is even and right to left when it is odd, so its
+    # end taps meet those of the rows beside it.
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {($r + 1) * $pitch_y}]
         for {set i 0} {$i < $row} {incr i} {

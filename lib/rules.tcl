@@ -1,5 +1,3 @@
-# Rule values for every aca:: generator, in um
-
 namespace eval aca {
     variable rule
     array set rule {

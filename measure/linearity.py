@@ -1,5 +1,3 @@
-"""Terminal-based INL, DNL and monotonicity of a rising staircase of voltages."""
-
 import math
 
 

@@ -1,5 +1,3 @@
-"""Reader for ngspice ASCII raw files."""
-
 import math
 from pathlib import Path
 

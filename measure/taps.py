@@ -1,8 +1,3 @@
-"""Figures of the taps bench: INL, DNL and monotonicity of the string's tap voltages.
-
-Reads taps.raw from $SIGNOFF_DIR (or the folder given) and prints name = number lines.
-"""
-
 import os
 import sys
 from pathlib import Path

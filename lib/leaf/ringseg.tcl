@@ -1,6 +1,3 @@
-# Guard-ring segment: p+ substrate tap with contacts up to met1, tied to VSS by the parent.
-# h runs along x, v along y. The contact strip stops short of the ends so that segments abut.
-
 # ptap, pdiff -> ptap
 proc aca::ring_type {type} {
     switch -exact -- $type {
@@ -28,7 +25,8 @@ proc aca::leaf::ringseg {type length orient} {
         return $name
     }
 
-    # drawn as h, then the coordinates swap for v
+    # Drawn along x, then the coordinates swap for v. The contact strip stops short
+    # of the ends so that segments abut at the corners.
     set side [expr {($width - $rule(ring_cont_width)) / 2.0}]
     set rects [list \
         psd 0 0 $length $width \

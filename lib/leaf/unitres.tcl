@@ -1,6 +1,3 @@
-# Unit high-resistance poly resistor: ppres body between two xpc heads, met1 over each head.
-# Magic extracts l as the painted body plus res_l_delta, so the body is painted that much shorter.
-
 # res_high_po_5p73 or sky130_fd_pr__res_high_po_5p73 -> 5p73
 proc aca::res_suffix {device} {
     variable res_width
@@ -18,6 +15,7 @@ proc aca::leaf::unitres {device length} {
     if {![string is double -strict $length] || $length < $rule(res_l_min)} {
         error "resistor length '$length' must be a number of at least $rule(res_l_min) um"
     }
+    # Magic extracts l as the painted body plus res_l_delta
     set body [expr {$length - $rule(res_l_delta)}]
     if {![aca::on_grid $body]} {
         error "resistor length $length um leaves a body off the $rule(grid) um grid"

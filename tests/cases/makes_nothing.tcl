@@ -1,2 +1,1 @@
-# A recipe that runs cleanly and writes no layout
 set nothing {}

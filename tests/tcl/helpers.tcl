@@ -1,5 +1,3 @@
-# Shared by the .test files: DRC count and extraction of a cell built in this run
-
 proc drc_count {cell} {
     select clear
     load $cell -silent

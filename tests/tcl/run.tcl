@@ -1,6 +1,3 @@
-# Runs the tcltest files named in ACA_TCLTEST (default: every *.test here) inside Magic.
-# tcltest only prints its failures, so the count is turned into an error for acatap's catch.
-
 package require tcltest
 namespace import ::tcltest::*
 configure -verbose {error}
@@ -18,6 +15,7 @@ foreach file $files {
     source $file
 }
 
+# tcltest only prints its failures, so the count becomes an error for acatap's catch
 set total $::tcltest::numTests(Total)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
