@@ -37,14 +37,6 @@ proc aca::place {cell instance x y {transform {}}} {
     identify $instance
 }
 
-# Width and height of a saved cell's bounding box, in um
-proc aca::cell_size {cell} {
-    set bbox [cellname list bbox $cell]
-    set scale [cif scale out]
-    list [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $scale}] \
-         [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $scale}]
-}
-
 # Magic renames a cell saved under a path to that path, so the save is made from its folder.
 proc aca::save_cell {name} {
     variable build

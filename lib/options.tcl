@@ -13,14 +13,15 @@ proc aca::options {command defaults arguments} {
     return $result
 }
 
+# Tcl reads 010 as octal and takes 0x10 and " 16" as integers, so only plain decimals pass.
 proc aca::positive_integer {command name value} {
-    if {![string is integer -strict $value] || $value < 1} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
         error "$command: -$name must be a positive integer, not '$value'"
     }
 }
 
 proc aca::count_integer {command name value} {
-    if {![string is integer -strict $value] || $value < 0} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
         error "$command: -$name must be a whole number, not '$value'"
     }
 }

@@ -20,6 +20,27 @@ namespace eval aca {
         via1_m2_end      0.06
         ring_width       0.80
         ring_cont_width  0.34
+        fet_w_min        0.42
+        fet_l_min        0.15
+        pfet_lvt_l_min   0.35
+        gate_endcap      0.13
+        diff_overhang    0.25
+        cont_to_gate     0.055
+        sd_cont_side     0.04
+        sd_cont_end      0.06
+        poly_cont_side   0.05
+        poly_cont_end    0.08
+        pc_to_ndiff      0.19
+        pc_to_pdiff      0.235
+        poly_to_diff     0.075
+        poly_to_tap      0.055
+        diff_space       0.27
+        li_space         0.17
+        mcon_m1_side     0.03
+        nwell_pdiff      0.18
+        nwell_ndiff      0.34
+        nwell_ntap       0.18
+        npc_cont         0.10
     }
 
     # high-resistance poly widths by device suffix
@@ -45,7 +66,11 @@ proc aca::snap {value} {
     format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]
 }
 
-# 2.000 -> 2p00, for cell names
+# 2.000 -> 2p00 and 2.005 -> 2p005, for cell names
 proc aca::tag {value} {
-    string map {. p} [format %.2f $value]
+    set text [format %.3f $value]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+    }
+    string map {. p} $text
 }

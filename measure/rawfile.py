@@ -64,6 +64,9 @@ def _plot(lines, index, path):
     index += 1
     values = [[] for _ in names]
     for point in range(points):
+        # ngspice puts a blank line between the points of a sweep
+        while point > 0 and index < len(lines) and not lines[index].strip():
+            index += 1
         for offset in range(count):
             if index >= len(lines):
                 raise RawError(f"{path}: plot '{name}' ends early")

@@ -133,3 +133,12 @@ test rstring-pairs "an option without its value is refused" -body {
 test rstring-ring "an unknown ring type is refused" -body {
     aca::rstring -name bad -units 8 -ring nwell
 } -returnCodes error -match glob -result "unknown guard-ring type*"
+
+test rstring-octal "a count with a leading zero, in hex or with a space is refused" -body {
+    list [catch {aca::rstring -name bad -units 010}] [catch {aca::rstring -name bad -units 0x10}] \
+        [catch {aca::rstring -name bad -units " 16"}] [catch {aca::rstring -name bad -units 8 -dummies 02}]
+} -result {1 1 1 1}
+
+test unitres-tag "lengths 5 nm apart make different cells" -body {
+    list [aca::leaf::unitres res_high_po_5p73 2.005] [aca::leaf::unitres res_high_po_5p73 2]
+} -result {aca_rhpo_5p73_l2p005 aca_rhpo_5p73_l2p00}

@@ -1,0 +1,356 @@
+# DEVICE SIZES
+# array: the 18 switches of a row; top_array: the same in rows top_row and up;
+# tree: the 3-bit trees; top_tree: the 3-bit tree of the group holding top_row; root: the 2-bit tree
+array set size {
+    array_wn 1.0   array_wp 2.0   array_lp 0.35
+    top_array_wn 1.0   top_array_wp 6.0   top_array_lp 1.0
+    tree_wn 4.0   tree_wp 8.0   tree_lp 0.35
+    top_tree_wn 4.0   top_tree_wp 24.0   top_tree_lp 1.0
+    root_wn 4.0   root_wp 24.0   root_lp 1.0
+    top_row 24
+    row_driver_wn 0.5   row_driver_wp 1.0
+    shared_driver_wn 4.0   shared_driver_wp 8.0
+    bit_driver_wn 2.0   bit_driver_wp 4.0
+    tap_ff 4   node_ff 15   shared_wire_ff 200
+    segment_ns 500   park_ns 250
+}
+
+set out [lindex $argv 0]
+if {$out eq ""} {
+    puts stderr "usage: tclsh gen_study.tcl OUTDIR \[name=value ...\]"
+    exit 2
+}
+foreach setting [lrange $argv 1 end] {
+    if {![regexp {^(\w+)=(\S+)$} $setting -> key value] || ![info exists size($key)]
+            || ![string is double -strict $value]} {
+        puts stderr "gen_study: bad setting '$setting' (known: [lsort [array names size]])"
+        exit 2
+    }
+    set size($key) $value
+}
+if {![info exists ::env(PDK_ROOT)]} {
+    puts stderr "gen_study: PDK_ROOT is not set"
+    exit 2
+}
+file mkdir $out
+
+# CORNERS
+# name fet res/cap vdd temp; the first five are the locked corners, the rest the crossings
+set corners {
+    tt           tt  nom   1.80  27
+    ss_lv        ss  high  1.62 -40
+    ss_hv        ss  high  1.98  85
+    ff_lv        ff  low   1.62  85
+    ff_hv        ff  low   1.98 -40
+    ss_1v62_85c  ss  high  1.62  85
+    tt_1v62_85c  tt  nom   1.62  85
+    ff_1v98_85c  ff  low   1.98  85
+    ss_lv_reslow ss  low   1.62 -40
+    ff_lv_reshigh ff high  1.62  85
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc corner_library {corners} {
+    set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set text "* fet corners crossed with res and cap corners\n"
+    foreach {name fet rc vdd temp} $corners {
+        set rescap [dict get {nom res_typical__cap_typical high res_high__cap_high low res_low__cap_low} $rc]
+        set parameters [dict get {nom nom high high low low} $rc]
+        append text ".lib $name\n"
+        append text ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+        foreach file [list continuous/parameters_fet_$fet.spice continuous/parameters_res_$parameters.spice \
+                continuous/parameters_cap_$parameters.spice continuous/models_global.spice \
+                continuous/models_fet.spice continuous/models_resistors.spice \
+                continuous/models_capacitors.spice corners/$fet.spice rescap/$rescap.spice] {
+            append text ".include $kit/$file\n"
+        }
+        append text ".endl $name\n"
+    }
+    return $text
+}
+
+# DAC MODEL
+proc tgate {name a b gate gate_bar wn wp lp} {
+    return "xn$name $a $gate $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15\nxp$name $a $gate_bar $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp\n"
+}
+
+# inverter from a logic node to a gate line, with the line's wire
+proc driver {name in out wn wp wire_ff} {
+    set text "xdn$name $out $in 0 0 sky130_fd_pr__nfet_01v8 w=$wn l=0.15\n"
+    append text "xdp$name $out $in vdd vdd sky130_fd_pr__pfet_01v8 w=$wp l=0.15\n"
+    if {$wire_ff > 0} {
+        append text "cw$name $out 0 ${wire_ff}f\n"
+    }
+    return $text
+}
+
+# Gate lines as logic of the code bits d0..d7, written in expr syntax so that the same
+# text gives the transient model's behavioural sources and the dc decks' levels.
+# Each entry: line, logic, driver size prefix, wire.
+proc gate_lines {} {
+    global size
+    set a {$d2}
+    set b {$d1}
+    set c {$d0}
+    set s "($b+$c-2*$b*$c)"
+    set lines [list \
+        b $b shared_driver $size(shared_wire_ff) \
+        nb "(1-$b)" shared_driver $size(shared_wire_ff) \
+        s $s shared_driver $size(shared_wire_ff) \
+        ns "(1-$s)" shared_driver $size(shared_wire_ff)]
+    foreach index {3 4 5 6 7} {
+        lappend lines g$index "\$d$index" bit_driver $size(node_ff)
+        lappend lines gn$index "(1-\$d$index)" bit_driver $size(node_ff)
+    }
+    set first [dict create \
+        a  $a \
+        na "(1-$a)" \
+        a0 "(1-$a)*(1-$b*$c)" \
+        a1 "($a+$b*$c-2*$a*$b*$c)" \
+        a2 "$a*$b*$c"]
+    for {set r 0} {$r < 32} {incr r} {
+        set select 1
+        foreach index {3 4 5 6 7} {
+            if {($r >> ($index - 3)) & 1} {
+                append select "*\$d$index"
+            } else {
+                append select "*(1-\$d$index)"
+            }
+        }
+        dict for {line expression} $first {
+            lappend lines gn${line}_$r "$expression*$select" row_driver 0
+            lappend lines gp${line}_$r "(1-$expression*$select)" row_driver 0
+        }
+    }
+    return $lines
+}
+
+proc line_level {expression code} {
+    for {set index 0} {$index < 8} {incr index} {
+        set d$index [expr {($code >> $index) & 1}]
+    }
+    expr $expression
+}
+
+proc spice_logic {expression} {
+    set map {}
+    for {set index 0} {$index < 8} {incr index} {
+        lappend map "\$d$index" "(1/(1+exp((v(vdd)/2-v(d$index))/0.02)))"
+    }
+    string map $map $expression
+}
+
+# String, switches, trees and wiring. The gate lines are nets named as in gate_lines.
+proc dac_core {} {
+    global size
+    set text "vlow vrefl t0 0\nvhigh t256 vrefh 0\n"
+
+    # string and tap wiring
+    for {set k 0} {$k < 256} {incr k} {
+        append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=2\n"
+    }
+    for {set k 0} {$k <= 256} {incr k} {
+        append text "ct$k t$k 0 $size(tap_ff)f\n"
+    }
+
+    # ARRAY STAGE
+    for {set r 0} {$r < 32} {incr r} {
+        if {$r >= $size(top_row)} {
+            set stage top_array
+        } else {
+            set stage array
+        }
+        set wn $size(${stage}_wn)
+        set wp $size(${stage}_wp)
+        set lp $size(${stage}_lp)
+        set base [expr {8 * $r}]
+        foreach {local line second} {1 na nb 3 na b 5 a nb 7 a b} {
+            set second_bar [dict get {b nb nb b} $second]
+            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
+            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn $wp $lp]
+        }
+        foreach {local line second} {0 a0 ns 2 a0 s 4 a1 ns 6 a1 s 8 a2 ns} {
+            set second_bar [dict get {s ns ns s} $second]
+            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
+            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn $wp $lp]
+        }
+        append text "ce$r e$r 0 $size(node_ff)f\nco$r o$r 0 $size(node_ff)f\n"
+    }
+
+    # TREES
+    foreach kind {e o} output {ref0 ref1} {
+        set groups {}
+        for {set g 0} {$g < 4} {incr g} {
+            if {8 * $g + 7 >= $size(top_row)} {
+                set sizes [list $size(top_tree_wn) $size(top_tree_wp) $size(top_tree_lp)]
+            } else {
+                set sizes [list $size(tree_wn) $size(tree_wp) $size(tree_lp)]
+            }
+            set nodes {}
+            for {set i 0} {$i < 8} {incr i} {
+                lappend nodes $kind[expr {8 * $g + $i}]
+            }
+            lappend groups [tree text $nodes {3 4 5} ${kind}g$g $sizes]
+        }
+        set top [tree text $groups {6 7} ${kind}root [list $size(root_wn) $size(root_wp) $size(root_lp)]]
+        append text "v$output $top $output 0\n"
+    }
+    return $text
+}
+
+# transient model: behavioural logic into real drivers
+proc dac_model {} {
+    global size
+    set text ".subckt dac8_model d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd\n"
+    foreach {line expression kind wire} [gate_lines] {
+        append text "bl$line li$line 0 v = v(vdd)*(1-[spice_logic $expression])\n"
+        append text "rl$line li$line l$line 100\ncl$line l$line 0 10f\n"
+        append text [driver $line l$line $line $size(${kind}_wn) $size(${kind}_wp) $wire]
+    }
+    append text [dac_core]
+    append text ".ends dac8_model\n"
+    return $text
+}
+
+# binary tree of switches, one level a bit; returns its output node
+proc tree {textName nodes bits prefix sizes} {
+    upvar $textName text
+    global size
+    lassign $sizes wn wp lp
+    foreach index $bits {
+        set next {}
+        foreach {low high} $nodes {
+            set node ${prefix}_[llength $next]_$index
+            append text [tgate ${prefix}_${index}_[llength $next]l $low $node gn$index g$index $wn $wp $lp]
+            append text [tgate ${prefix}_${index}_[llength $next]h $high $node g$index gn$index $wn $wp $lp]
+            append text "c$node $node 0 $size(node_ff)f\n"
+            lappend next $node
+        }
+        set nodes $next
+    }
+    return [lindex $nodes 0]
+}
+
+# BENCHES
+set lsb [expr {1.4 / 256}]
+set transitions {0 255  255 0  0 128  128 0  127 128  63 64  191 192  255 112  255 116  0 140  0 200}
+if {[info exists ::env(STUDY_TRANSITIONS)]} {
+    set transitions $::env(STUDY_TRANSITIONS)
+}
+
+proc header {title corner vdd temp} {
+    return "* $title\n.lib corners.lib $corner\n.include dac8_model.sp\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\nvdd vdd 0 {vsup}\nvrefl vrefl 0 0.2\nvrefh vrefh 0 1.6\nxdac d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd dac8_model\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
+}
+
+# park far away, hold the start code, then step to the target, which is measured
+proc schedule {transitions} {
+    global size
+    set steps {}
+    foreach {from to} $transitions {
+        set park [expr {255 - $to}]
+        if {$park != $from} {
+            lappend steps $park $size(park_ns) 0
+        }
+        lappend steps $from $size(segment_ns) 0 $to $size(segment_ns) 1
+    }
+    return $steps
+}
+
+proc settle_deck {corner vdd temp steps} {
+    set text [header "dac8 study: settling at $corner" $corner $vdd $temp]
+    set edge_ns 0.2
+    for {set index 0} {$index < 8} {incr index} {
+        set time 0.0
+        set last [expr {([lindex $steps 0] >> $index) & 1}]
+        set points "0 [expr {$last * $vdd}]"
+        foreach {code length measured} $steps {
+            set value [expr {($code >> $index) & 1}]
+            if {$value != $last} {
+                append points " [expr {$time + 1.0}]n [expr {$last * $vdd}] [expr {$time + 1.0 + $edge_ns}]n [expr {$value * $vdd}]"
+                set last $value
+            }
+            set time [expr {$time + $length}]
+        }
+        append text "vd$index d$index 0 pwl($points)\n"
+    }
+    append text "\n.control\ntran 0.5n [expr {$time}]n\nset filetype = ascii\nwrite settle_$corner.raw v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n.endc\n.end\n"
+    return $text
+}
+
+# A static CMOS driver sits at a rail, so the dc decks set each gate line to its level
+# directly. The decoder's node count makes ngspice's operating point fail to converge
+# with the drivers in, and fall back to a transient start each time.
+proc dc_deck {corner vdd temp codes} {
+    global size
+    set text "* dac8 study: dc readings at $corner\n.lib corners.lib $corner\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\n"
+    append text "vdd vdd 0 {vsup}\nvrefl vrefl 0 0.2\nvrefh vrefh 0 1.6\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
+    set lines [gate_lines]
+    foreach {line expression kind wire} $lines {
+        append text "vg$line $line 0 dc 0\n"
+    }
+    append text [dac_core]
+    append text "\n.control\n"
+    foreach code $codes {
+        foreach {line expression kind wire} $lines {
+            append text "alter vg$line dc = [expr {[line_level $expression $code] * $vdd}]\n"
+        }
+        set even [expr {$code + ($code & 1)}]
+        set odd [expr {$code | 1}]
+        append text "op\necho \"code $code ref0 \$&v(ref0) ref1 \$&v(ref1) even \$&v(t$even) odd \$&v(t$odd)\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# VREFH up before VDD: VDD floats with 10 kohm to ground until the supply switch closes
+proc powerup_deck {corner vdd temp} {
+    set text "* dac8 study: VREFH before VDD at $corner\n.lib corners.lib $corner\n.include dac8_model.sp\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\n"
+    append text "vrefl vrefl 0 pwl(0 0 1u 0.2)\nvrefh vrefh 0 pwl(0 0 1u 1.6)\n"
+    append text "vsupply supply 0 pwl(0 0 5u 0 6u {vsup})\nssupply supply vdd close 0 switch\n.model switch sw vt=0.5 vh=0.1 ron=1 roff=1e12\n"
+    append text "vclose close 0 pwl(0 0 4.9u 0 4.91u 1)\nrfloat vdd 0 10k\n"
+    for {set index 0} {$index < 8} {incr index} {
+        append text "vd$index d$index 0 dc 0\n"
+    }
+    append text "xdac d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd dac8_model\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
+    append text "\n.control\ntran 10n 8u\nmeas tran vrefh_ua_before avg par('-i(vrefh)*1e6') from=3u to=4.8u\nmeas tran vdd_before avg v(vdd) from=3u to=4.8u\nmeas tran vrefh_ua_after avg par('-i(vrefh)*1e6') from=7u to=8u\n.endc\n.end\n"
+    return $text
+}
+
+# off p-switch with its source at 1.6 V and VDD at 1.62 V
+proc leak_deck {corner vdd temp} {
+    global size
+    set text "* dac8 study: off p-switch leakage at $corner\n.lib corners.lib $corner\n.temp $temp\n\nvsource source 0 1.6\nvdrain drain 0 0.9\nvgate gate 0 $vdd\n"
+    set cases {}
+    foreach stage {array top_array tree top_tree root} {
+        lappend cases $stage $size(${stage}_wp) $size(${stage}_lp)
+    }
+    lappend cases lvt_l0p35_w8 8 0.35 lvt_l1_w8 8 1.0
+    set measures ""
+    foreach {name wp lp} $cases {
+        append text "v$name drain d$name 0\nxp$name d$name gate source gate sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp\n"
+        append measures "echo \"leak $name w=$wp l=$lp \$&i(v$name)\"\n"
+    }
+    append text "\n.control\nop\n$measures.endc\n.end\n"
+    return $text
+}
+
+write_file [file join $out corners.lib] [corner_library $corners]
+write_file [file join $out dac8_model.sp] "* dac8 schematic model for the decoder study\n[dac_model]"
+set steps [schedule $transitions]
+set schedule_text "# code length_ns measured\n"
+foreach {code length measured} $steps {
+    append schedule_text "$code $length $measured\n"
+}
+write_file [file join $out schedule.txt] $schedule_text
+foreach {name fet rc vdd temp} $corners {
+    write_file [file join $out settle_$name.sp] [settle_deck $name $vdd $temp $steps]
+    write_file [file join $out dc_$name.sp] [dc_deck $name $vdd $temp {0 1 126 127 128 129 191 192 254 255}]
+    write_file [file join $out leak_$name.sp] [leak_deck $name $vdd $temp]
+}
+write_file [file join $out powerup_tt.sp] [powerup_deck tt 1.80 27]
+write_file [file join $out powerup_ff_1v98_85c.sp] [powerup_deck ff_1v98_85c 1.98 85]
