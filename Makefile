@@ -10,7 +10,7 @@ LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
 BLOCKS := rstring256
 CONFIGS := rstring256 dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe clean
+.PHONY: all $(BLOCKS) signoff test recipe study clean
 
 all: $(BLOCKS)
 
@@ -35,6 +35,17 @@ signoff: all
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# decoder study: the schematic model at every corner and crossing, one thread a run
+STUDY := $(BUILD)/study
+JOBS ?= $(shell nproc)
+study:
+	rm -rf $(STUDY)
+	tclsh benches/study/gen_study.tcl $(STUDY) $(STUDY_SIZES)
+	cd $(STUDY) && ls settle_*.sp dc_*.sp leak_*.sp powerup_*.sp | \
+		xargs -P $(JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > $$(basename {} .sp).log 2>&1'
+	$(PYTHON) -m measure.study $(STUDY) > $(STUDY)/report.csv
+	cat $(STUDY)/report.csv
 
 clean:
 	rm -rf $(BUILD)

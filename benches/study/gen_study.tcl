@@ -1,12 +1,14 @@
 # DEVICE SIZES
-# array: the 18 switches of a row; top_array: the same in rows top_row and up;
-# tree: the 3-bit trees; top_tree: the 3-bit tree of the group holding top_row; root: the 2-bit tree
+# array: the tap-side switch of each chain, second: its row-line switch (0 takes array's);
+# top_array: both in rows top_row and up; tree: the 3-bit trees; top_tree: the 3-bit tree
+# of the group holding top_row; root: the 2-bit tree
 array set size {
-    array_wn 1.0   array_wp 2.0   array_lp 0.35
-    top_array_wn 1.0   top_array_wp 6.0   top_array_lp 1.0
-    tree_wn 4.0   tree_wp 8.0   tree_lp 0.35
-    top_tree_wn 4.0   top_tree_wp 24.0   top_tree_lp 1.0
-    root_wn 4.0   root_wp 24.0   root_lp 1.0
+    array_wn 3.0   array_wp 6.0   array_lp 0.35
+    second_wn 4.0   second_wp 8.0
+    top_array_wn 3.0   top_array_wp 6.0   top_array_lp 0.35
+    tree_wn 5.0   tree_wp 10.0   tree_lp 0.35
+    top_tree_wn 5.0   top_tree_wp 30.0   top_tree_lp 1.0
+    root_wn 5.0   root_wp 30.0   root_lp 1.0
     top_row 24
     row_driver_wn 0.5   row_driver_wp 1.0
     shared_driver_wn 4.0   shared_driver_wp 8.0
@@ -75,8 +77,16 @@ proc corner_library {corners} {
 }
 
 # DAC MODEL
+# Source and drain 0.29 um long, as a contacted diffusion is drawn; without them the
+# model leaves out half of a switch's junction capacitance.
+proc diffusion {w} {
+    set length 0.29
+    format "ad=%.4g as=%.4g pd=%.4g ps=%.4g" [expr {$w * $length}] [expr {$w * $length}] \
+        [expr {2 * ($w + $length)}] [expr {2 * ($w + $length)}]
+}
+
 proc tgate {name a b gate gate_bar wn wp lp} {
-    return "xn$name $a $gate $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15\nxp$name $a $gate_bar $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp\n"
+    return "xn$name $a $gate $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15 [diffusion $wn]\nxp$name $a $gate_bar $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp [diffusion $wp]\n"
 }
 
 # inverter from a logic node to a gate line, with the line's wire
@@ -137,14 +147,6 @@ proc line_level {expression code} {
     expr $expression
 }
 
-proc spice_logic {expression} {
-    set map {}
-    for {set index 0} {$index < 8} {incr index} {
-        lappend map "\$d$index" "(1/(1+exp((v(vdd)/2-v(d$index))/0.02)))"
-    }
-    string map $map $expression
-}
-
 # String, switches, trees and wiring. The gate lines are nets named as in gate_lines.
 proc dac_core {} {
     global size
@@ -168,16 +170,20 @@ proc dac_core {} {
         set wn $size(${stage}_wn)
         set wp $size(${stage}_wp)
         set lp $size(${stage}_lp)
+
+        # the second switch of each chain may be wider; 0 takes the first switch's width
+        set wn2 [expr {$size(second_wn) > 0 ? $size(second_wn) : $wn}]
+        set wp2 [expr {$size(second_wp) > 0 ? $size(second_wp) : $wp}]
         set base [expr {8 * $r}]
         foreach {local line second} {1 na nb 3 na b 5 a nb 7 a b} {
             set second_bar [dict get {b nb nb b} $second]
             append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
-            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn $wp $lp]
+            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn2 $wp2 $lp]
         }
         foreach {local line second} {0 a0 ns 2 a0 s 4 a1 ns 6 a1 s 8 a2 ns} {
             set second_bar [dict get {s ns ns s} $second]
             append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
-            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn $wp $lp]
+            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp]
         }
         append text "ce$r e$r 0 $size(node_ff)f\nco$r o$r 0 $size(node_ff)f\n"
     }
@@ -203,17 +209,37 @@ proc dac_core {} {
     return $text
 }
 
-# transient model: behavioural logic into real drivers
-proc dac_model {} {
+# Real drivers on every gate line. Each driver's input is a source: a PWL wave of the
+# line's logic over the schedule, or for power-up a tie to VDD or ground.
+proc drivers {mode {steps {}} {vdd 0}} {
     global size
-    set text ".subckt dac8_model d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd\n"
+    set text ""
     foreach {line expression kind wire} [gate_lines] {
-        append text "bl$line li$line 0 v = v(vdd)*(1-[spice_logic $expression])\n"
-        append text "rl$line li$line l$line 100\ncl$line l$line 0 10f\n"
+        switch $mode {
+            pwl {
+                set time 0.0
+                set last [expr {1 - [line_level $expression [lindex $steps 0]]}]
+                set points "0 [expr {$last * $vdd}]"
+                foreach {code length measured} $steps {
+                    set value [expr {1 - [line_level $expression $code]}]
+                    if {$value != $last} {
+                        append points " [expr {$time + 1.0}]n [expr {$last * $vdd}] [expr {$time + 1.2}]n [expr {$value * $vdd}]"
+                        set last $value
+                    }
+                    set time [expr {$time + $length}]
+                }
+                append text "vl$line l$line 0 pwl($points)\n"
+            }
+            tie {
+                if {[line_level $expression [lindex $steps 0]]} {
+                    append text "vl$line l$line 0 0\n"
+                } else {
+                    append text "vl$line l$line vdd 0\n"
+                }
+            }
+        }
         append text [driver $line l$line $line $size(${kind}_wn) $size(${kind}_wp) $wire]
     }
-    append text [dac_core]
-    append text ".ends dac8_model\n"
     return $text
 }
 
@@ -242,9 +268,13 @@ set transitions {0 255  255 0  0 128  128 0  127 128  63 64  191 192  255 112  2
 if {[info exists ::env(STUDY_TRANSITIONS)]} {
     set transitions $::env(STUDY_TRANSITIONS)
 }
+set dc_codes {0 1 126 127 128 129 191 192 254 255}
+if {[info exists ::env(STUDY_DC_CODES)]} {
+    set dc_codes $::env(STUDY_DC_CODES)
+}
 
 proc header {title corner vdd temp} {
-    return "* $title\n.lib corners.lib $corner\n.include dac8_model.sp\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\nvdd vdd 0 {vsup}\nvrefl vrefl 0 0.2\nvrefh vrefh 0 1.6\nxdac d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd dac8_model\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
+    return "* $title\n.lib corners.lib $corner\n.param vsup=$vdd\n.temp $temp\n.options rshunt=1e12\n\nvdd vdd 0 {vsup}\nvrefl vrefl 0 0.2\nvrefh vrefh 0 1.6\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
 }
 
 # park far away, hold the start code, then step to the target, which is measured
@@ -278,6 +308,8 @@ proc settle_deck {corner vdd temp steps} {
         }
         append text "vd$index d$index 0 pwl($points)\n"
     }
+    append text [drivers pwl $steps $vdd]
+    append text [dac_core]
     append text "\n.control\ntran 0.5n [expr {$time}]n\nset filetype = ascii\nwrite settle_$corner.raw v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n.endc\n.end\n"
     return $text
 }
@@ -287,7 +319,7 @@ proc settle_deck {corner vdd temp steps} {
 # with the drivers in, and fall back to a transient start each time.
 proc dc_deck {corner vdd temp codes} {
     global size
-    set text "* dac8 study: dc readings at $corner\n.lib corners.lib $corner\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\n"
+    set text "* dac8 study: dc readings at $corner\n.lib corners.lib $corner\n.param vsup=$vdd\n.temp $temp\n.options rshunt=1e12\n\n"
     append text "vdd vdd 0 {vsup}\nvrefl vrefl 0 0.2\nvrefh vrefh 0 1.6\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
     set lines [gate_lines]
     foreach {line expression kind wire} $lines {
@@ -309,15 +341,13 @@ proc dc_deck {corner vdd temp codes} {
 
 # VREFH up before VDD: VDD floats with 10 kohm to ground until the supply switch closes
 proc powerup_deck {corner vdd temp} {
-    set text "* dac8 study: VREFH before VDD at $corner\n.lib corners.lib $corner\n.include dac8_model.sp\n.param vsup=$vdd\n.temp $temp\n.options klu rshunt=1e12\n\n"
-    append text "vrefl vrefl 0 pwl(0 0 1u 0.2)\nvrefh vrefh 0 pwl(0 0 1u 1.6)\n"
+    set text "* dac8 study: VREFH before VDD at $corner\n.lib corners.lib $corner\n.param vsup=$vdd\n.temp $temp\n.options rshunt=1e12\n\n"
+    append text "vrefl vrefl 0 pwl(0 0 1u 0.2)\nvrefh vrefh 0 pwl(0 0 1u 1.6)\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
     append text "vsupply supply 0 pwl(0 0 5u 0 6u {vsup})\nssupply supply vdd close 0 switch\n.model switch sw vt=0.5 vh=0.1 ron=1 roff=1e12\n"
     append text "vclose close 0 pwl(0 0 4.9u 0 4.91u 1)\nrfloat vdd 0 10k\n"
-    for {set index 0} {$index < 8} {incr index} {
-        append text "vd$index d$index 0 dc 0\n"
-    }
-    append text "xdac d0 d1 d2 d3 d4 d5 d6 d7 ref0 ref1 vrefl vrefh vdd dac8_model\ncl0 ref0 0 0.5p\ncl1 ref1 0 0.5p\n"
-    append text "\n.control\ntran 10n 8u\nmeas tran vrefh_ua_before avg par('-i(vrefh)*1e6') from=3u to=4.8u\nmeas tran vdd_before avg v(vdd) from=3u to=4.8u\nmeas tran vrefh_ua_after avg par('-i(vrefh)*1e6') from=7u to=8u\n.endc\n.end\n"
+    append text [drivers tie {255 1000 0}]
+    append text [dac_core]
+    append text "\n.control\ntran 10n 8u\nmeas tran vrefh_ua_before avg par('-i(vrefh)*1e6') from=3u to=4.8u\nmeas tran vdd_before avg v(vdd) from=3u to=4.8u\nmeas tran vrefh_ua_after avg par('-i(vrefh)*1e6') from=7u to=8u\necho \"powerup vrefh_ua_before \$&vrefh_ua_before vdd_before \$&vdd_before vrefh_ua_after \$&vrefh_ua_after\"\n.endc\n.end\n"
     return $text
 }
 
@@ -340,7 +370,6 @@ proc leak_deck {corner vdd temp} {
 }
 
 write_file [file join $out corners.lib] [corner_library $corners]
-write_file [file join $out dac8_model.sp] "* dac8 schematic model for the decoder study\n[dac_model]"
 set steps [schedule $transitions]
 set schedule_text "# code length_ns measured\n"
 foreach {code length measured} $steps {
@@ -349,7 +378,7 @@ foreach {code length measured} $steps {
 write_file [file join $out schedule.txt] $schedule_text
 foreach {name fet rc vdd temp} $corners {
     write_file [file join $out settle_$name.sp] [settle_deck $name $vdd $temp $steps]
-    write_file [file join $out dc_$name.sp] [dc_deck $name $vdd $temp {0 1 126 127 128 129 191 192 254 255}]
+    write_file [file join $out dc_$name.sp] [dc_deck $name $vdd $temp $dc_codes]
     write_file [file join $out leak_$name.sp] [leak_deck $name $vdd $temp]
 }
 write_file [file join $out powerup_tt.sp] [powerup_deck tt 1.80 27]

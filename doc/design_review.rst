@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The first plan of dac8 and rom16x8 was reviewed for ordinary operation, for limits, errors
+and mode changes, and for budgets. Each finding below is the failing case in a line, its
+severity, what was done, and what covers it now. "Not covered yet" means that the part
+which would show the fault is not built; its row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Code 127 at ff, res low, 1.62 V, 85 C: the off low-Vt p-switch of the 2-bit tree
+       (l = 0.35 um) leaks 0.45 to 0.8 uA from the top group into REF0; 127 reads about
+       3 LSB high and 127 to 128 steps by -1.7 LSB.
+     - high
+     - The p-device length is chosen by stage: l = 1 um in the 2-bit tree and the top
+       group's 3-bit tree. The leakage deck is biased with its source at 1.6 V and VDD at
+       1.62 V.
+     - The decoder study's dc readings at every corner and crossing and its leakage deck
+       (doc/decoder_study.rst). The dc bench on the extracted dac8 is not built yet.
+   * - R2
+     - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
+       because every row's chains hang on the string.
+     - high
+     - Row gating of the tap-side array lines by a decoder row beside each row; switch
+       widths from the decoder study. The study shows that no sizing reaches the 170 ns
+       target at ss_lv, and that the string's own RC with the switches' junctions sets the
+       floor.
+     - The decoder study's chained settling transient at every corner and crossing
+       (doc/decoder_study.rst). The settle bench on the extracted layout is not built yet.
+   * - R3
+     - ngspice spends 13 to 25 s expanding the kit subcircuits; 256 separate operating
+       points, 5 corners, 40 samples and the faults come to at least 145 CPU-min.
+     - high
+     - One ``.dc`` sweep a run for the dc bench, one chained transient a corner for settle,
+       and a stage time table in every CI log.
+     - The stage time table of ``.ci/run``. The dc and settle benches of dac8 are not built
+       yet.
+   * - R4
+     - Magic exits 0 after an error in a sourced script, and ``load`` of a missing file
+       makes an empty cell; a failed tcltest run exits 0; ``scan "1G" %x`` returns 1.
+     - high
+     - acatap.tcl runs the library and every recipe inside one catch that exits 1; the Tcl
+       test runner turns the failure count into an error; the guard-ring command fails on
+       an empty cell; counts are read as plain decimals.
+     - tests/test_magic.py: a recipe that fails, a missing recipe and a recipe that builds
+       nothing each fail ``make``; a failing tcltest case fails the run. The strict hex
+       reader of rom16x8 is not built yet.
+   * - R5
+     - With no current drawn from REF, a cut gate line of a transmission gate floats where
+       the solver's fallback leaves it, and the opened-select fault is caught by chance.
+     - high
+     - ``rshunt = 1e12`` in the signoff options of dac8, and the cut placed on a row's /A2
+       line above row 16.
+     - Not covered yet: the open_select faults and the dac8 signoff options come with the
+       dac8 layout. The study decks already run with ``rshunt = 1e12``.
+   * - R6
+     - A drain contact stored a 0, so the single sense inverter read every word inverted.
+     - high
+     - A contact stores a 1.
+     - Not covered yet: rom16x8 is not built.
+   * - R7
+     - With ss at 85 C and ff at -40 C no locked corner reached the switch dead band or the
+       p-switch leakage.
+     - high
+     - The low-supply corners are ss_lv at -40 C and ff_lv at 85 C; the other pairings are
+       crossings.
+     - signoff/corners.toml, used by every configuration; the crossings run in the decoder
+       study.
+   * - R8
+     - VREFH at 1.6 V with VDD unpowered forward-biases the p+ of the switches on high taps
+       into their n-well and pulls VDD to 0.67 V, drawing 69 uA.
+     - medium
+     - VDD must be on first and off last, with neither reference above VDD + 0.3 V; a
+       power-up bench reports the VREFH current.
+     - The decoder study's power-up runs (doc/decoder_study.rst). The rule goes into the
+       dac8 datasheet, which is not written yet.
+   * - R9
+     - s and /s drive 160 gates, about 0.8 pF with wire, not 0.3 pF, so the planned driver
+       gives a 5 ns edge.
+     - medium
+     - Drivers sized for the full load; with row gating the tap-side lines are local to
+       each row.
+     - The decoder study models the shared lines with their gates, 200 fF of wire and a
+       real driver. The predecoder layout is not built yet.
+   * - R10
+     - The half-length unit reads DNL -0.30 LSB against 0.25, a thin margin that a shorter
+       unit would lose; the string area was under-counted.
+     - medium
+     - The unit stays at l = 2 um, and a change that narrows the fault's margin is flagged.
+       The area estimate is 45,000 um2.
+     - rstring256 is built at l = 2 um (doc/rstring256.rst, area 19,900 um2 from its
+       signoff run). The half_length_unit fault is not built yet.

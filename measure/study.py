@@ -1,0 +1,192 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.dac import code_taps
+from measure.rawfile import read
+from measure.settling import SettleError, edge_times, settle_time
+
+LSB = 1.4 / 256
+EDGE_NS = 1.1
+STILL_NS = 20
+CORNERS = ["tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv",
+           "ss_1v62_85c", "tt_1v62_85c", "ff_1v98_85c", "ss_lv_reslow", "ff_lv_reshigh"]
+DC_CODES = [0, 1, 126, 127, 128, 129, 191, 192, 254, 255]
+
+
+class StudyError(ValueError):
+    pass
+
+
+def read_schedule(path):
+    """Steps of the chained transient: (code, length in ns, measured) in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no schedule")
+    steps = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if (len(fields) != 3 or not re.fullmatch(r"\d+", fields[0])
+                or not re.fullmatch(r"\d+(\.\d+)?", fields[1]) or not re.fullmatch(r"\d", fields[2])):
+            raise StudyError(f"{path}:{number}: expected 'code length_ns measured'")
+        code, length, measured = int(fields[0]), float(fields[1]), int(fields[2])
+        if code > 255 or length <= 0 or measured not in (0, 1):
+            raise StudyError(f"{path}:{number}: value out of range")
+        steps.append((code, length, measured))
+    if not steps or not any(measured for _, _, measured in steps):
+        raise StudyError(f"{path}: no measured step")
+    return steps
+
+
+def transitions(raw_path, steps, vdd):
+    """Settling of each measured step: from and to codes, ns for REF0 and REF1, and the
+    settled outputs' offsets from their taps' ideal voltages in LSB."""
+    plots = read(raw_path)
+    if len(plots) != 1:
+        raise StudyError(f"{raw_path}: expected one transient")
+    vectors = next(iter(plots.values()))
+    for name in ["time", "v(ref0)", "v(ref1)"] + [f"v(d{index})" for index in range(8)]:
+        if name not in vectors:
+            raise StudyError(f"{raw_path}: vector {name} is missing")
+    times = np.array(vectors["time"])
+    results = []
+    start = 0.0
+    previous = steps[0][0]
+    for code, length, measured in steps:
+        edge = (start + EDGE_NS) * 1e-9
+        stop = (start + length) * 1e-9
+        if code != previous:
+            _check_edge(vectors, times, edge, previous, code, vdd)
+        if measured:
+            if times[-1] < stop * (1 - 1e-9):
+                raise StudyError(f"{raw_path}: record ends before {stop * 1e9:.1f} ns")
+            window = (times >= start * 1e-9) & (times <= stop * (1 + 1e-9))
+            row = {"from": previous, "to": code}
+            for output, tap in zip(("ref0", "ref1"), code_taps(code)):
+                volts = np.array(vectors[f"v({output})"])[window]
+                final = volts[-1]
+
+                # the last sample is only a final value if the output has stopped there
+                still = times[window] >= stop - STILL_NS * 1e-9
+                if np.max(np.abs(volts[still] - final)) > LSB / 8:
+                    raise SettleError(f"{output} is still moving at the end of the step to code {code}")
+                row[f"{output}_ns"] = settle_time(times[window], volts, edge, final, LSB / 2) * 1e9
+                row[f"{output}_offset_lsb"] = (final - (0.2 + tap * LSB)) / LSB
+            results.append(row)
+        previous = code
+        start += length
+    return results
+
+
+# the code edge is where a changed data bit crosses half VDD
+def _check_edge(vectors, times, edge, before, after, vdd):
+    changed = [index for index in range(8) if ((before ^ after) >> index) & 1]
+    index = changed[0]
+    window = (times > edge - 1e-9) & (times < edge + 1e-9)
+    if window.sum() < 2:
+        raise StudyError(f"too few samples around the edge at {edge * 1e9:.1f} ns")
+    crossings = edge_times(times[window], np.array(vectors[f"v(d{index})"])[window], vdd / 2)
+    if min(abs(crossing - edge) for crossing in crossings) > 0.05e-9:
+        raise StudyError(f"d{index} does not cross half VDD at {edge * 1e9:.2f} ns")
+
+
+def dc_readings(log_path, codes=DC_CODES):
+    """Error of each output against the tap it selects, in LSB, by code."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise StudyError(f"{log_path}: no dc log")
+    pattern = re.compile(r"^code (\d+) ref0 (\S+) ref1 (\S+) even (\S+) odd (\S+)$")
+    readings = {}
+    for line in log_path.read_text().splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        code = int(match.group(1))
+        try:
+            ref0, ref1, even, odd = (float(value) for value in match.groups()[1:])
+        except ValueError as error:
+            raise StudyError(f"{log_path}: bad reading for code {code}: {line}") from error
+        if not all(math.isfinite(value) for value in (ref0, ref1, even, odd)):
+            raise StudyError(f"{log_path}: reading for code {code} is not finite")
+        readings[code] = {"ref0_lsb": (ref0 - even) / LSB, "ref1_lsb": (ref1 - odd) / LSB}
+    missing = [code for code in codes if code not in readings]
+    if missing:
+        raise StudyError(f"{log_path}: no reading for codes {missing}")
+    return readings
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise StudyError("nothing to take the worst of")
+    return max(values, key=abs)
+
+
+def echoed(log_path, key):
+    """Figures of a 'key name value name value ...' line."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise StudyError(f"{log_path}: no log")
+    lines = [line.split() for line in log_path.read_text().splitlines() if line.startswith(key + " ")]
+    if len(lines) != 1 or len(lines[0]) % 2 != 1:
+        raise StudyError(f"{log_path}: expected one '{key}' line of name value pairs")
+    fields = lines[0][1:]
+    try:
+        figures = {name: float(value) for name, value in zip(fields[::2], fields[1::2])}
+    except ValueError as error:
+        raise StudyError(f"{log_path}: bad value in the '{key}' line") from error
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise StudyError(f"{log_path}: a value in the '{key}' line is not finite")
+    return figures
+
+
+def report(folder, corners=CORNERS):
+    folder = Path(folder)
+    steps = read_schedule(folder / "schedule.txt")
+    vdds = corner_supplies(folder)
+    lines = ["corner,transition,ref0_ns,ref1_ns,ref0_offset_lsb,ref1_offset_lsb"]
+    summary = ["corner,settle_ns,slowest,leak_lsb,leak_code"]
+    for corner in corners:
+        rows = transitions(folder / f"settle_{corner}.raw", steps, vdds[corner])
+        for row in rows:
+            lines.append(f"{corner},{row['from']}-{row['to']},{row['ref0_ns']:.1f},{row['ref1_ns']:.1f},"
+                         f"{row['ref0_offset_lsb']:.3f},{row['ref1_offset_lsb']:.3f}")
+        slowest = max(rows, key=lambda row: max(row["ref0_ns"], row["ref1_ns"]))
+        readings = dc_readings(folder / f"dc_{corner}.log")
+        errors = [(value, code) for code, reading in readings.items() for value in reading.values()]
+        leak, code = max(errors, key=lambda pair: abs(pair[0]))
+        summary.append(f"{corner},{max(slowest['ref0_ns'], slowest['ref1_ns']):.1f},"
+                       f"{slowest['from']}-{slowest['to']},{leak:.3f},{code}")
+    return lines, summary
+
+
+# supply of each corner, from the settle deck's .param line
+def corner_supplies(folder):
+    supplies = {}
+    for path in Path(folder).glob("settle_*.sp"):
+        match = re.search(r"^\.param vsup=(\d+(\.\d+)?)$", path.read_text(), re.M)
+        if not match:
+            raise StudyError(f"{path}: no supply")
+        supplies[path.stem[len("settle_"):]] = float(match.group(1))
+    if not supplies:
+        raise StudyError(f"{folder}: no settle deck")
+    return supplies
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m measure.study FOLDER [CORNER ...]")
+    lines, summary = report(argv[1], argv[2:] or CORNERS)
+    print("\n".join(lines))
+    print()
+    print("\n".join(summary))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

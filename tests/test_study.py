@@ -1,0 +1,311 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import study
+from measure.dac import code_taps
+from measure.rawfile import RawError
+from measure.settling import SettleError
+from measure.study import (StudyError, corner_supplies, dc_readings, echoed, read_schedule, transitions,
+                           worst)
+
+CASES = Path(__file__).parent / "cases"
+LSB = 1.4 / 256
+BAND = LSB / 2
+NS = 1e-9
+DT = 0.02 * NS
+VDD = 1.8
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# SCHEDULE
+
+def test_schedule():
+    steps = read_schedule(CASES / "study_schedule.txt")
+    assert steps == [(0, 10.0, 0), (255, 40.0, 1), (101, 40.5, 1)]
+
+
+SCHEDULE = (CASES / "study_schedule.txt").read_text()
+
+
+@pytest.mark.parametrize("text", [
+    SCHEDULE.replace("255 40 1", "255 40"),
+    SCHEDULE.replace("255 40 1", "255 forty 1"),
+    SCHEDULE.replace("255 40 1", "255 -40 1"),
+    SCHEDULE.replace("255 40 1", "255 0 1"),
+    SCHEDULE.replace("255 40 1", "256 40 1"),
+    SCHEDULE.replace("255 40 1", "255 40 2"),
+    SCHEDULE.replace(" 1\n", " 0\n"),
+    "# code length_ns measured\n\n",
+], ids=["two_fields", "word", "negative_length", "zero_length", "code_256", "measured_2",
+        "none_measured", "no_steps"])
+def test_schedule_garbled(tmp_path, text):
+    with pytest.raises(StudyError):
+        read_schedule(write(tmp_path, "schedule.txt", text))
+
+
+def test_schedule_fractional_code(tmp_path):
+    with pytest.raises(StudyError):
+        read_schedule(write(tmp_path, "schedule.txt", SCHEDULE.replace("101 40.5 1", "101.5 40.5 1")))
+
+
+def test_schedule_missing(tmp_path):
+    with pytest.raises(StudyError):
+        read_schedule(tmp_path / "schedule.txt")
+
+
+# TRANSITIONS
+
+STEPS = [(0, 10.0, 0), (255, 40.0, 1), (101, 40.0, 1)]
+TAUS = {"ref0": 1 * NS, "ref1": 2 * NS}
+OUTPUTS = ("ref0", "ref1")
+
+
+def waveforms(steps, offsets=None, shifts=None, slow=None, stop=None):
+    """Vectors of a chained transient, and each step's exact settle time by (step, output).
+
+    Each REF goes from where it had got to towards its new tap, plus offsets[(step, output)]
+    in LSB, with one pole of TAUS[output] or slow[(step, output)] from the code edge. The
+    data bits ramp over 0.2 ns centred on the edge, moved by shifts[step] ns.
+    """
+    offsets, shifts, slow = offsets or {}, shifts or {}, slow or {}
+    starts = np.cumsum([0.0] + [length for _, length, _ in steps])
+    times = np.arange(round((stop or starts[-1]) * NS / DT) + 1) * DT
+    edges = [(start + study.EDGE_NS) * NS for start in starts[:-1]]
+    vectors = {"time": times}
+    exact = {}
+    for position, output in enumerate(OUTPUTS):
+        targets = [0.2 + (code_taps(code)[position] + offsets.get((index, output), 0.0)) * LSB
+                   for index, (code, _, _) in enumerate(steps)]
+        volts = np.full(times.shape, targets[0])
+        level = targets[0]
+        for index in range(1, len(steps)):
+            tau = slow.get((index, output), TAUS[output])
+            span = times >= edges[index]
+            since = times[span] - edges[index]
+            volts[span] = targets[index] + (level - targets[index]) * np.exp(-since / tau)
+            exact[(index, output)] = tau * math.log(abs(level - targets[index]) / BAND)
+            if index + 1 < len(steps):
+                gone = (edges[index + 1] - edges[index]) / tau
+                level = targets[index] + (level - targets[index]) * math.exp(-gone)
+        vectors[f"v({output})"] = volts
+    for bit in range(8):
+        level = (steps[0][0] >> bit) & 1
+        corners, values = [0.0], [level * VDD]
+        for index in range(1, len(steps)):
+            new = (steps[index][0] >> bit) & 1
+            if new != level:
+                centre = edges[index] + shifts.get(index, 0.0) * NS
+                corners += [centre - 0.1 * NS, centre + 0.1 * NS]
+                values += [level * VDD, new * VDD]
+                level = new
+        vectors[f"v(d{bit})"] = np.interp(times, corners, values)
+    return vectors, exact
+
+
+# ngspice's ASCII layout, with a blank line after each point
+def write_raw(path, vectors):
+    names = list(vectors)
+    count = len(vectors["time"])
+    lines = ["Title: * dac8 study: settling at tt", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(count):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def raw(tmp_path, **changes):
+    vectors, exact = waveforms(STEPS, **changes)
+    return write_raw(tmp_path / "settle_tt.raw", vectors), exact
+
+
+# REF0 settles in 1 ns * ln(512) = 6.24 ns from 0 to 255, REF1 in 2 ns * ln(508) = 12.46 ns.
+def test_transitions_settle(tmp_path):
+    path, exact = raw(tmp_path)
+    rows = transitions(path, STEPS, VDD)
+    assert [(row["from"], row["to"]) for row in rows] == [(0, 255), (255, 101)]
+    for index, row in enumerate(rows, 1):
+        for output in OUTPUTS:
+            assert row[f"{output}_ns"] == pytest.approx(exact[(index, output)] / NS, abs=DT / NS)
+            assert row[f"{output}_offset_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert rows[0]["ref0_ns"] == pytest.approx(6.24, abs=0.01)
+    assert rows[0]["ref1_ns"] == pytest.approx(12.46, abs=0.01)
+
+
+@pytest.mark.parametrize("output, lsb", [("ref0", 0.3), ("ref1", -0.3)])
+def test_transitions_offset(tmp_path, output, lsb):
+    path, _ = raw(tmp_path, offsets={(2, output): lsb})
+    rows = transitions(path, STEPS, VDD)
+    other = "ref1" if output == "ref0" else "ref0"
+    assert rows[1][f"{output}_offset_lsb"] == pytest.approx(lsb, abs=1e-6)
+    assert rows[1][f"{other}_offset_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert rows[0][f"{output}_offset_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(ref1)", "v(d7)"])
+def test_transitions_missing_vector(tmp_path, name):
+    vectors, _ = waveforms(STEPS)
+    del vectors[name]
+    with pytest.raises(StudyError, match="is missing"):
+        transitions(write_raw(tmp_path / "settle_tt.raw", vectors), STEPS, VDD)
+
+
+def test_transitions_record_ends_early(tmp_path):
+    path, _ = raw(tmp_path, stop=70.0)
+    with pytest.raises(StudyError, match="record ends"):
+        transitions(path, STEPS, VDD)
+
+
+# The edge is allowed 0.05 ns off the schedule.
+@pytest.mark.parametrize("shift", [0.5, -0.5, 0.06, -0.06])
+def test_transitions_data_edge_off(tmp_path, shift):
+    path, _ = raw(tmp_path, shifts={2: shift})
+    with pytest.raises(StudyError, match="does not cross"):
+        transitions(path, STEPS, VDD)
+
+
+@pytest.mark.parametrize("shift", [0.04, -0.04])
+def test_transitions_data_edge_inside(tmp_path, shift):
+    path, _ = raw(tmp_path, shifts={2: shift})
+    assert len(transitions(path, STEPS, VDD)) == 2
+
+
+# REF0 is still 58 LSB short and moving 1.5 LSB a ns when the window closes.
+def test_transitions_still_moving(tmp_path):
+    path, _ = raw(tmp_path, slow={(2, "ref0"): 40 * NS})
+    with pytest.raises(SettleError):
+        transitions(path, STEPS, VDD)
+
+
+def test_transitions_missing_raw(tmp_path):
+    with pytest.raises(RawError):
+        transitions(tmp_path / "settle_tt.raw", STEPS, VDD)
+
+
+# DC READINGS
+
+ERRORS_MV = {0: (0.1, -0.05), 1: (-0.2, 0.15), 126: (1.1, -0.9), 127: (2.2, -1.3), 128: (-1.7, 0.6),
+             129: (0.4, 1.9), 191: (-0.3, -0.8), 192: (0.7, 0.2), 254: (-0.6, 1.2), 255: (0.25, -0.35)}
+DC_LOG = (CASES / "study_dc.txt").read_text()
+
+
+# Code 127: REF0 0.9022 V against T128 0.9 V is 2.2 mV, 2.2 / 5.46875 = 0.40229 LSB.
+def test_dc_readings():
+    readings = dc_readings(CASES / "study_dc.txt")
+    assert sorted(readings) == study.DC_CODES
+    assert readings[127]["ref0_lsb"] == pytest.approx(0.40229, abs=1e-5)
+    for code, (ref0, ref1) in ERRORS_MV.items():
+        assert readings[code]["ref0_lsb"] == pytest.approx(ref0 * 1e-3 / LSB, abs=5e-4)
+        assert readings[code]["ref1_lsb"] == pytest.approx(ref1 * 1e-3 / LSB, abs=5e-4)
+
+
+@pytest.mark.parametrize("text", [
+    DC_LOG.replace("code 191 ref0 1.2497 ref1 1.24373 even 1.25 odd 1.24453\n", ""),
+    DC_LOG.replace("ref1 0.906069", "ref1 0.9O6069"),
+    DC_LOG.replace("ref1 0.906069", "ref1 nan"),
+    DC_LOG.replace("even 1.25 odd 1.24453", "even nan odd 1.24453"),
+], ids=["missing_code", "garbled_number", "nan_output", "nan_tap"])
+def test_dc_readings_garbled(tmp_path, text):
+    with pytest.raises(StudyError):
+        dc_readings(write(tmp_path, "dc_tt.log", text))
+
+
+def test_dc_readings_missing(tmp_path):
+    with pytest.raises(StudyError):
+        dc_readings(tmp_path / "dc_tt.log")
+
+
+# WORST
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.3, -0.4], -0.4),
+    ([-0.4, 0.3], -0.4),
+    ([0.4, -0.3], 0.4),
+    ([-0.3, 0.4], 0.4),
+])
+def test_worst(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_empty():
+    with pytest.raises(StudyError):
+        worst([])
+
+
+# ECHOED FIGURES
+
+POWERUP = ("\nCircuit: * dac8 study: VREFH before VDD at tt\n\nNo. of Data Rows : 806\n{}\n"
+           "Note: Simulation executed from .control section \n")
+
+
+def test_echoed(tmp_path):
+    path = write(tmp_path, "powerup_tt.log", POWERUP.format("powerup a 1 b 2"))
+    assert echoed(path, "powerup") == {"a": 1.0, "b": 2.0}
+
+
+# ngspice echoes nothing for a measure that failed, which leaves an odd count.
+@pytest.mark.parametrize("line", [
+    "vrefh a 1 b 2",
+    "powerup a 1 b 2\npowerup a 1 b 2",
+    "powerup a 1 b",
+    "powerup a  b 2",
+    "powerup a 1 b 2x",
+], ids=["no_line", "two_lines", "odd_fields", "failed_measure", "not_a_number"])
+def test_echoed_garbled(tmp_path, line):
+    with pytest.raises(StudyError):
+        echoed(write(tmp_path, "powerup_tt.log", POWERUP.format(line)), "powerup")
+
+
+def test_echoed_nan(tmp_path):
+    path = write(tmp_path, "powerup_tt.log", POWERUP.format("powerup a nan b 2"))
+    with pytest.raises(StudyError):
+        echoed(path, "powerup")
+
+
+def test_echoed_missing(tmp_path):
+    with pytest.raises(StudyError):
+        echoed(tmp_path / "powerup_tt.log", "powerup")
+
+
+# CORNER SUPPLIES
+
+def deck(vdd):
+    return f"* dac8 study: settling\n.lib corners.lib tt\n.param vsup={vdd}\n.temp 85\n\nvdd vdd 0 {{vsup}}\n"
+
+
+def test_corner_supplies(tmp_path):
+    write(tmp_path, "settle_ss_1v62_85c.sp", deck("1.62"))
+    write(tmp_path, "settle_tt.sp", deck("1.8"))
+    write(tmp_path, "dc_tt.sp", deck("1.98"))
+    assert corner_supplies(tmp_path) == {"ss_1v62_85c": 1.62, "tt": 1.8}
+
+
+def test_corner_supplies_no_line(tmp_path):
+    write(tmp_path, "settle_tt.sp", deck("1.8"))
+    write(tmp_path, "settle_ss_lv.sp", deck("1.62").replace(".param vsup=1.62\n", ""))
+    with pytest.raises(StudyError):
+        corner_supplies(tmp_path)
+
+
+def test_corner_supplies_garbled(tmp_path):
+    write(tmp_path, "settle_tt.sp", deck("1.62V"))
+    with pytest.raises(StudyError):
+        corner_supplies(tmp_path)
+
+
+def test_corner_supplies_no_deck(tmp_path):
+    with pytest.raises(StudyError):
+        corner_supplies(tmp_path / "absent")
