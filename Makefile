@@ -10,7 +10,7 @@ LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
 BLOCKS := rstring256
 CONFIGS := rstring256 dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe study clean
+.PHONY: all $(BLOCKS) signoff test recipe study study-settle clean
 
 all: $(BLOCKS)
 
@@ -37,15 +37,23 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # decoder study: the schematic model at every corner and crossing, one thread a run
-STUDY := $(BUILD)/study
+STUDY ?= $(BUILD)/study
+export STUDY_TRANSITIONS STUDY_DC_CODES
+STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp
+STUDY_CORNER ?= ss_lv
 JOBS ?= $(shell nproc)
 study:
 	rm -rf $(STUDY)
 	tclsh benches/study/gen_study.tcl $(STUDY) $(STUDY_SIZES)
-	cd $(STUDY) && ls settle_*.sp dc_*.sp leak_*.sp powerup_*.sp | \
+	cd $(STUDY) && ls $(STUDY_DECKS) | \
 		xargs -P $(JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > $$(basename {} .sp).log 2>&1'
-	$(PYTHON) -m measure.study $(STUDY) > $(STUDY)/report.csv
+	$(PYTHON) -m measure.study $(STUDY) $(STUDY_REPORT) > $(STUDY)/report.csv
 	cat $(STUDY)/report.csv
+
+# one sizing at one corner, e.g. make study-settle STUDY_SIZES="array_wn=2 array_wp=4" STUDY_TRANSITIONS="0 128"
+study-settle:
+	$(MAKE) study STUDY=$(BUILD)/study_$(STUDY_CORNER) STUDY_DECKS=settle_$(STUDY_CORNER).sp \
+		STUDY_REPORT="--settle $(STUDY_CORNER)"
 
 clean:
 	rm -rf $(BUILD)

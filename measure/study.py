@@ -179,13 +179,65 @@ def corner_supplies(folder):
     return supplies
 
 
+def settle_report(folder, corners):
+    folder = Path(folder)
+    steps = read_schedule(folder / "schedule.txt")
+    vdds = corner_supplies(folder)
+    lines = ["corner,transition,ref0_ns,ref1_ns,ref0_offset_lsb,ref1_offset_lsb"]
+    for corner in corners:
+        if corner not in vdds:
+            raise StudyError(f"{folder}: no settle deck for corner {corner}")
+        for row in transitions(folder / f"settle_{corner}.raw", steps, vdds[corner]):
+            lines.append(f"{corner},{row['from']}-{row['to']},{row['ref0_ns']:.1f},{row['ref1_ns']:.1f},"
+                         f"{row['ref0_offset_lsb']:.3f},{row['ref1_offset_lsb']:.3f}")
+    return lines
+
+
 def main(argv):
-    if len(argv) < 2:
-        raise SystemExit("usage: python3 -m measure.study FOLDER [CORNER ...]")
-    lines, summary = report(argv[1], argv[2:] or CORNERS)
+    arguments = argv[1:]
+    settle_only = "--settle" in arguments
+    arguments = [argument for argument in arguments if argument != "--settle"]
+    if not arguments:
+        raise SystemExit("usage: python3 -m measure.study FOLDER [--settle] [CORNER ...]")
+    folder, corners = arguments[0], arguments[1:] or CORNERS
+    if settle_only:
+        print("\n".join(settle_report(folder, corners)))
+        return
+    lines, summary = report(folder, corners)
     print("\n".join(lines))
     print()
     print("\n".join(summary))
+    print()
+    print("\n".join(extras(folder)))
+
+
+# leakage of each off p-switch and the power-up figures
+def extras(folder):
+    folder = Path(folder)
+    lines = ["corner,device,leak_na"]
+    pattern = re.compile(r"^leak (\S+) w=(\S+) l=(\S+) (\S+)$")
+    for path in sorted(folder.glob("leak_*.log")):
+        found = [pattern.match(line) for line in path.read_text().splitlines()]
+        found = [match for match in found if match]
+        if not found:
+            raise StudyError(f"{path}: no leakage line")
+        for match in found:
+            try:
+                current = float(match.group(4))
+            except ValueError as error:
+                raise StudyError(f"{path}: bad leakage value {match.group(4)}") from error
+            lines.append(f"{path.stem[len('leak_'):]},{match.group(1)} w={match.group(2)} l={match.group(3)},"
+                         f"{abs(current) * 1e9:.3g}")
+    lines.append("")
+    lines.append("corner,vrefh_ua_before,vrefh_ua_peak,vdd_before,vrefh_ua_after")
+    for path in sorted(folder.glob("powerup_*.log")):
+        figures = echoed(path, "powerup")
+        missing = {"vrefh_ua_before", "vrefh_ua_peak", "vdd_before", "vrefh_ua_after"} - set(figures)
+        if missing:
+            raise StudyError(f"{path}: no {', '.join(sorted(missing))}")
+        lines.append(f"{path.stem[len('powerup_'):]},{figures['vrefh_ua_before']:.1f},{figures['vrefh_ua_peak']:.1f},"
+                     f"{figures['vdd_before']:.3f},{figures['vrefh_ua_after']:.1f}")
+    return lines
 
 
 if __name__ == "__main__":

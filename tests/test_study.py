@@ -309,3 +309,34 @@ def test_corner_supplies_garbled(tmp_path):
 def test_corner_supplies_no_deck(tmp_path):
     with pytest.raises(StudyError):
         corner_supplies(tmp_path / "absent")
+
+
+# LEAKAGE AND POWER-UP
+
+def write_extras(folder, leak, powerup):
+    (folder / "leak_ff_lv.log").write_text(leak)
+    (folder / "powerup_tt.log").write_text(powerup)
+    return folder
+
+
+LEAK_LOG = "Circuit: * off p-switch\nleak array w=6.0 l=0.35 -3.53329E-07\nleak root w=30.0 l=1.0 -1.41169E-08\n"
+POWERUP_LOG = "noise\npowerup vrefh_ua_before 41.5 vrefh_ua_peak 60.25 vdd_before 0.93 vrefh_ua_after 28.8\n"
+
+
+def test_extras(tmp_path):
+    lines = study.extras(write_extras(tmp_path, LEAK_LOG, POWERUP_LOG))
+    assert "ff_lv,array w=6.0 l=0.35,353" in lines
+    assert "ff_lv,root w=30.0 l=1.0,14.1" in lines
+    assert "tt,41.5,60.2,0.930,28.8" in lines or "tt,41.5,60.3,0.930,28.8" in lines
+
+
+@pytest.mark.parametrize("leak, powerup", [
+    ("Circuit: * off p-switch\n", POWERUP_LOG),
+    ("leak array w=6.0 l=0.35 -3.5E-07x\n", POWERUP_LOG),
+    (LEAK_LOG, "powerup vrefh_ua_before nan vrefh_ua_peak 1 vdd_before 0.9 vrefh_ua_after 1\n"),
+    (LEAK_LOG, "powerup vrefh_ua_before  vrefh_ua_peak 1 vdd_before 0.9 vrefh_ua_after 1\n"),
+    (LEAK_LOG, "powerup vrefh_ua_before 1 vdd_before 0.9 vrefh_ua_after 1\n"),
+], ids=["no_leak_line", "garbled_leak", "nan_powerup", "failed_measure", "missing_peak"])
+def test_extras_garbled(tmp_path, leak, powerup):
+    with pytest.raises(StudyError):
+        study.extras(write_extras(tmp_path, leak, powerup))

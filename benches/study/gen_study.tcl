@@ -14,6 +14,7 @@ array set size {
     shared_driver_wn 4.0   shared_driver_wp 8.0
     bit_driver_wn 2.0   bit_driver_wp 4.0
     tap_ff 4   node_ff 15   shared_wire_ff 200
+    fold 1
     segment_ns 500   park_ns 250
 }
 
@@ -22,13 +23,15 @@ if {$out eq ""} {
     puts stderr "usage: tclsh gen_study.tcl OUTDIR \[name=value ...\]"
     exit 2
 }
+# plain decimals only; device sizes above zero, the second switch's 0 meaning "as the first"
 foreach setting [lrange $argv 1 end] {
-    if {![regexp {^(\w+)=(\S+)$} $setting -> key value] || ![info exists size($key)]
-            || ![string is double -strict $value]} {
+    if {![regexp {^(\w+)=([0-9]+(\.[0-9]+)?)$} $setting -> key value] || ![info exists size($key)]
+            || ([regexp {_(wn|wp|lp)$} $key] && ![string match second_* $key] && $value <= 0)
+            || ($key eq "top_row" && ![regexp {^[0-9]+$} $value])} {
         puts stderr "gen_study: bad setting '$setting' (known: [lsort [array names size]])"
         exit 2
     }
-    set size($key) $value
+    set size($key) [expr {$value + 0.0}]
 }
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "gen_study: PDK_ROOT is not set"
@@ -78,15 +81,32 @@ proc corner_library {corners} {
 
 # DAC MODEL
 # Source and drain 0.29 um long, as a contacted diffusion is drawn; without them the
-# model leaves out half of a switch's junction capacitance.
-proc diffusion {w} {
+# model leaves out half of a switch's junction capacitance. A folded switch is two fingers
+# with terminal a on the shared middle diffusion, which halves that side's junction.
+proc diffusion {w side} {
     set length 0.29
-    format "ad=%.4g as=%.4g pd=%.4g ps=%.4g" [expr {$w * $length}] [expr {$w * $length}] \
-        [expr {2 * ($w + $length)}] [expr {2 * ($w + $length)}]
+    set area [expr {$w * $length}]
+    set perimeter [expr {2 * ($w + $length)}]
+    if {$side eq "half"} {
+        set area [expr {$area / 2}]
+        set perimeter [expr {$perimeter / 2}]
+    }
+    format "%.4g %.4g" $area $perimeter
 }
 
-proc tgate {name a b gate gate_bar wn wp lp} {
-    return "xn$name $a $gate $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15 [diffusion $wn]\nxp$name $a $gate_bar $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp [diffusion $wp]\n"
+proc tgate {name a b gate gate_bar wn wp lp {fold none}} {
+    set text ""
+    foreach device {n p} w [list $wn $wp] gate_net [list $gate $gate_bar] {
+        lassign [diffusion $w [expr {$fold eq "a" ? "half" : "full"}]] area_a perimeter_a
+        lassign [diffusion $w [expr {$fold eq "b" ? "half" : "full"}]] area_b perimeter_b
+        if {$device eq "n"} {
+            append text "xn$name $a $gate_net $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15"
+        } else {
+            append text "xp$name $a $gate_net $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp"
+        }
+        append text " ad=$area_a pd=$perimeter_a as=$area_b ps=$perimeter_b\n"
+    }
+    return $text
 }
 
 # inverter from a logic node to a gate line, with the line's wire
@@ -174,16 +194,18 @@ proc dac_core {} {
         # the second switch of each chain may be wider; 0 takes the first switch's width
         set wn2 [expr {$size(second_wn) > 0 ? $size(second_wn) : $wn}]
         set wp2 [expr {$size(second_wp) > 0 ? $size(second_wp) : $wp}]
+        set fold_first [expr {$size(fold) ? "a" : "none"}]
+        set fold_second [expr {$size(fold) ? "b" : "none"}]
         set base [expr {8 * $r}]
         foreach {local line second} {1 na nb 3 na b 5 a nb 7 a b} {
             set second_bar [dict get {b nb nb b} $second]
-            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
-            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn2 $wp2 $lp]
+            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp $fold_first]
+            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn2 $wp2 $lp $fold_second]
         }
         foreach {local line second} {0 a0 ns 2 a0 s 4 a1 ns 6 a1 s 8 a2 ns} {
             set second_bar [dict get {s ns ns s} $second]
-            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp]
-            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp]
+            append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp $fold_first]
+            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp $fold_second]
         }
         append text "ce$r e$r 0 $size(node_ff)f\nco$r o$r 0 $size(node_ff)f\n"
     }
@@ -347,7 +369,11 @@ proc powerup_deck {corner vdd temp} {
     append text "vclose close 0 pwl(0 0 4.9u 0 4.91u 1)\nrfloat vdd 0 10k\n"
     append text [drivers tie {255 1000 0}]
     append text [dac_core]
-    append text "\n.control\ntran 10n 8u\nmeas tran vrefh_ua_before avg par('-i(vrefh)*1e6') from=3u to=4.8u\nmeas tran vdd_before avg v(vdd) from=3u to=4.8u\nmeas tran vrefh_ua_after avg par('-i(vrefh)*1e6') from=7u to=8u\necho \"powerup vrefh_ua_before \$&vrefh_ua_before vdd_before \$&vdd_before vrefh_ua_after \$&vrefh_ua_after\"\n.endc\n.end\n"
+    append text "\n.control\ntran 10n 8u\n"
+    append text "meas tran current_before avg i(vrefh) from=3u to=4.8u\nmeas tran current_peak min i(vrefh) from=1u to=4.9u\n"
+    append text "meas tran vdd_before avg v(vdd) from=3u to=4.8u\nmeas tran current_after avg i(vrefh) from=7u to=8u\n"
+    append text "let before = -current_before * 1e6\nlet peak = -current_peak * 1e6\nlet after = -current_after * 1e6\n"
+    append text "echo \"powerup vrefh_ua_before \$&before vrefh_ua_peak \$&peak vdd_before \$&vdd_before vrefh_ua_after \$&after\"\n.endc\n.end\n"
     return $text
 }
 

@@ -1,0 +1,384 @@
+import os
+import re
+import shutil
+import subprocess
+from collections import defaultdict, namedtuple
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "benches/study/gen_study.tcl"
+CODES = range(256)
+SUPPLIES = {"0", "vdd"}
+TAP = re.compile(r"t(\d+)")
+FET = re.compile(r"sky130_fd_pr__([np])fet\w*")
+ALTER = re.compile(r"alter (\S+) dc = (\S+)")
+ECHO = re.compile(r'echo "code (\d+) .*\beven \$&v\((t\d+)\) odd \$&v\((t\d+)\)"')
+
+Fault = namedtuple("Fault", "code subject text")
+Model = namedtuple("Model", "supply devices sources wires blocks echoes")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# GENERATOR
+
+def generate(*arguments, cwd, codes=None, environment=None):
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh is not on PATH")
+    environment = dict(os.environ if environment is None else environment)
+    if codes is not None:
+        environment["STUDY_DC_CODES"] = " ".join(str(code) for code in codes)
+    return subprocess.run(["tclsh", str(GENERATOR), *(str(argument) for argument in arguments)],
+                          cwd=cwd, env=environment, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    work = tmp_path_factory.mktemp("study")
+    result = generate(work / "decks", cwd=work, codes=CODES)
+    assert result.returncode == 0, result.stderr
+    return work / "decks"
+
+
+@pytest.fixture(scope="module")
+def deck_tt(decks):
+    return (decks / "dc_tt.sp").read_text()
+
+
+# MODEL READER
+
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise ModelError(f"{what}: '{text}' is not a number") from None
+
+
+def read_deck(text):
+    body, separator, control = text.lower().partition("\n.control\n")
+    if not separator:
+        raise ModelError("no .control section")
+    supply = re.search(r"^\.param\s.*?\bvsup=(\S+)", body, re.M)
+    if not supply:
+        raise ModelError("no .param vsup=")
+    supply = number(supply.group(1), "vsup")
+    if supply <= 0:
+        raise ModelError(f"vsup={supply} is not a supply")
+
+    devices = {"n": {}, "p": {}}
+    sources = {}
+    wires = []
+
+    # switches, gate lines, wires
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        name = fields[0]
+        fet = FET.fullmatch(fields[5]) if name.startswith("x") and len(fields) > 5 else None
+        if fet:
+            kind = fet.group(1)
+            if name[1] != kind:
+                raise ModelError(f"{name} is a {kind}fet")
+            if name[2:] in devices[kind]:
+                raise ModelError(f"{name} twice")
+            devices[kind][name[2:]] = tuple(fields[1:4])
+        elif name.startswith("v") and len(fields) == 5 and fields[3] == "dc":
+            if fields[2] != "0":
+                raise ModelError(f"gate line source {name} is not to ground")
+            sources[name] = fields[1]
+        elif name.startswith("v") and len(fields) == 4:
+            try:
+                zero = float(fields[3]) == 0
+            except ValueError:
+                zero = False
+            if zero:
+                wires.append((fields[1], fields[2]))
+    if not devices["n"] and not devices["p"]:
+        raise ModelError("no switches")
+
+    # code blocks
+    blocks = {}
+    echoes = {}
+    block = {}
+    measured = None
+    for line in control.splitlines():
+        line = line.strip()
+        if line.startswith("alter"):
+            alter = ALTER.fullmatch(line)
+            if not alter:
+                raise ModelError(f"garbled '{line}'")
+            source, value = alter.groups()
+            if source not in sources:
+                raise ModelError(f"alter of unknown source {source}")
+            block[source] = number(value, source)
+        elif line == "op":
+            measured, block = block, {}
+        elif line.startswith('echo "code'):
+            echo = ECHO.fullmatch(line)
+            if not echo:
+                raise ModelError(f"garbled '{line}'")
+            code = int(echo.group(1))
+            if measured is None:
+                raise ModelError(f"code {code} has no op")
+            if code in blocks:
+                raise ModelError(f"code {code} twice")
+            blocks[code] = measured
+            echoes[code] = echo.group(2, 3)
+            measured = None
+    if not blocks:
+        raise ModelError("no codes")
+    return Model(supply, devices, sources, wires, blocks, echoes)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no deck")
+    return read_deck(path.read_text())
+
+
+# MODEL CHECK
+
+def walk(adjacency, start):
+    reached = {start}
+    frontier = [start]
+    while frontier:
+        node = frontier.pop()
+        for neighbour in adjacency[node]:
+            if neighbour not in reached:
+                reached.add(neighbour)
+                frontier.append(neighbour)
+    return reached
+
+
+def tap_order(node):
+    return int(node[1:])
+
+
+def check(model):
+    faults = []
+    n_devices, p_devices = model.devices["n"], model.devices["p"]
+    for switch in sorted(n_devices.keys() - p_devices.keys()):
+        faults.append(Fault(None, switch, "n device without its p device"))
+    for switch in sorted(p_devices.keys() - n_devices.keys()):
+        faults.append(Fault(None, switch, "p device without its n device"))
+    pairs = sorted(n_devices.keys() & p_devices.keys())
+    for switch in pairs:
+        n_a, _, n_b = n_devices[switch]
+        p_a, _, p_b = p_devices[switch]
+        if {n_a, n_b} != {p_a, p_b}:
+            faults.append(Fault(None, switch, f"n device joins {n_a} {n_b}, p device {p_a} {p_b}"))
+
+    source_of = {net: source for source, net in model.sources.items()}
+    for kind, devices in model.devices.items():
+        for switch, (_, gate, _) in devices.items():
+            if gate not in source_of:
+                raise ModelError(f"gate {gate} of x{kind}{switch} has no gate line source")
+
+    for code in sorted(model.blocks):
+        levels = model.blocks[code]
+        missing = sorted(model.sources.keys() - levels.keys())
+        for source in missing:
+            faults.append(Fault(code, source, "gate line not set"))
+        if missing:
+            continue
+        high = {model.sources[source]: level > model.supply / 2 for source, level in levels.items()}
+
+        for switch in pairs:
+            n_gate, p_gate = n_devices[switch][1], p_devices[switch][1]
+            if high[n_gate] == high[p_gate]:
+                state = "high" if high[n_gate] else "low"
+                faults.append(Fault(code, switch, f"n-gate {n_gate} and p-gate {p_gate} both {state}"))
+
+        adjacency = defaultdict(list)
+        for a, b in model.wires:
+            adjacency[a].append(b)
+            adjacency[b].append(a)
+        for kind, devices in model.devices.items():
+            for a, gate, b in devices.values():
+                if high[gate] == (kind == "n"):
+                    adjacency[a].append(b)
+                    adjacency[b].append(a)
+
+        for output, expected in (("ref0", f"t{code + (code & 1)}"), ("ref1", f"t{code | 1}")):
+            reached = walk(adjacency, output)
+            taps = sorted((node for node in reached if TAP.fullmatch(node)), key=tap_order)
+            supplies = sorted(reached & SUPPLIES)
+            if taps != [expected] or supplies:
+                found = " ".join(taps + supplies) or "nothing"
+                faults.append(Fault(code, output, f"reaches {found}, not {expected} alone"))
+    return faults
+
+
+def summary(faults, shown=20):
+    lines = [f"code {fault.code} {fault.subject}: {fault.text}" for fault in faults[:shown]]
+    if len(faults) > shown:
+        lines.append(f"... {len(faults) - shown} more")
+    return "\n".join(lines)
+
+
+# GENERATED MODEL
+
+def test_dc_model_selects_the_function_taps(deck_tt):
+    model = read_deck(deck_tt)
+    assert sorted(model.blocks) == list(CODES)
+    assert model.supply == pytest.approx(1.8)
+    faults = check(model)
+    assert not faults, summary(faults)
+
+
+def test_dc_models_of_all_corners(decks):
+    paths = sorted(decks.glob("dc_*.sp"))
+    assert len(paths) > 1
+    for path in paths:
+        model = load(path)
+        assert sorted(model.blocks) == list(CODES), path.name
+        faults = check(model)
+        assert not faults, f"{path.name}\n{summary(faults)}"
+
+
+def test_dc_echo_names_the_function_taps(deck_tt):
+    echoes = read_deck(deck_tt).echoes
+    for code in CODES:
+        assert echoes[code] == (f"t{code + (code & 1)}", f"t{code | 1}"), code
+
+
+# GENERATOR REFUSALS
+
+@pytest.mark.parametrize("setting", ["nokit_size=3", "array_wn=abc", "array_wn", "=3"])
+def test_generator_refuses_bad_setting(tmp_path, setting):
+    result = generate(tmp_path / "out", setting, cwd=tmp_path)
+    assert result.returncode != 0
+    assert f"bad setting '{setting}'" in result.stderr
+    assert not (tmp_path / "out" / "dc_tt.sp").exists()
+
+
+@pytest.mark.parametrize("setting", ["array_wn=-3", "array_wn=Inf", "array_wn=0x10", "array_wn=nan"])
+def test_generator_refuses_size_that_is_no_size(tmp_path, setting):
+    result = generate(tmp_path / "out", setting, cwd=tmp_path)
+    assert result.returncode != 0
+    assert f"bad setting '{setting}'" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_generator_needs_outdir(tmp_path):
+    result = generate(cwd=tmp_path)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_generator_needs_kit(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = generate(tmp_path / "out", cwd=tmp_path, environment=environment)
+    assert result.returncode != 0
+    assert "PDK_ROOT" in result.stderr
+    assert not (tmp_path / "out" / "dc_tt.sp").exists()
+
+
+# PLANTED FAULTS
+
+def edit(text, pattern, replacement, count=1):
+    edited, made = re.subn(pattern, replacement, text, flags=re.M)
+    assert made == count, f"'{pattern}' matched {made} times"
+    return edited
+
+
+def gate(text, element):
+    line = re.search(rf"^{element} \S+ (\S+) ", text, re.M)
+    assert line, element
+    return line.group(1)
+
+
+def set_gate(text, element, net):
+    return edit(text, rf"^({element} \S+ )\S+", rf"\g<1>{net}")
+
+
+def faulty(faults):
+    return {(fault.code, fault.subject) for fault in faults}
+
+
+def test_swapped_gates_of_a_first_switch(deck_tt):
+    n_gate, p_gate = gate(deck_tt, "xn5_1a"), gate(deck_tt, "xp5_1a")
+    assert (n_gate, p_gate) == ("gnna_5", "gpna_5")
+    text = set_gate(set_gate(deck_tt, "xn5_1a", p_gate), "xp5_1a", n_gate)
+    # Still complementary, so only the walk sees it: t41 is cut off when row 5 selects it and
+    # joined to REF1 when row 5 selects t45.
+    assert faulty(check(read_deck(text))) == {(40, "ref1"), (41, "ref1"), (44, "ref1"), (45, "ref1")}
+
+
+def test_dropped_switch_is_an_open(deck_tt):
+    text = edit(deck_tt, r"^x[np]12_4a .*\n", "", count=2)
+    faults = check(read_deck(text))
+    assert faulty(faults) == {(99, "ref0"), (100, "ref0")}
+    assert all(fault.text == "reaches nothing, not t100 alone" for fault in faults)
+
+
+def test_dropped_tree_switch_is_an_open(deck_tt):
+    text = edit(deck_tt, r"^x[np]oroot_7_0h .*\n", "", count=2)
+    faults = check(read_deck(text))
+    assert faulty(faults) == {(code, "ref1") for code in range(128, 256)}
+
+
+def test_dropped_device_is_unpaired(deck_tt):
+    text = edit(deck_tt, r"^xp12_4a .*\n", "")
+    assert check(read_deck(text)) == [Fault(None, "12_4a", "n device without its p device")]
+
+
+def test_gates_not_complementary(deck_tt):
+    text = set_gate(deck_tt, "xp3_0a", gate(deck_tt, "xn3_0a"))
+    faults = faulty(check(read_deck(text)))
+    assert {code for code, subject in faults if subject == "3_0a"} == set(CODES)
+    assert faults - {(code, "3_0a") for code in CODES} == {(27, "ref0"), (28, "ref0"), (31, "ref0")}
+
+
+def test_tap_joined_to_supply(deck_tt):
+    text = edit(deck_tt, r"^\.control$", "vplant t41 vdd 0\n.control")
+    faults = check(read_deck(text))
+    assert faulty(faults) == {(40, "ref1"), (41, "ref1")}
+    assert faults[0].text == "reaches t41 vdd, not t41 alone"
+
+
+def test_gate_line_not_set(deck_tt):
+    start = deck_tt.index('echo "code 6 ')
+    line = deck_tt.index("alter vgs dc = ", start)
+    text = deck_tt[:line] + deck_tt[deck_tt.index("\n", line) + 1:]
+    assert check(read_deck(text)) == [Fault(7, "vgs", "gate line not set")]
+
+
+# GARBLED DECKS
+
+def test_missing_deck(tmp_path):
+    with pytest.raises(ModelError):
+        load(tmp_path / "dc_tt.sp")
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"^\.control$", ".ctrl"),
+    (r"^\.param vsup=.*$", ".param vdd=1.8"),
+    (r"^\.param vsup=.*$", ".param vsup=high"),
+    (r"^alter vgs dc = 0\.0$", "alter vgs dc = low"),
+    (r"^alter vgs dc = 0\.0$", "alter vgz dc = 0.0"),
+    (r"^op$", "tran 1n 1u"),
+    (r'^echo "code 7 ', 'echo "code 6 '),
+    (r"^(xn5_1a \S+ )gnna_5 ", r"\g<1>nonet "),
+], ids=["no_control", "no_vsup", "word_vsup", "word_level", "unknown_source", "no_op",
+        "code_twice", "gate_without_source"])
+def test_garbled_deck(deck_tt, pattern, replacement):
+    made = len(re.findall(pattern, deck_tt, re.M))
+    assert made >= 1, pattern
+    text = edit(deck_tt, pattern, replacement, count=made)
+    with pytest.raises(ModelError):
+        check(read_deck(text))
+
+
+def test_no_switches(deck_tt):
+    text = edit(deck_tt, r"^x[np]\S+ .*\n", "", count=len(re.findall(r"^x[np]\S+ ", deck_tt, re.M)))
+    with pytest.raises(ModelError):
+        read_deck(text)

@@ -10,8 +10,11 @@ The first release holds two blocks:
   taps on REF0 and REF1;
 - rom16x8, a 16-word by 8-bit contact-programmed NOR ROM with its read path.
 
-Today the library draws the unit poly resistor, the guard ring and the folded resistor string.
-The block `rstring256` is dac8's string alone, and it is signed off on its own.
+Today the library draws the unit poly resistor, the guard ring, the folded resistor string,
+the transmission gate and the decoder's array stage. The block `rstring256` is dac8's string
+alone, and `dacrow` is one row of it with its 18 switches and its decoder row; each is signed
+off on its own. `aca::sizing` counts the switches of array and tree decoders, by formula and
+from a generated netlist.
 
 ## Set-up and use
 
@@ -30,6 +33,11 @@ While working:
     make rstring256     # build/gds, build/mag and build/netlist from blocks/rstring256.tcl
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
+    make study          # the decoder study: dac8's schematic model at every corner and crossing
+
+The decoder study (doc/decoder_study.rst) takes about an hour of CPU time; `make
+study-settle STUDY_SIZES="array_wn=4 array_wp=8" STUDY_TRANSITIONS="0 128"` runs one sizing at
+ss_lv in a few minutes.
 
 Every Magic run is `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 acatap.tcl RECIPE.tcl`. acatap.tcl loads the library and runs the recipes inside one catch, so an
