@@ -7,10 +7,10 @@ PYTHON ?= python3
 BUILD ?= build
 BLOCKS_DIR ?= blocks
 LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
-BLOCKS := rstring256
-CONFIGS := rstring256 dac8 rom16x8
+BLOCKS := rstring256 dacrow
+CONFIGS := rstring256 dacrow dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe study study-settle clean
+.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci clean
 
 all: $(BLOCKS)
 
@@ -39,7 +39,7 @@ test:
 # decoder study: the schematic model at every corner and crossing, one thread a run
 STUDY ?= $(BUILD)/study
 export STUDY_TRANSITIONS STUDY_DC_CODES
-STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp
+STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp floor_*.sp
 STUDY_CORNER ?= ss_lv
 JOBS ?= $(shell nproc)
 study:
@@ -54,6 +54,11 @@ study:
 study-settle:
 	$(MAKE) study STUDY=$(BUILD)/study_$(STUDY_CORNER) STUDY_DECKS=settle_$(STUDY_CORNER).sp \
 		STUDY_REPORT="--settle $(STUDY_CORNER)"
+
+# the reduced study that CI runs: leakage at ff_lv and the step 0 to 128 at ss_lv
+study-ci:
+	$(MAKE) study STUDY=$(BUILD)/study_ci STUDY_TRANSITIONS="0 128" STUDY_DECKS="dc_ff_lv.sp settle_ss_lv.sp" \
+		STUDY_REPORT=--ci
 
 clean:
 	rm -rf $(BUILD)

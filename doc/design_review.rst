@@ -98,3 +98,44 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        The area estimate is 45,000 um2.
      - rstring256 is built at l = 2 um (doc/rstring256.rst, area 19,900 um2 from its
        signoff run). The half_length_unit fault is not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three cases. Nothing was
+simulated for them at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - what was done
+     - covered by
+   * - 1
+     - CI runs short forms of the benches, and nothing says what a short form leaves out. A
+       dc sweep that skips a row with a leaky switch, or a settle list without one of its
+       transitions, lets a row for all codes pass on a subset.
+     - Every bench that feeds a signoff row runs all 256 codes and every listed transition,
+       in CI as well. Time is saved by solver settings and by one sweep or one chained
+       transient a run, never by fewer codes. Short forms belong to developer targets only.
+     - Not covered yet: the dc and settle benches of dac8 are not built. The rule stands in
+       the pending rows of inl, dnl, monotonic and settling.
+   * - 2
+     - The settling list's large falling steps all end at T0 or T1, where the string's
+       resistance is almost nil, and its top-group steps end at 1.6 V, the easiest point
+       for the l = 1 um p-devices. 255 to 112 needs more time constants than 0 to 128.
+     - The study's chained transient adds 255 to 112, 255 to 116, 0 to 140 and 0 to 200,
+       and reports the slowest step at each corner.
+     - The decoder study (doc/decoder_study.rst). The settle bench of dac8 will take the
+       list from there; its pending row says so.
+   * - 3
+     - DNL does not say which readings form a step. With an error common to both outputs
+       at one code (both lifted 0.4 LSB at code 127), the step within each code stays
+       1 LSB and DNL reads 0, while the real step from 127 to 128 is 0.6 LSB.
+     - DNL and monotonic are judged over three sets of steps: the lower output between
+       codes, the upper output between codes, and upper minus lower within each code. A
+       tap's two readings are never averaged.
+     - measure/dac.py, with tests/test_dac.py, which plants that common shift. The dc
+       bench that will call it is not built yet.

@@ -43,6 +43,28 @@ namespace eval aca {
         npc_cont         0.10
     }
 
+    # switch array, decoder row and logic leaves
+    array set rule {
+        via1_area        0.26
+        via1_surround    0.03
+        via2_area        0.28
+        via2_m2_end      0.045
+        via2_m3_side     0.025
+        met2_track       0.28
+        met2_space       0.14
+        met3_space       0.30
+        nwell_space      1.27
+        tap_to_nwell     0.13
+        ptap_height      0.80
+        tap_implant      0.125
+        ptap_to_fet      0.20
+        logic_track      0.42
+        logic_wn         0.42
+        logic_wp         0.84
+        slot_gap         0.06
+        string_to_tap    0.50
+    }
+
     # high-resistance poly widths by device suffix
     variable res_width
     array set res_width {

@@ -137,9 +137,10 @@ proc aca::sizing_netlist {path} {
     if {[dict exists $cells ""]} {
         set top ""
     } else {
+        # a switch's own subcircuit is counted where it is placed, never as a top cell
         set placed [concat {*}[lmap name $defined {dict get $cells $name children}]]
         set tops [lmap name $defined {
-            if {$name in $placed} continue
+            if {$name in $placed || [string match aca_tgate* $name]} continue
             set name
         }]
         if {[llength $tops] != 1} {

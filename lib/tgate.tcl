@@ -28,7 +28,7 @@ proc aca::tgate {args} {
     # widths, a finger at a time
     foreach {option value model} [list wn $wn $nmodel wp $wp $pmodel] {
         aca::tgate_length $option $value
-        set finger [expr {$value / $fingers}]
+        set finger [expr {double($value) / $fingers}]
         if {$fingers == 1} {
             set what "-$option $value um"
         } else {
@@ -63,8 +63,8 @@ proc aca::tgate {args} {
 
     # Finger k lies between S/D strips k and k + 1, and the strips alternate A, B, A.
     set lines {}
-    set finger_wn [aca::tgate_number [expr {$wn / $fingers}]]
-    set finger_wp [aca::tgate_number [expr {$wp / $fingers}]]
+    set finger_wn [aca::tgate_number [expr {double($wn) / $fingers}]]
+    set finger_wp [aca::tgate_number [expr {double($wp) / $fingers}]]
     for {set k 0} {$k < $fingers} {incr k} {
         lassign [expr {$k % 2 ? {B A} : {A B}}] left right
         lappend lines "XN$k $left G $right VSS $nmodel w=$finger_wn l=[aca::tgate_number $l]"

@@ -193,8 +193,28 @@ def settle_report(folder, corners):
     return lines
 
 
+LEAK_TARGET_LSB = 0.1
+
+
+def ci_check(folder, leak_corner="ff_lv", settle_corner="ss_lv"):
+    """The reduced study of CI: the leakage error at ff_lv against the study's target, and
+    the settling at ss_lv, printed. Returns the lines and whether the target holds."""
+    folder = Path(folder)
+    readings = dc_readings(folder / f"dc_{leak_corner}.log")
+    leak = worst(value for reading in readings.values() for value in reading.values())
+    lines = settle_report(folder, [settle_corner])
+    lines.append(f"leak_lsb_{leak_corner} = {leak:.4f} (target {LEAK_TARGET_LSB})")
+    return lines, abs(leak) <= LEAK_TARGET_LSB
+
+
 def main(argv):
     arguments = argv[1:]
+    if arguments[:1] == ["--ci"] and len(arguments) == 2:
+        lines, held = ci_check(arguments[1])
+        print("\n".join(lines))
+        if not held:
+            raise SystemExit("study: the leakage error is over its target")
+        return
     settle_only = "--settle" in arguments
     arguments = [argument for argument in arguments if argument != "--settle"]
     if not arguments:
@@ -228,6 +248,13 @@ def extras(folder):
                 raise StudyError(f"{path}: bad leakage value {match.group(4)}") from error
             lines.append(f"{path.stem[len('leak_'):]},{match.group(1)} w={match.group(2)} l={match.group(3)},"
                          f"{abs(current) * 1e9:.3g}")
+    lines.append("")
+    lines.append("tap_ff,switch_ohm,floor_settle_ns")
+    for path in sorted(folder.glob("floor_*.log")):
+        figures = echoed(path, "floor")
+        if "settle_ns" not in figures:
+            raise StudyError(f"{path}: no settle_ns")
+        lines.append(f"{figures['tap_ff']:g},{figures['switch_ohm']:g},{figures['settle_ns']:.1f}")
     lines.append("")
     lines.append("corner,vrefh_ua_before,vrefh_ua_peak,vdd_before,vrefh_ua_after")
     for path in sorted(folder.glob("powerup_*.log")):

@@ -340,3 +340,34 @@ def test_extras(tmp_path):
 def test_extras_garbled(tmp_path, leak, powerup):
     with pytest.raises(StudyError):
         study.extras(write_extras(tmp_path, leak, powerup))
+
+
+def test_extras_floor(tmp_path):
+    write_extras(tmp_path, LEAK_LOG, POWERUP_LOG)
+    (tmp_path / "floor_4f_100.log").write_text("floor tap_ff 4 switch_ohm 100 settle_ns 127.1 final 0.9\n")
+    assert "4,100,127.1" in study.extras(tmp_path)
+    (tmp_path / "floor_4f_100.log").write_text("floor tap_ff 4 switch_ohm 100 settle_ns  final 0.9\n")
+    with pytest.raises(StudyError):
+        study.extras(tmp_path)
+
+
+# CI CHECK
+
+@pytest.mark.parametrize("error_mv, held", [(0.54, True), (0.55, False), (-0.55, False), (-0.54, True)])
+def test_ci_leak_target(tmp_path, monkeypatch, error_mv, held):
+    lines = []
+    for code in study.DC_CODES:
+        even, odd = code_taps(code)
+        ref0 = 0.2 + even * LSB + (error_mv * 1e-3 if code == 255 else 0)
+        ref1 = 0.2 + odd * LSB
+        lines.append(f"code {code} ref0 {ref0:.7f} ref1 {ref1:.7f} even {0.2 + even * LSB:.7f} odd {0.2 + odd * LSB:.7f}")
+    (tmp_path / "dc_ff_lv.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(study, "settle_report", lambda folder, corners: ["corner,transition"])
+    result, ok = study.ci_check(tmp_path)
+    assert ok is held
+    assert result[-1].startswith(f"leak_lsb_ff_lv = {error_mv * 1e-3 / LSB:.4f}")
+
+
+def test_ci_needs_dc_log(tmp_path):
+    with pytest.raises(StudyError):
+        study.ci_check(tmp_path)

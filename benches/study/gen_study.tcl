@@ -287,11 +287,11 @@ proc tree {textName nodes bits prefix sizes} {
 # BENCHES
 set lsb [expr {1.4 / 256}]
 set transitions {0 255  255 0  0 128  128 0  127 128  63 64  191 192  255 112  255 116  0 140  0 200}
-if {[info exists ::env(STUDY_TRANSITIONS)]} {
+if {[info exists ::env(STUDY_TRANSITIONS)] && $::env(STUDY_TRANSITIONS) ne ""} {
     set transitions $::env(STUDY_TRANSITIONS)
 }
 set dc_codes {0 1 126 127 128 129 191 192 254 255}
-if {[info exists ::env(STUDY_DC_CODES)]} {
+if {[info exists ::env(STUDY_DC_CODES)] && $::env(STUDY_DC_CODES) ne ""} {
     set dc_codes $::env(STUDY_DC_CODES)
 }
 
@@ -332,6 +332,9 @@ proc settle_deck {corner vdd temp steps} {
     }
     append text [drivers pwl $steps $vdd]
     append text [dac_core]
+
+    # only the written vectors are kept: all of them take gigabytes over the chain
+    append text ".save v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n"
     append text "\n.control\ntran 0.5n [expr {$time}]n\nset filetype = ascii\nwrite settle_$corner.raw v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n.endc\n.end\n"
     return $text
 }
@@ -395,7 +398,30 @@ proc leak_deck {corner vdd temp} {
     return $text
 }
 
+# The string alone at ss_lv, its tap 128 joined to both loads through one resistor in place
+# of the decoder: the floor that no switch sizing can beat. With no tap capacitance it is a
+# plain RC, which the hand calculation checks.
+proc floor_deck {tap_ff switch_ohm} {
+    set text "* dac8 study: string floor, $tap_ff fF a tap, $switch_ohm ohm\n.lib corners.lib ss_lv\n.temp -40\n\n"
+    append text "vrefl t0 0 0.2\nvrefh t256 0 1.6\n"
+    for {set k 0} {$k < 256} {incr k} {
+        append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=2\n"
+        if {$k > 0 && $tap_ff > 0} {
+            append text "ct$k t$k 0 ${tap_ff}f\n"
+        }
+    }
+    append text "rswitch t128 ref $switch_ohm\ncload ref 0 1p\n.ic v(ref)=0.2\n"
+    append text "\n.control\ntran 0.2n 600n uic\nlet final = v(ref)\[length(v(ref)) - 1\]\n"
+    append text "meas tran settle when v(ref)=\{final - 1.4/512\} cross=last\n"
+    append text "let settle_ns = settle * 1e9\n"
+    append text "echo \"floor tap_ff $tap_ff switch_ohm $switch_ohm settle_ns \$&settle_ns final \$&final\"\n.endc\n.end\n"
+    return $text
+}
+
 write_file [file join $out corners.lib] [corner_library $corners]
+foreach {tap_ff switch_ohm} {0 100  4 100  4 10000  12 100  12 10000} {
+    write_file [file join $out floor_${tap_ff}f_${switch_ohm}.sp] [floor_deck $tap_ff $switch_ohm]
+}
 set steps [schedule $transitions]
 set schedule_text "# code length_ns measured\n"
 foreach {code length measured} $steps {

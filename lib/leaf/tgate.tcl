@@ -2,8 +2,8 @@ proc aca::leaf::tgate {name vt wn wp l lp fingers} {
     variable ::aca::rule
     lassign [aca::tgate_devices $vt] ntype ptype
     set contact $rule(contact)
-    set finger_wn [expr {$wn / $fingers}]
-    set finger_wp [expr {$wp / $fingers}]
+    set finger_wn [expr {double($wn) / $fingers}]
+    set finger_wp [expr {double($wp) / $fingers}]
     set lmax [expr {max($l, $lp)}]
 
     # COLUMNS

@@ -389,3 +389,8 @@ test tgate-full-drc-error "the full DRC check reports a rule that is broken" -bo
     aca::save_cell tg_narrow_met1
     tgate_full_drc tg_narrow_met1
 } -result {{Metal1 width < 0.14um (met1.1)} 1}
+
+test tgate-whole-widths "whole-number widths split into fingers keep their total" -body {
+    list [catch {aca::tgate -vt lvt -wn 4 -wp 8 -fingers 3} message] $message \
+        [tgate_read [file join $aca::build netlist [dict get [aca::tgate -vt lvt -wn 4 -wp 8 -fingers 2] cell].spice]]
+} -match glob -result {1 {*off the 0.005 um grid*} *w=2 l=0.15*w=4 l=0.35*}

@@ -1,0 +1,719 @@
+namespace eval aca {
+    # Slot by slot from the west: first (1) or second (2) switch, and the local tap it
+    # serves. The two switches of a tap stand side by side with their B bars joined, and
+    # switches with equal gates stand side by side with their gate bars joined.
+    variable switch_slots {
+        2 1   1 1   1 3   2 3   2 7   1 7   1 5   2 5   2 0
+        1 0   1 2   2 2   2 6   1 6   1 4   2 4   2 8   1 8
+    }
+
+    # local tap: row line, first-switch line, second-switch line (n-gate)
+    variable switch_table {
+        0 {E A0 NS}   1 {O NA NB}   2 {E A0 S}   3 {O NA B}   4 {E A1 NS}
+        5 {O A NB}    6 {E A1 S}    7 {O A B}    8 {E A2 NS}
+    }
+
+    # met3 track of each tap and of each gate line of the first switches. A tap runs
+    # from the west to its first switch and a gate line from the decoder row to its
+    # group, so most tracks carry one of each.
+    variable switch_tracks {
+        T0 0 T1 1 T2 2 T3 3 T4 4 T5 5 T6 6 T7 7 T8 8
+        A1G 0 AG 1 A1GB 2 AGB 3 A2G 4 A0G 5 A2GB 6 A0GB 7 NAG 9 NAGB 10
+    }
+    variable switch_track_count 11
+}
+
+# aca::netlist holds one subcircuit, and a parent may be half way through its own,
+# so the parent's state is put back after the child's file is written.
+proc aca::decoder_subckt {cell ports lines} {
+    set saved [list $::aca::netlist::cell $::aca::netlist::ports $::aca::netlist::lines]
+    aca::netlist::begin $cell $ports
+    foreach line $lines {
+        aca::netlist::add $line
+    }
+    catch aca::netlist::write path options
+    lassign $saved ::aca::netlist::cell ::aca::netlist::ports ::aca::netlist::lines
+    return -options $options $path
+}
+
+# The subcircuits that a top cell places go into its own file before it, so that
+# the file stands alone for netgen, ngspice and aca::sizing.
+proc aca::decoder_bundle {top cells} {
+    variable build
+    set folder [file join $build netlist]
+    set text ""
+    foreach cell [concat $cells [list $top]] {
+        set in [open [file join $folder $cell.spice]]
+        append text [read $in]
+        close $in
+    }
+    set out [open [file join $folder $top.spice] w]
+    puts -nonewline $out $text
+    close $out
+    return [file join $folder $top.spice]
+}
+
+# Lower and upper edge of a layer's paint in a cell, in um
+proc aca::decoder_layer_span {cell layer} {
+    select clear
+    load $cell -silent
+    select top cell
+    set scale [cif scale out]
+    select clear
+    select area $layer
+    lassign [select bbox] - y0 - y1
+    select clear
+    list [aca::snap [expr {$y0 * $scale}]] [aca::snap [expr {$y1 * $scale}]]
+}
+
+proc aca::decoder_length {command option value} {
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
+        error "$command: -$option '$value' is not a length in um"
+    }
+}
+
+# ROW PITCH
+# The array stage follows the string: a unit of length l is 2 * xpc_head + l - res_l_delta
+# tall, and the rows stand -gap apart.
+proc aca::decoder_pitch {command gap {length 2}} {
+    variable rule
+    if {$gap eq ""} {
+        set gap $rule(res_row_gap)
+    }
+    aca::decoder_length $command gap $gap
+    if {![aca::on_grid $gap]} {
+        error "$command: -gap $gap um is off the $rule(grid) um grid"
+    }
+    aca::tgate_number [aca::snap [expr {2 * $rule(xpc_head) + $length - $rule(res_l_delta) + $gap}]]
+}
+
+# PLAN
+# Everything that the rows share: the switch cell, the decoder row, the slots, tracks,
+# lanes and the x of every vertical line, in the row's um.
+proc aca::decoder_plan {command wn wp lp vt pitch} {
+    variable rule
+    variable switch_slots
+    variable switch_track_count
+    foreach {option value} [list wn $wn wp $wp lp $lp] {
+        aca::decoder_length $command $option $value
+    }
+    if {$vt ni {svt lvt}} {
+        error "$command: -vt '$vt' is not svt or lvt"
+    }
+    set plan [dict create pitch $pitch]
+
+    # ROWS
+    # The strip's p+ implant grows past its tap, so the strip stands that far inside the row.
+    set strip_y0 $rule(tap_implant)
+    set strip_y1 [expr {$strip_y0 + $rule(ptap_height)}]
+    set switch_y [expr {$strip_y1 + $rule(ptap_to_fet)}]
+    set top [expr {$pitch + $strip_y0 - $rule(tap_to_nwell)}]
+
+    # The switch cell with the fewest fingers that fits under the next row's strip
+    set tgate ""
+    for {set fingers 1} {$fingers <= 8} {incr fingers} {
+        set finger_wn [expr {double($wn) / $fingers}]
+        set finger_wp [expr {double($wp) / $fingers}]
+        # one finger goes to aca::tgate, whose own checks name what is wrong
+        if {$fingers > 1 && ($finger_wn < $rule(fet_w_min) || $finger_wp < $rule(fet_w_min))} {
+            break
+        }
+        if {$fingers > 1 && (![aca::on_grid $finger_wn] || ![aca::on_grid $finger_wp])} {
+            continue
+        }
+        set layout [aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp -fingers $fingers]
+        if {$switch_y + [dict get $layout height] <= $top + 1e-6} {
+            set tgate $layout
+            break
+        }
+    }
+    if {$tgate eq ""} {
+        error "$command: a switch of -wn $wn and -wp $wp um is too tall for the $pitch um row pitch"
+    }
+    dict set plan tgate $tgate
+    dict set plan fingers $fingers
+    set width [dict get $tgate width]
+
+    # pads under the vias on the switch's bars: a bar grows away from its neighbour
+    set via $rule(via1_area)
+    lassign [dict get $tgate G] - - - g1
+    lassign [dict get $tgate A] - - - a1
+    lassign [dict get $tgate B] - - - b1
+    lassign [dict get $tgate GB] - - - gb1
+    lassign [dict get $tgate VDD] - v0
+    foreach {pin y0 y1} [list G [expr {$g1 - $via}] $g1  A [expr {$a1 - $via}] $a1 \
+                             GB [expr {$gb1 - $via}] $gb1  VDD $v0 [expr {$v0 + $via}]] {
+        dict set plan pad $pin [list [expr {$switch_y + $y0}] [expr {$switch_y + $y1}]]
+    }
+
+    # lanes: the row line over the n devices, two second-switch lines over the p devices
+    set n_band0 [expr {$g1 + $rule(met1_space)}]
+    set n_band1 [expr {$a1 - $via - $rule(met1_space)}]
+    set p_band0 [expr {$b1 + $rule(met1_space)}]
+    set p_band1 [expr {$gb1 - $via - $rule(met1_space)}]
+    if {$n_band1 - $n_band0 < $via - 1e-6} {
+        error "$command: -wn $wn um leaves no room for the row line over the n devices"
+    }
+    if {$p_band1 - $p_band0 < 2 * $via + $rule(met1_space) - 1e-6} {
+        error "$command: -wp $wp um leaves no room for the two second-switch lines over the p devices"
+    }
+    set n_lane [aca::snap [expr {$switch_y + ($n_band0 + $n_band1 - $via) / 2.0}]]
+    dict set plan lane row [list $n_lane [expr {$n_lane + $via}]]
+    dict set plan lane low [list [expr {$switch_y + $p_band0}] [expr {$switch_y + $p_band0 + $via}]]
+    dict set plan lane high [list [expr {$switch_y + $p_band1 - $via}] [expr {$switch_y + $p_band1}]]
+
+    # met3 tracks, spread over the pitch
+    set track_width [expr {$rule(via2_area) + 2 * $rule(via2_m3_side)}]
+    set track_pitch [expr {floor($pitch / $switch_track_count / $rule(grid) + 1e-6) * $rule(grid)}]
+    set margin [expr {($pitch - ($switch_track_count - 1) * $track_pitch - $track_width) / 2.0}]
+    if {$track_pitch < $track_width + $rule(met3_space) - 1e-6 || 2 * $margin < $rule(met3_space) - 1e-6} {
+        error "$command: the $pitch um row pitch holds no $switch_track_count met3 tracks"
+    }
+    set tracks {}
+    for {set k 0} {$k < $switch_track_count} {incr k} {
+        lappend tracks [aca::snap [expr {$margin + $track_width / 2.0 + $k * $track_pitch}]]
+    }
+    dict set plan tracks $tracks
+
+    # COLUMNS
+    # Three met2 tracks over each slot; a via pad reaches 0.03 um past its track.
+    set slot [expr {$width + $rule(slot_gap)}]
+    set step [expr {$rule(met2_track) + $rule(met2_space)}]
+    set offset $rule(slot_gap)
+    set last_pad [expr {$offset + 2 * $step + $rule(met2_track) + $rule(via1_surround) - ($rule(met2_track) - $via) / 2.0}]
+    if {$last_pad > $slot + $rule(met1_space) / 2.0 - $rule(met1_space) + 1e-6} {
+        error "$command: the switch cell is $width um wide, too narrow for three met2 tracks"
+    }
+    set pin_x [expr {$rule(met1_space) / 2.0}]
+    set switch_x [expr {$pin_x + $rule(met2_track) + $rule(met2_space)}]
+    set slots [expr {[llength $switch_slots] / 2}]
+    dict set plan slot $slot
+    dict set plan switch_x $switch_x
+    dict set plan pin_x $pin_x
+    dict set plan switch_y $switch_y
+    dict set plan strip [list $strip_y0 $strip_y1]
+    dict set plan track_x [list $offset [expr {$offset + $step}] [expr {$offset + 2 * $step}]]
+    dict set plan nwell [aca::decoder_layer_span [dict get $tgate cell] nwell]
+
+    # decoder row, an n-well space past the last switch
+    set decrow [aca::leaf::decrow]
+    dict set plan decrow $decrow
+    set switch_end [expr {$switch_x + ($slots - 1) * $slot + $width}]
+    set strap_x [expr {$switch_end + $rule(met1_space)}]
+    set decoder_x [aca::snap [expr {max($switch_end + $rule(nwell_space), $strap_x + $via + $rule(met1_space))}]]
+    set decoder_y [aca::snap [expr {$strip_y1 - [lindex [dict get $decrow VSS] 1] - $rule(met1_space) / 2.0}]]
+    dict set plan strap_x $strap_x
+    dict set plan decoder [list $decoder_x $decoder_y]
+    dict set plan width [aca::snap [expr {$decoder_x + [dict get $decrow width]}]]
+
+    # Cells are made before any row is drawn: making one leaves it in edit.
+    dict set plan strip_cell [aca::leaf::ringseg ptap [dict get $plan width] h]
+
+    # VERTICAL LINES
+    set lines [dict create]
+    foreach {name slot_index track} {B 3 0 NB 3 2 S 11 0 NS 11 2 VDD 16 0 VSS 16 2} {
+        dict set lines $name [aca::decoder_track_x $plan $slot_index $track]
+    }
+    dict for {k tracks} [dict get $decrow literal] {
+        lassign $tracks true complement
+        dict set lines D$k [expr {$decoder_x + $true - $rule(met2_track) / 2.0}]
+        dict set lines ND$k [expr {$decoder_x + $complement - $rule(met2_track) / 2.0}]
+    }
+    dict for {name x} [dict get $decrow input] {
+        dict set lines $name [expr {$decoder_x + $x - $rule(met2_track) / 2.0}]
+    }
+    dict set plan lines $lines
+    return $plan
+}
+
+# Left edge of met2 track 0, 1 or 2 over a slot
+proc aca::decoder_track_x {plan slot_index track} {
+    expr {[dict get $plan switch_x] + $slot_index * [dict get $plan slot]
+          + [lindex [dict get $plan track_x] $track]}
+}
+
+# PRIMITIVES
+
+# via1 on a met2 track whose left edge is x, centred at y
+proc aca::decoder_via1 {x y} {
+    variable rule
+    set inset [expr {($rule(met2_track) - $rule(via1_area)) / 2.0}]
+    set half [expr {$rule(via1_area) / 2.0}]
+    aca::paint_rect via1 [expr {$x + $inset}] [expr {$y - $half}] \
+        [expr {$x + $inset + $rule(via1_area)}] [expr {$y + $half}]
+}
+
+# met1 under a via1 on a bar: the via's width and 0.03 um on each side
+proc aca::decoder_bar_pad {x y0 y1} {
+    variable rule
+    set inset [expr {($rule(met2_track) - $rule(via1_area)) / 2.0}]
+    aca::paint_rect metal1 [expr {$x + $inset - $rule(via1_surround)}] $y0 \
+        [expr {$x + $inset + $rule(via1_area) + $rule(via1_surround)}] $y1
+}
+
+# A met2 jumper on track x through its vias: each end is {via1 y} or {via2 y}
+proc aca::decoder_jumper {x ends} {
+    variable rule
+    set low ""
+    set high ""
+    foreach end $ends {
+        lassign $end kind y
+        if {$kind eq "via1"} {
+            aca::decoder_via1 $x $y
+            set reach [expr {$rule(via1_area) / 2.0 + $rule(via1_surround)}]
+        } else {
+            set half [expr {$rule(via2_area) / 2.0}]
+            aca::paint_rect via2 $x [expr {$y - $half}] [expr {$x + $rule(via2_area)}] [expr {$y + $half}]
+            set reach [expr {$half + $rule(via2_m2_end)}]
+        }
+        if {$low eq "" || $y - $reach < $low} {
+            set low [expr {$y - $reach}]
+        }
+        if {$high eq "" || $y + $reach > $high} {
+            set high [expr {$y + $reach}]
+        }
+    }
+    aca::paint_rect metal2 $x $low [expr {$x + $rule(met2_track)}] $high
+}
+
+# A met3 track k from x0 to x1, the ends reaching over the vias at those track edges
+proc aca::decoder_track {plan k x0 x1} {
+    variable rule
+    set y [lindex [dict get $plan tracks] $k]
+    set half [expr {$rule(via2_area) / 2.0 + $rule(via2_m3_side)}]
+    set from [expr {min($x0, $x1) - $rule(via2_m3_side)}]
+    set to [expr {max($x0, $x1) + $rule(met2_track) + $rule(via2_m3_side)}]
+    aca::paint_rect metal3 $from [expr {$y - $half}] $to [expr {$y + $half}]
+}
+
+# ONE ROW
+# Draws the switches, the decoder row, the strip, lanes, tracks and vertical lines of
+# row r into the cell in edit, from x0. Returns the netlist lines of what it places and
+# the boxes of the lanes. With pins, the tap pins on the west edge are labelled T0..T8.
+proc aca::decoder_draw_row {plan r x0 pins} {
+    variable rule
+    variable switch_slots
+    variable switch_table
+    variable switch_tracks
+    set pitch [dict get $plan pitch]
+    set tgate [dict get $plan tgate]
+    set cell [dict get $tgate cell]
+    set width [dict get $tgate width]
+    set slot [dict get $plan slot]
+    set decrow [dict get $plan decrow]
+    lassign [dict get $plan decoder] decoder_x decoder_y
+    set decoder_x [expr {$x0 + $decoder_x}]
+    set via $rule(via1_area)
+    set tracks [dict get $plan tracks]
+    set lines {}
+    set result [dict create]
+
+    # p-tap strip, the only substrate tie
+    aca::place [dict get $plan strip_cell] strip_$r $x0 [lindex [dict get $plan strip] 0]
+
+    # SWITCHES
+    set pads [dict get $plan pad]
+    set switch_y [dict get $plan switch_y]
+    set slot_x {}
+    set index 0
+    foreach {kind tap} $switch_slots {
+        set x [expr {$x0 + [dict get $plan switch_x] + $index * $slot}]
+        lappend slot_x $x
+        aca::place $cell XT${kind}_$tap $x $switch_y
+        lassign [dict get $switch_table $tap] row_line first second
+        if {$kind == 1} {
+            lappend lines "XT1_$tap T$tap M$tap ${first}G ${first}GB VDD VSS $cell"
+        } else {
+            lappend lines "XT2_$tap $row_line M$tap $second [aca::decoder_complement $second] VDD VSS $cell"
+        }
+        incr index
+    }
+
+    # bars joined across the gaps
+    set joins {
+        B {0 2 4 6 8 10 12 14 16}
+        G {1 3 5 9 11 13 15}
+        GB {1 3 5 9 11 13 15}
+        A {3 11 15}
+    }
+    dict for {pin lefts} $joins {
+        lassign [dict get $tgate $pin] - y0 - y1
+        foreach left $lefts {
+            aca::paint_rect metal1 [expr {[lindex $slot_x $left] + $width - $rule(met1_space) / 2.0}] \
+                [expr {$switch_y + $y0}] [expr {[lindex $slot_x [expr {$left + 1}]] + $rule(met1_space) / 2.0}] \
+                [expr {$switch_y + $y1}]
+        }
+    }
+
+    # n-wells joined across the gaps
+    lassign [dict get $plan nwell] well0 well1
+    for {set i 0} {$i < [llength $slot_x] - 1} {incr i} {
+        aca::paint_rect nwell [expr {[lindex $slot_x $i] + $width}] [expr {$switch_y + $well0}] \
+            [lindex $slot_x [expr {$i + 1}]] [expr {$switch_y + $well1}]
+    }
+
+    # VDD rail and strap to the decoder row
+    lassign [dict get $tgate VDD] - v0 - v1
+    set strap_x [expr {$x0 + [dict get $plan strap_x]}]
+    lassign [dict get $decrow VDD] - d0 - d1
+    aca::paint_rect metal1 [expr {[lindex $slot_x 0] + $rule(met1_space) / 2.0}] [expr {$switch_y + $v0}] \
+        [expr {$strap_x + $via}] [expr {$switch_y + $v1}]
+    aca::paint_rect metal1 $strap_x [expr {$decoder_y + $d0}] [expr {$strap_x + $via}] [expr {$switch_y + $v1}]
+    aca::paint_rect metal1 $strap_x [expr {$decoder_y + $d0}] [expr {$decoder_x + $rule(met1_space)}] [expr {$decoder_y + $d1}]
+
+    # LANES
+    # Each lane holds the vias listed for it, as {slot track}.
+    set lane_vias {
+        O {row {0 1} {3 1} {7 1}}
+        NB {low {0 0} {3 2} {7 0}}
+        B {high {0 2} {3 0} {7 2}}
+        E {row {8 1} {11 1} {15 1}}
+        NS {low {8 0} {11 2} {15 0}}
+        S {high {8 2} {11 0} {15 2}}
+    }
+    set lane_boxes [dict create]
+    dict for {net spec} $lane_vias {
+        set places [lassign $spec lane]
+        lassign [dict get $plan lane $lane] y0 y1
+        set xs [lmap place $places {aca::decoder_track_x $plan {*}$place}]
+        set inset [expr {($rule(met2_track) - $via) / 2.0}]
+        set box [list [expr {$x0 + [tcl::mathfunc::min {*}$xs] + $inset - $rule(via1_surround)}] $y0 \
+                      [expr {$x0 + [tcl::mathfunc::max {*}$xs] + $inset + $via + $rule(via1_surround)}] $y1]
+        aca::paint_rect metal1 {*}$box
+        dict set lane_boxes $net $box
+    }
+
+    # JUMPERS ON THE SWITCHES
+    set lane_y [dict create]
+    foreach lane {row low high} {
+        lassign [dict get $plan lane $lane] y0 y1
+        dict set lane_y $lane [expr {($y0 + $y1) / 2.0}]
+    }
+    set pad_y [dict create]
+    dict for {pin span} $pads {
+        lassign $span y0 y1
+        dict set pad_y $pin [expr {($y0 + $y1) / 2.0}]
+    }
+    # lone second switches to their lanes
+    foreach {index g_lane gb_lane} {0 low high 7 low high 8 low high 15 low high} {
+        foreach {track pin lane} [list 0 G $g_lane 1 A row 2 GB $gb_lane] {
+            set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
+            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
+            aca::decoder_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via1 [dict get $lane_y $lane]]]
+        }
+    }
+    # second switches under the vertical lines
+    foreach {index g_lane gb_lane} {3 high low 11 high low} {
+        foreach {track pin lane} [list 0 G $g_lane 2 GB $gb_lane] {
+            set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
+            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
+            aca::decoder_via1 $x [dict get $pad_y $pin]
+            aca::decoder_via1 $x [dict get $lane_y $lane]
+        }
+        set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
+        aca::decoder_bar_pad $x {*}[dict get $pads A]
+        aca::decoder_jumper $x [list [list via1 [dict get $pad_y A]] [list via1 [dict get $lane_y row]]]
+    }
+    # supplies
+    set x [expr {$x0 + [aca::decoder_track_x $plan 16 0]}]
+    aca::decoder_bar_pad $x {*}[dict get $pads VDD]
+    aca::decoder_via1 $x [dict get $pad_y VDD]
+    set strip_y [expr {([lindex [dict get $plan strip] 0] + [lindex [dict get $plan strip] 1]) / 2.0}]
+    aca::decoder_via1 [expr {$x0 + [aca::decoder_track_x $plan 16 2]}] $strip_y
+
+    # first switches: taps, then the groups' gate lines
+    set track_x_of [dict create]
+    set index 0
+    foreach {kind tap} $switch_slots {
+        if {$kind == 1} {
+            set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
+            set k [dict get $switch_tracks T$tap]
+            aca::decoder_bar_pad $x {*}[dict get $pads A]
+            aca::decoder_jumper $x [list [list via1 [dict get $pad_y A]] [list via2 [lindex $tracks $k]]]
+            dict set track_x_of T$tap $x
+        }
+        incr index
+    }
+    foreach {index group} {1 NA 5 A 9 A0 13 A1 17 A2} {
+        foreach {track pin net} [list 0 G ${group}G 2 GB ${group}GB] {
+            set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
+            set k [dict get $switch_tracks $net]
+            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
+            aca::decoder_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via2 [lindex $tracks $k]]]
+            dict set track_x_of $net $x
+        }
+    }
+
+    # DECODER ROW
+    aca::place [dict get $decrow cell] XDEC $decoder_x $decoder_y
+    set input_y [expr {$decoder_y + [dict get $decrow input_y]}]
+    set output_y [expr {$decoder_y + [dict get $decrow output_y]}]
+    set literals {}
+    foreach k {3 4 5 6 7} {
+        set line [expr {($r >> ($k - 3)) & 1 ? "D$k" : "ND$k"}]
+        lappend literals $line
+        aca::decoder_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
+    }
+    foreach line {A NA A0 A1 A2} {
+        aca::decoder_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
+    }
+    dict for {net x} [dict get $decrow output] {
+        set x [expr {$decoder_x + $x - $rule(met2_track) / 2.0}]
+        set k [dict get $switch_tracks $net]
+        aca::decoder_jumper $x [list [list via1 $output_y] [list via2 [lindex $tracks $k]]]
+        aca::decoder_track $plan $k [dict get $track_x_of $net] $x
+    }
+    lappend lines "XDEC [join $literals] A NA A0 A1 A2 AG AGB NAG NAGB A0G A0GB A1G A1GB A2G A2GB VDD VSS [dict get $decrow cell]"
+
+    # TAPS
+    # The pins of T0 and T8 reach the row's edges, so that T8 of a row meets T0 of the next.
+    set pin_x [expr {$x0 + [dict get $plan pin_x]}]
+    for {set tap 0} {$tap <= 8} {incr tap} {
+        set k [dict get $switch_tracks T$tap]
+        set y [lindex $tracks $k]
+        set half [expr {$rule(via2_area) / 2.0}]
+        aca::paint_rect via2 $pin_x [expr {$y - $half}] [expr {$pin_x + $rule(via2_area)}] [expr {$y + $half}]
+        set y0 [expr {$y - $half - $rule(via2_m2_end)}]
+        set y1 [expr {$y + $half + $rule(via2_m2_end)}]
+        if {$tap == 0} {
+            set y0 0
+        } elseif {$tap == 8} {
+            set y1 $pitch
+        }
+        aca::paint_rect metal2 $pin_x $y0 [expr {$pin_x + $rule(met2_track)}] $y1
+        aca::decoder_track $plan $k $pin_x [dict get $track_x_of T$tap]
+        if {$pins} {
+            aca::label_rect T$tap metal2 $pin_x [expr {$y - $half}] [expr {$pin_x + $rule(met2_track)}] [expr {$y + $half}]
+        }
+    }
+
+    # VERTICAL LINES
+    dict for {name x} [dict get $plan lines] {
+        aca::paint_rect metal2 [expr {$x0 + $x}] 0 [expr {$x0 + $x + $rule(met2_track)}] $pitch
+    }
+    dict set result lines $lines
+    dict set result lanes $lane_boxes
+    return $result
+}
+
+proc aca::decoder_complement {line} {
+    if {[string index $line 0] eq "N"} {
+        return [string range $line 1 end]
+    }
+    return N$line
+}
+
+proc aca::decoder_label_lines {plan x0} {
+    variable rule
+    set pitch [dict get $plan pitch]
+    set y0 [expr {$pitch / 2.0 - $rule(met2_track) / 2.0}]
+    dict for {name x} [dict get $plan lines] {
+        aca::label_rect $name metal2 [expr {$x0 + $x}] $y0 [expr {$x0 + $x + $rule(met2_track)}] \
+            [expr {$y0 + $rule(met2_track)}]
+    }
+}
+
+proc aca::decoder_row_ports {} {
+    list T0 T1 T2 T3 T4 T5 T6 T7 T8 E O B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 \
+        A NA A0 A1 A2 VDD VSS
+}
+
+# THE ARRAY STAGE
+proc aca::decoder {args} {
+    set opt [aca::options aca::decoder {
+        array "" rows 32 wn 1.0 wp 2.0 lp 0.35 vt lvt gap "" name ""
+    } $args]
+    dict with opt {}
+    if {$array eq ""} {
+        error "aca::decoder: -array is required"
+    }
+    if {$array ne "3"} {
+        error "aca::decoder: -array $array is not built; only -array 3, rows of 8 taps, is"
+    }
+    aca::positive_integer aca::decoder rows $rows
+    if {$rows > 32} {
+        error "aca::decoder: -rows $rows is more than the 32 rows that D3..D7 select"
+    }
+    if {$name eq ""} {
+        set name decoder$rows
+    } elseif {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "aca::decoder: -name '$name' is not a cell name of letters, digits and _"
+    }
+    set pitch [aca::decoder_pitch aca::decoder $gap]
+    set plan [aca::decoder_plan aca::decoder $wn $wp $lp $vt $pitch]
+    set tgate [dict get [dict get $plan tgate] cell]
+    set decrow [dict get [dict get $plan decrow] cell]
+    set leaves [lsort -unique [lmap type {inv nand2 nand3 nor2} {dict get [aca::leaf::$type] cell}]]
+
+    # ROW CELLS
+    set row_cells {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row ${name}_row$r
+        aca::new_cell $row
+        set drawn [aca::decoder_draw_row $plan $r 0 1]
+        dict for {net box} [dict get $drawn lanes] {
+            if {$net in {E O}} {
+                aca::label_rect $net metal1 {*}$box
+            }
+        }
+        aca::decoder_label_lines $plan 0
+        aca::save_cell $row
+        aca::decoder_subckt $row [aca::decoder_row_ports] [dict get $drawn lines]
+        lappend row_cells $row
+    }
+
+    # STACK
+    set ports {}
+    for {set k 0} {$k <= 8 * $rows} {incr k} {
+        lappend ports T$k
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend ports E$r O$r
+    }
+    lappend ports B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS
+    aca::netlist::begin $name $ports
+    aca::new_cell $name
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$r * $pitch}]
+        aca::place [lindex $row_cells $r] ROW$r 0 $y
+        set taps [lmap t {0 1 2 3 4 5 6 7 8} {string cat T [expr {8 * $r + $t}]}]
+        aca::netlist::add "XROW$r [join $taps] E$r O$r B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS [lindex $row_cells $r]"
+    }
+    aca::decoder_label_stack $plan $rows
+    aca::save_cell $name
+    aca::netlist::write
+    aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells]
+    return $name
+}
+
+# Labels of the stack's ports on metal painted in the stack itself
+proc aca::decoder_label_stack {plan rows} {
+    variable rule
+    variable switch_tracks
+    set pitch [dict get $plan pitch]
+    set pin_x [dict get $plan pin_x]
+    set half [expr {$rule(via2_area) / 2.0}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set base [expr {$r * $pitch}]
+        set last [expr {$r == $rows - 1 ? 8 : 7}]
+        for {set t 0} {$t <= $last} {incr t} {
+            set y [expr {$base + [lindex [dict get $plan tracks] [dict get $switch_tracks T$t]]}]
+            set box [list $pin_x [expr {$y - $half}] [expr {$pin_x + $rule(met2_track)}] [expr {$y + $half}]]
+            aca::paint_rect metal2 {*}$box
+            aca::label_rect T[expr {8 * $r + $t}] metal2 {*}$box
+        }
+        foreach {net lane} {E row O row} {
+            lassign [dict get $plan lane $lane] y0 y1
+            set spec [expr {$net eq "O" ? {0 1} : {8 1}}]
+            set x [aca::decoder_track_x $plan {*}$spec]
+            set box [list $x [expr {$base + $y0}] [expr {$x + $rule(met2_track)}] [expr {$base + $y1}]]
+            aca::paint_rect metal1 {*}$box
+            aca::label_rect $net$r metal1 {*}$box
+        }
+    }
+    aca::decoder_label_lines $plan 0
+}
+
+# THE ROW CELL
+# One row of dac8: a string row of 8 units with its dummies, drawn as aca::rstring draws
+# row -row, beside that row of the array stage.
+proc aca::dacrow {args} {
+    variable rule
+    variable res_width
+    variable switch_tracks
+    set opt [aca::options aca::dacrow {
+        row 0 name dacrow wn 1.0 wp 2.0 lp 0.35 vt lvt gap "" device res_high_po_5p73 length 2
+    } $args]
+    dict with opt {}
+    aca::count_integer aca::dacrow row $row
+    if {$row > 31} {
+        error "aca::dacrow: -row $row is past the 32 rows that D3..D7 select"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "aca::dacrow: -name '$name' is not a cell name of letters, digits and _"
+    }
+    set suffix [aca::res_suffix $device]
+    set model sky130_fd_pr__res_high_po_$suffix
+    set unit [aca::leaf::unitres $device $length]
+    set pitch [aca::decoder_pitch aca::dacrow $gap $length]
+    set plan [aca::decoder_plan aca::dacrow $wn $wp $lp $vt $pitch]
+    set tgate [dict get [dict get $plan tgate] cell]
+    set decrow [dict get [dict get $plan decrow] cell]
+    set leaves [lsort -unique [lmap type {inv nand2 nand3 nor2} {dict get [aca::leaf::$type] cell}]]
+
+    set units 8
+    set dummies 2
+    set w $res_width($suffix)
+    set head $rule(xpc_head)
+    set height [expr {2 * $head + $length - $rule(res_l_delta)}]
+    set pitch_x [expr {$w + $rule(res_space)}]
+    set columns [expr {$units + 2 * $dummies}]
+    set x_end [expr {($columns - 1) * $pitch_x + $w}]
+    set y [aca::snap [expr {($pitch - $height) / 2.0}]]
+    set stage_x [aca::snap [expr {$x_end + $rule(string_to_tap)}]]
+    set strip_y0 [lindex [dict get $plan strip] 0]
+
+    aca::netlist::begin $name [aca::decoder_row_ports]
+    aca::new_cell $name
+
+    # STRING ROW
+    set d 0
+    for {set column 0} {$column < $columns} {incr column} {
+        set i [expr {$row % 2 ? $dummies + $units - 1 - $column : $column - $dummies}]
+        if {$i < 0 || $i >= $units} {
+            aca::place $unit D$d [expr {$column * $pitch_x}] $y
+            aca::netlist::add "XD$d VSS VSS VSS $model l=$length"
+            incr d
+        } else {
+            aca::place $unit R$i [expr {$column * $pitch_x}] $y
+            aca::netlist::add "XR$i T$i T[expr {$i + 1}] VSS $model l=$length"
+        }
+    }
+
+    # taps: even local taps on the bottom heads, odd ones on the top heads
+    for {set t 0} {$t <= $units} {incr t} {
+        set used [lsort -integer [lmap i [list [expr {$t - 1}] $t] {
+            if {$i < 0 || $i >= $units} continue
+            aca::rstring_column $row $i $units $dummies
+        }]]
+        set x0 [expr {[lindex $used 0] * $pitch_x}]
+        set x1 [expr {[lindex $used end] * $pitch_x + $w}]
+        set y0 [expr {$t % 2 ? $y + $height - $head : $y}]
+        aca::paint_rect metal1 $x0 $y0 $x1 [expr {$y0 + $head}]
+        aca::label_rect T$t metal1 $x0 $y0 $x1 [expr {$y0 + $head}]
+
+        # up to the tap's met3 track, over unit t or, for the last tap, unit 7
+        set u [expr {min($t, $units - 1)}]
+        set place [expr {$t < $units ? 0.2 : 0.6}]
+        set x [aca::snap [expr {[aca::rstring_column $row $u $units $dummies] * $pitch_x + $place * $w}]]
+        set k [dict get $switch_tracks T$t]
+        set track_y [lindex [dict get $plan tracks] $k]
+        set reach [expr {$rule(via1_area) / 2.0 + $rule(via1_surround)}]
+        set via_y [expr {min(max($track_y, $y0 + $reach), $y0 + $head - $reach)}]
+        aca::decoder_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
+        aca::decoder_track $plan $k $x [expr {$stage_x + [dict get $plan pin_x]}]
+    }
+
+    # dummy heads and the strap under the row to the p-tap strip, all VSS
+    set inner [expr {($dummies - 1) * $pitch_x + $w}]
+    foreach {x0 x1} [list 0 $inner [expr {$x_end - $inner}] $x_end] {
+        aca::paint_rect metal1 $x0 $strip_y0 $x1 [expr {$y + $height}]
+    }
+    aca::paint_rect metal1 0 $strip_y0 [expr {$stage_x + [dict get $plan pin_x]}] [expr {$y - $rule(met1_space)}]
+
+    # ARRAY STAGE
+    set drawn [aca::decoder_draw_row $plan $row $stage_x 0]
+    foreach line [dict get $drawn lines] {
+        aca::netlist::add $line
+    }
+    dict for {net box} [dict get $drawn lanes] {
+        if {$net in {E O}} {
+            aca::label_rect $net metal1 {*}$box
+        }
+    }
+    aca::decoder_label_lines $plan $stage_x
+    aca::save_cell $name
+    aca::netlist::write
+    aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow]]
+    return $name
+}
