@@ -7,8 +7,8 @@ array set size {
     second_wn 4.0   second_wp 8.0
     top_array_wn 3.0   top_array_wp 6.0   top_array_lp 0.35
     tree_wn 5.0   tree_wp 10.0   tree_lp 0.35
-    top_tree_wn 5.0   top_tree_wp 30.0   top_tree_lp 1.0
-    root_wn 5.0   root_wp 30.0   root_lp 1.0
+    top_tree_wn 5.0   top_tree_wp 10.0   top_tree_lp 1.0
+    root_wn 5.0   root_wp 10.0   root_lp 1.0
     top_row 24
     row_driver_wn 0.5   row_driver_wp 1.0
     shared_driver_wn 4.0   shared_driver_wp 8.0
