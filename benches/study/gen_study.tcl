@@ -3,9 +3,9 @@
 # top_array: both in rows top_row and up; tree: the 3-bit trees; top_tree: the 3-bit tree
 # of the group holding top_row; root: the 2-bit tree
 array set size {
-    array_wn 3.0   array_wp 6.0   array_lp 0.35
-    second_wn 4.0   second_wp 8.0
-    top_array_wn 3.0   top_array_wp 6.0   top_array_lp 0.35
+    array_wn 4.0   array_wp 8.0   array_lp 0.35
+    second_wn 0   second_wp 0
+    top_array_wn 4.0   top_array_wp 8.0   top_array_lp 0.35
     tree_wn 5.0   tree_wp 10.0   tree_lp 0.35
     top_tree_wn 5.0   top_tree_wp 10.0   top_tree_lp 1.0
     root_wn 5.0   root_wp 10.0   root_lp 1.0
