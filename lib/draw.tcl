@@ -73,3 +73,25 @@ proc aca::write_gds {name} {
     }
     gds write [file join $build gds $name.gds]
 }
+
+# n-tap strip of a leaf's n-well: diffusion from x0 to x1 between y0 and y1, contacts
+# between c0 and c1, up to met1
+proc aca::paint_nwell_tap {x0 x1 y0 y1 c0 c1} {
+    variable rule
+    set tap_x0 [expr {$x0 + $rule(diff_cont_end)}]
+    set tap_x1 [expr {$x1 - $rule(diff_cont_end)}]
+    aca::paint_rect nsd $x0 $y0 $x1 $y1
+    aca::paint_rect locali [expr {$tap_x0 - $rule(li_cont_end)}] $c0 [expr {$tap_x1 + $rule(li_cont_end)}] $c1
+    aca::paint_rect nsc $tap_x0 $c0 $tap_x1 $c1
+    aca::paint_rect mcon $tap_x0 $c0 $tap_x1 $c1
+}
+
+# met1 pins of a leaf, painted and labelled as ports
+proc aca::paint_pins {pins} {
+    dict for {pin box} $pins {
+        aca::paint_rect metal1 {*}$box
+    }
+    dict for {pin box} $pins {
+        aca::label_rect $pin metal1 {*}$box
+    }
+}

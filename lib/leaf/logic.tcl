@@ -173,21 +173,8 @@ proc aca::leaf::logic {type wn wp} {
         aca::paint_rect locali $diff_x0 $rail0 $diff_x1 $rail1
         aca::paint_rect mcon [expr {$diff_x0 + $rule(li_cont_end)}] $rail0 [expr {$diff_x1 - $rule(li_cont_end)}] $rail1
 
-        # n-well tap
-        set tap_x0 [expr {$diff_x0 + $rule(diff_cont_end)}]
-        set tap_x1 [expr {$diff_x1 - $rule(diff_cont_end)}]
-        aca::paint_rect nsd $diff_x0 $tap_y0 $diff_x1 $tap_y1
-        aca::paint_rect locali [expr {$tap_x0 - $rule(li_cont_end)}] $tap_c0 [expr {$tap_x1 + $rule(li_cont_end)}] $tap_c1
-        aca::paint_rect nsc $tap_x0 $tap_c0 $tap_x1 $tap_c1
-        aca::paint_rect mcon $tap_x0 $tap_c0 $tap_x1 $tap_c1
-
-        # pins
-        dict for {pin box} $pins {
-            aca::paint_rect metal1 {*}$box
-        }
-        dict for {pin box} $pins {
-            aca::label_rect $pin metal1 {*}$box
-        }
+        aca::paint_nwell_tap $diff_x0 $diff_x1 $tap_y0 $tap_y1 $tap_c0 $tap_c1
+        aca::paint_pins $pins
         aca::save_cell $name
         popbox
     }

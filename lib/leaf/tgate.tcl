@@ -114,21 +114,8 @@ proc aca::leaf::tgate {name vt wn wp l lp fingers} {
             $x1 [expr {[lindex $bus 3] - $rule(mcon_m1_side)}]
     }
 
-    # n-well tap
-    set tap_x0 [expr {$diff_x0 + $rule(diff_cont_end)}]
-    set tap_x1 [expr {$diff_x1 - $rule(diff_cont_end)}]
-    aca::paint_rect nsd $diff_x0 $tap_y0 $diff_x1 $tap_y1
-    aca::paint_rect locali [expr {$tap_x0 - $rule(li_cont_end)}] $tap_c0 [expr {$tap_x1 + $rule(li_cont_end)}] $tap_c1
-    aca::paint_rect nsc $tap_x0 $tap_c0 $tap_x1 $tap_c1
-    aca::paint_rect mcon $tap_x0 $tap_c0 $tap_x1 $tap_c1
-
-    # pins
-    dict for {pin box} $pins {
-        aca::paint_rect metal1 {*}$box
-    }
-    dict for {pin box} $pins {
-        aca::label_rect $pin metal1 {*}$box
-    }
+    aca::paint_nwell_tap $diff_x0 $diff_x1 $tap_y0 $tap_y1 $tap_c0 $tap_c1
+    aca::paint_pins $pins
     # The extractor names the substrate after a label on pwell, so this marker
     # makes VSS a port of the extracted cell for netgen to pair with the netlist's.
     aca::label_rect VSS pwell 0 0 $width $n_y1
