@@ -153,6 +153,8 @@ def report(folder, corners=CORNERS):
     lines = ["corner,transition,ref0_ns,ref1_ns,ref0_offset_lsb,ref1_offset_lsb"]
     summary = ["corner,settle_ns,slowest,leak_lsb,leak_code"]
     for corner in corners:
+        if corner not in vdds:
+            raise StudyError(f"{folder}: no settle deck for corner {corner}")
         rows = transitions(folder / f"settle_{corner}.raw", steps, vdds[corner])
         for row in rows:
             lines.append(f"{corner},{row['from']}-{row['to']},{row['ref0_ns']:.1f},{row['ref1_ns']:.1f},"
@@ -209,8 +211,11 @@ def ci_check(folder, leak_corner="ff_lv", settle_corner="ss_lv"):
 
 def main(argv):
     arguments = argv[1:]
-    if arguments[:1] == ["--ci"] and len(arguments) == 2:
-        lines, held = ci_check(arguments[1])
+    if "--ci" in arguments:
+        folders = [argument for argument in arguments if argument != "--ci"]
+        if len(folders) != 1:
+            raise SystemExit("usage: python3 -m measure.study FOLDER --ci")
+        lines, held = ci_check(folders[0])
         print("\n".join(lines))
         if not held:
             raise SystemExit("study: the leakage error is over its target")

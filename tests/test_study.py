@@ -371,3 +371,25 @@ def test_ci_leak_target(tmp_path, monkeypatch, error_mv, held):
 def test_ci_needs_dc_log(tmp_path):
     with pytest.raises(StudyError):
         study.ci_check(tmp_path)
+
+
+@pytest.mark.parametrize("order", [["--ci", "FOLDER"], ["FOLDER", "--ci"]])
+def test_main_ci_either_order(tmp_path, monkeypatch, capsys, order):
+    calls = []
+    monkeypatch.setattr(study, "ci_check", lambda folder: (calls.append(folder) or (["leak_lsb_ff_lv = 0.0100"], True)))
+    study.main(["study"] + [str(tmp_path) if word == "FOLDER" else word for word in order])
+    assert calls == [str(tmp_path)]
+    assert "leak_lsb_ff_lv" in capsys.readouterr().out
+
+
+def test_main_ci_over_target(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ci_check", lambda folder: (["leak_lsb_ff_lv = 0.1006"], False))
+    with pytest.raises(SystemExit):
+        study.main(["study", str(tmp_path), "--ci"])
+
+
+def test_report_unknown_corner(tmp_path):
+    (tmp_path / "schedule.txt").write_text("0 500 0\n128 500 1\n")
+    (tmp_path / "settle_tt.sp").write_text(".param vsup=1.8\n")
+    with pytest.raises(StudyError):
+        study.report(tmp_path, ["nokit_corner"])
