@@ -6,7 +6,16 @@ DAC before any decoder layout. It judges two targets at every locked corner and 
 crossings: settling of at most 170 ns at ss_lv, which keeps a third of the specification's
 250 ns for the extracted layout, and a leakage error of at most 0.1 LSB at ff_lv.
 
-@SUMMARY@
+The leakage target is met: the worst error is 0.049 LSB, at code 255 at ff_lv. The settling
+target is not: the chosen sizes settle in 241 ns at ss_lv, 71 ns over 170 ns and 9 ns under
+the specification's 250 ns, on the schematic with estimated wiring. No sizing of the switches
+reaches 170 ns, because the string's own RC, loaded by the tap wiring and the switches'
+junctions, sets a floor of about 170 ns once the decoder's resistance is counted. The
+sections below give the model, the chosen sizes, the figures at every corner and crossing,
+and the recorded attempts.
+
+Every figure below comes from ``make study`` at commit bfaf8b9 (run on 2026-12-22; the
+report is doc/decoder_study.csv), unless its table names a ``make study-settle`` run.
 
 Model
 -----
@@ -99,21 +108,73 @@ array, both switches of a chain         4          8          0.35
 2-bit tree                              5          10         1
 ======================================  =========  =========  ==========
 
-The array switches are drawn in the row cell as four fingers of 1/2 um (doc and signoff
-configuration ``dacrow``). The 2-bit tree and the top group's tree see terminals within
+The row cell ``dacrow`` (blocks/dacrow.tcl, signed off in signoff/dacrow.toml) draws each
+array switch as four fingers of 1/2 um. It puts the chain node on the two inner strips and
+the tap or row line on the other three, so the tap carries three quarters of an unfolded
+switch's junction, not the half that the study assumes. The dac8 layout is to put the tap on
+the inner strips; until it does, the study's unfolded runs bound the cost at about 8 ns. The 2-bit tree and the top group's tree see terminals within
 0.4 V of VDD when off, so their p-devices are long; at l = 0.5 um the leakage error at
 ff_lv reaches 0.10 to 0.11 LSB (attempts below). The array of the top group keeps
 l = 0.35 um: its off switches see at most 2 LSB across them in the selected row, and the
 dc readings at codes 191 to 255 stay within 0.06 LSB.
 
-@RESULTS@
+Figures at every corner and crossing
+------------------------------------
+
+Settling is the slowest of the eleven measured steps, the slower of REF0 and REF1. The
+leakage error is the worst dc reading of either output against its tap, over the ten codes.
+
+=================  ==========  ===============  ==============  ==========
+corner             settling    slowest step     leakage error   at code
+=================  ==========  ===============  ==============  ==========
+tt                 184.5 ns    0 to 200         0.000 LSB       128
+ss_lv              241.0 ns    255 to 116       0.000 LSB       126
+ss_hv              215.7 ns    0 to 128         0.000 LSB       127
+ff_lv              173.9 ns    0 to 128         -0.049 LSB      255
+ff_hv              143.0 ns    255 to 116       0.000 LSB       0
+ss_1v62_85c        241.1 ns    0 to 128         -0.002 LSB      255
+tt_1v62_85c        208.5 ns    0 to 128         -0.007 LSB      255
+ff_1v98_85c        166.3 ns    0 to 128         0.000 LSB       129
+ss_lv_reslow       198.2 ns    255 to 116       -0.002 LSB      191
+ff_lv_reshigh      229.3 ns    0 to 128         -0.049 LSB      255
+=================  ==========  ===============  ==============  ==========
+
+At ss_lv the other steps read: 0 to 128 in 239 ns, 255 to 112 in 232 ns, 0 to 140 in 238 ns,
+0 to 200 in 210 ns, 191 to 192 in 154 ns, 127 to 128 in 36 ns and 0 to 255 in 41 ns. The
+outputs settle within 0.054 LSB of their taps' ideal voltages at the end of every step at
+every corner. The error of 0.000 LSB at the cold and fast-hot-high corners is below the
+printed resolution.
+
+Off-leakage of each stage's p-device with its source at 1.6 V and VDD at 1.62 V, ff_lv:
+
+=====================================  ===========
+device                                 leakage
+=====================================  ===========
+array, 8 um at l = 0.35 um             454 nA
+3-bit tree, 10 um at l = 0.35 um       567 nA
+top tree and 2-bit tree, 10 um, 1 um   4.7 nA
+reference 8 um at l = 0.35 um          454 nA
+reference 8 um at l = 1 um             3.75 nA
+=====================================  ===========
+
+The 8 um references repeat the design review's figures (454 nA and about 4 nA), which a
+separate deck of the review produced: a second simulation of the same bias. At tt and the
+cold corners every device leaks under 10 pA.
+
+The wide low-Vt devices at l = 0.35 um leak as much as the first plan's tree did. Their
+errors stay small because none of them stands off between the top of the string and a
+selected path. The dc readings at codes 191 and 192, the top of group 2, read at most
+0.005 LSB, and in the selected row of the top group an off array switch has at most 2 LSB
+across it.
 
 Attempts
 --------
 
 Every attempt below is one ``make study-settle`` run at ss_lv with the named sizes and
-transitions; the sizes not named are the generator's at the time, given in the first line of
-each table. Settling is the slower of REF0 and REF1.
+transitions, between commits 5d46a78 and 2037a38; the sizes not named are the generator's
+defaults of that time, given before each table. Settling is the slower of REF0 and REF1.
+The chosen sizes are attempt 3's with the array at 4/8 um for both switches and the top
+tree's and 2-bit tree's p-devices at 10 um (attempt 4, the last rows of the second table).
 
 Attempt 1, the plan's sizes, and attempt 2, wider array switches (array 3/6 um unless named,
 trees 4/8 um, top tree and 2-bit tree 4/24 or 5/30 um at l = 1 um, unfolded):
@@ -125,8 +186,9 @@ plan: array 1/2, trees 4/8, top tree and 2-bit tree 4/24            0 to 128    
 array 3/6, trees 4/8, top tree and 2-bit tree 5/30                  0 to 128    262.6 ns
 ==================================================================  ==========  ============
 
-Attempt 3, folded array switches and wider trees (defaults: array 3/6 um tap side and 4/8 um
-row-line side, folded; trees 5/10 um; top tree and 2-bit tree 5/30 um at l = 1 um):
+Attempt 3, folded array switches and wider trees, and attempt 4, narrower long p-devices in
+the top group (defaults: array 3/6 um tap side and 4/8 um row-line side, folded; trees
+5/10 um; top tree and 2-bit tree 5/30 um at l = 1 um):
 
 ==================================================================  ==========  ============
 change from the defaults                                            step        settling
@@ -187,7 +249,7 @@ none               100 ohm          95.8 ns
 =================  ===============  ============
 
 With an ideal decoder the string itself takes 127 ns. A tap of the real array carries its
-4 fF of wiring and the junction of its first switch, about 3 fF for a 4/8 um pair folded on
+4 fF of wiring and the junction of its first switch, about 4 fF for a 4/8 um pair folded on
 the tap, and the path through seven switches at ss_lv, -40 C and mid-scale is several kohm:
 both move the figure towards the 12 fF and 10 kohm rows. Wider switches lower the resistance
 and raise the capacitance in step, so no sizing closes the gap. The remaining levers are
@@ -205,11 +267,31 @@ simulated 95.8 ns.
 Second review, case 2
 ---------------------
 
-The case holds. The falling steps into mid-string are slower than 0 to 128 at the slow
-corners, and the step into the top group's interior is the slowest step at @SLOWEST@ of
-the ten corners and crossings. The settle bench of dac8 must carry both.
+The case holds. With the chosen sizes the falling step 255 to 116 is the slowest step at
+ss_lv, ff_hv and ss_lv_reslow, 2 to 4 ns behind 0 to 128, and with the top group's first
+sizes (attempt 3) the step 0 to 200 inside the top group was the slowest at every corner, up
+to 298 ns. Neither step is in the plan's list. The settle bench of dac8 must carry both, and
+its pending row says so.
 
 Power-up
 --------
 
-@POWERUP@
+With VREFH at 1.6 V and VDD floating behind 10 kohm, the p+ of the switches on the high taps
+forward-biases into their n-wells. VDD rises to 0.80 V at tt and 0.90 V at ff, 1.98 V, 85 C,
+and VREFH supplies 144 uA and 158 uA (peaks 186 uA and 171 uA), five times the string's
+normal current. Once VDD is up the current falls to 29.4 uA and 33.4 uA. This is twice the
+first plan's 69 uA, because the chosen array switches are four times as wide. The dac8
+datasheet must require VDD on first and off last, with neither reference above VDD + 0.3 V.
+
+The row cell's own bench (benches/dacrow_select.sp) holds row 0's taps at 1.556 to 1.6 V and
+reads E and O against the taps they select at each local code: 0.097 LSB at worst, at ff_lv,
+against the 0.1 LSB of its row, a thin margin that the top group's array devices set. With
+the taps at mid-scale and 1 uA drawn, a chain of two switches reads 7.6 kohm at ss_lv
+(``signoff run signoff/dacrow.toml`` on 2026-12-22).
+
+In CI
+-----
+
+``make study-ci`` runs the reduced form of the study in about a minute of wall time on two
+cores: the dc readings at ff_lv, which fail the run when an error passes 0.1 LSB, and the
+step 0 to 128 at ss_lv, which is printed. It read 246.7 ns and 0.049 LSB when it was added.

@@ -24,17 +24,20 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        group's 3-bit tree. The leakage deck is biased with its source at 1.6 V and VDD at
        1.62 V.
      - The decoder study's dc readings at every corner and crossing and its leakage deck
-       (doc/decoder_study.rst). The dc bench on the extracted dac8 is not built yet.
+       (doc/decoder_study.rst: 0.049 LSB at worst), the dc readings at ff_lv in every CI
+       run, and the row cell's select bench near VREFH (signoff/dacrow.toml). The dc bench
+       on the extracted dac8 is not built yet.
    * - R2
      - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
        because every row's chains hang on the string.
      - high
      - Row gating of the tap-side array lines by a decoder row beside each row; switch
-       widths from the decoder study. The study shows that no sizing reaches the 170 ns
-       target at ss_lv, and that the string's own RC with the switches' junctions sets the
-       floor.
+       widths from the decoder study. No sizing reaches the 170 ns target at ss_lv: the
+       chosen sizes read 241 ns on the schematic with estimated wiring, and the string's
+       own RC with the switches' junctions sets the floor.
      - The decoder study's chained settling transient at every corner and crossing
-       (doc/decoder_study.rst). The settle bench on the extracted layout is not built yet.
+       (doc/decoder_study.rst), and its step 0 to 128 at ss_lv in every CI run. The settle
+       bench on the extracted layout is not built yet.
    * - R3
      - ngspice spends 13 to 25 s expanding the kit subcircuits; 256 separate operating
        points, 5 corners, 40 samples and the faults come to at least 145 CPU-min.
@@ -80,7 +83,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - medium
      - VDD must be on first and off last, with neither reference above VDD + 0.3 V; a
        power-up bench reports the VREFH current.
-     - The decoder study's power-up runs (doc/decoder_study.rst). The rule goes into the
+     - The decoder study's power-up runs (doc/decoder_study.rst): with the chosen switches
+       VREFH supplies 144 to 158 uA and VDD rises to 0.8 to 0.9 V. The rule goes into the
        dac8 datasheet, which is not written yet.
    * - R9
      - s and /s drive 160 gates, about 0.8 pF with wire, not 0.3 pF, so the planned driver
@@ -126,8 +130,9 @@ simulated for them at the time.
      - The settling list's large falling steps all end at T0 or T1, where the string's
        resistance is almost nil, and its top-group steps end at 1.6 V, the easiest point
        for the l = 1 um p-devices. 255 to 112 needs more time constants than 0 to 128.
-     - The study's chained transient adds 255 to 112, 255 to 116, 0 to 140 and 0 to 200,
-       and reports the slowest step at each corner.
+     - The study's chained transient adds 255 to 112, 255 to 116, 0 to 140 and 0 to 200.
+       The case held: 255 to 116 is the slowest step at ss_lv, and 0 to 200 was the
+       slowest everywhere before the top group's p-devices were narrowed.
      - The decoder study (doc/decoder_study.rst). The settle bench of dac8 will take the
        list from there; its pending row says so.
    * - 3

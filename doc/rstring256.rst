@@ -47,16 +47,16 @@ and contacts to each unit.
 
 Figures from ``signoff run signoff/rstring256.toml`` on 2026-12-22 (build/signoff/rstring256/spec/table.md):
 
-================================  =======  ==================  ==================
-row                               limit    worst               range
-================================  =======  ==================  ==================
-string current                    50 uA    34.01 uA (ff_hv)    24.95 to 34.01 uA
-INL, corners                      0.5 LSB  0.028 LSB (ff_hv)   0.021 to 0.028
-DNL, corners                      0.25 LSB 0.025 LSB (ff_hv)   0.018 to 0.025
-INL, 40 samples at tt             0.5 LSB  0.232 LSB           0.066 to 0.232
-DNL, 40 samples at tt             0.25 LSB 0.049 LSB           0.030 to 0.049
-DNL against 0.1 LSB (stretch)     0.1 LSB  0.025 LSB (ff_hv)
-================================  =======  ==================  ==================
+================================  ========  ==================  ==================
+row                               limit     worst               range
+================================  ========  ==================  ==================
+string current                    50 uA     34.01 uA (ff_hv)    24.95 to 34.01 uA
+INL, corners                      0.5 LSB   0.028 LSB (ff_hv)   0.021 to 0.028
+DNL, corners                      0.25 LSB  0.025 LSB (ff_hv)   0.018 to 0.025
+INL, 40 samples at tt             0.5 LSB   0.232 LSB           0.066 to 0.232
+DNL, 40 samples at tt             0.25 LSB  0.049 LSB           0.030 to 0.049
+DNL against 0.1 LSB (stretch)     0.1 LSB   0.025 LSB (ff_hv)
+================================  ========  ==================  ==================
 
 These rows are the project's own and mirror dac8's. They judge the string alone, read at its
 taps, so they leave out the decoder.
