@@ -23,17 +23,8 @@ namespace eval aca {
     variable switch_track_count 11
 }
 
-# aca::netlist holds one subcircuit, and a parent may be half way through its own,
-# so the parent's state is put back after the child's file is written.
 proc aca::decoder_subckt {cell ports lines} {
-    set saved [list $::aca::netlist::cell $::aca::netlist::ports $::aca::netlist::lines]
-    aca::netlist::begin $cell $ports
-    foreach line $lines {
-        aca::netlist::add $line
-    }
-    catch aca::netlist::write path options
-    lassign $saved ::aca::netlist::cell ::aca::netlist::ports ::aca::netlist::lines
-    return -options $options $path
+    aca::netlist::write_cell $cell $ports $lines
 }
 
 # The subcircuits that a top cell places go into its own file before it, so that

@@ -40,3 +40,16 @@ proc aca::netlist::write {} {
     close $out
     return $path
 }
+
+# One cell's whole file, written while a parent may be half way through its own:
+# the parent's state is put back afterwards.
+proc aca::netlist::write_cell {cell ports lines} {
+    set saved [list $::aca::netlist::cell $::aca::netlist::ports $::aca::netlist::lines]
+    aca::netlist::begin $cell $ports
+    foreach line $lines {
+        aca::netlist::add $line
+    }
+    catch aca::netlist::write path options
+    lassign $saved ::aca::netlist::cell ::aca::netlist::ports ::aca::netlist::lines
+    return -options $options $path
+}

@@ -119,12 +119,5 @@ proc aca::tgate_tag {value} {
 # aca::netlist holds one subcircuit, and a parent may be half way through its own,
 # so the parent's state is put back after the leaf's file is written.
 proc aca::tgate_netlist {cell lines} {
-    set saved [list $::aca::netlist::cell $::aca::netlist::ports $::aca::netlist::lines]
-    aca::netlist::begin $cell {A B G GB VDD VSS}
-    foreach line $lines {
-        aca::netlist::add $line
-    }
-    catch aca::netlist::write path options
-    lassign $saved ::aca::netlist::cell ::aca::netlist::ports ::aca::netlist::lines
-    return -options $options $path
+    aca::netlist::write_cell $cell {A B G GB VDD VSS} $lines
 }

@@ -393,3 +393,20 @@ def test_report_unknown_corner(tmp_path):
     (tmp_path / "settle_tt.sp").write_text(".param vsup=1.8\n")
     with pytest.raises(StudyError):
         study.report(tmp_path, ["nokit_corner"])
+
+
+# an output that drifts by delta over the last 20 ns of the step to 101
+@pytest.mark.parametrize("fraction, moving", [(0.99, False), (1.01, True)])
+def test_transitions_still_limit(tmp_path, fraction, moving):
+    vectors, _ = waveforms(STEPS)
+    times = vectors["time"]
+    delta = fraction * LSB / 8
+    tail = (times >= 70 * NS) & (times <= 90 * NS)
+    vectors["v(ref0)"] = vectors["v(ref0)"].copy()
+    vectors["v(ref0)"][tail] -= delta * (90 * NS - times[tail]) / (20 * NS)
+    path = write_raw(tmp_path / "settle_tt.raw", vectors)
+    if moving:
+        with pytest.raises(SettleError, match="still moving"):
+            transitions(path, STEPS, VDD)
+    else:
+        assert len(transitions(path, STEPS, VDD)) == 2
