@@ -7,10 +7,10 @@ PYTHON ?= python3
 BUILD ?= build
 BLOCKS_DIR ?= blocks
 LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
-BLOCKS := rstring256 dacrow
+BLOCKS := rstring256 dacrow dac8
 CONFIGS := rstring256 dacrow dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci clean
+.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci edges clean
 
 all: $(BLOCKS)
 
@@ -59,6 +59,23 @@ study-settle:
 study-ci:
 	$(MAKE) study STUDY=$(BUILD)/study_ci STUDY_TRANSITIONS="0 128" STUDY_DECKS="dc_ff_lv.sp settle_ss_lv.sp" \
 		STUDY_REPORT=--ci
+
+# dac8's predecoder lines into their measured loads at the five locked corners; the corner
+# library is the decoder study's
+EDGES ?= $(BUILD)/edges
+EDGE_CORNERS := tt:1.80:27 ss_lv:1.62:-40 ss_hv:1.98:85 ff_lv:1.62:85 ff_hv:1.98:-40
+edges: $(BUILD)/gds/dac8.gds
+	rm -rf $(EDGES)
+	tclsh benches/study/gen_study.tcl $(EDGES)/study > /dev/null
+	cp $(EDGES)/study/corners.lib $(BUILD)/netlist/dac8_decoder_pre.spice $(EDGES)/
+	cd $(EDGES) && for corner in $(EDGE_CORNERS); do \
+		set -- $$(echo $$corner | tr : ' '); \
+		printf '* dac8 predecoder edges at %s\n.lib corners.lib %s\n.param vsup=%s\n.temp %s\n' $$1 $$1 $$2 $$3 \
+			> edges_$$1.sp; \
+		tail -n +2 $(CURDIR)/benches/edges/predecoder_edges.sp >> edges_$$1.sp; \
+	done; \
+	ls edges_*.sp | xargs -P $(JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > $$(basename {} .sp).log 2>&1'
+	$(PYTHON) -m measure.edges $(EDGES)
 
 clean:
 	rm -rf $(BUILD)

@@ -25,8 +25,10 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        1.62 V.
      - The decoder study's dc readings at every corner and crossing and its leakage deck
        (doc/decoder_study.rst: 0.049 LSB at worst), the dc readings at ff_lv in every CI
-       run, and the row cell's select bench near VREFH (signoff/dacrow.toml). The dc bench
-       on the extracted dac8 is not built yet.
+       run, and the row cell's select bench near VREFH (signoff/dacrow.toml). The dac8
+       layout draws the long p-devices where the study put them, which the tree test
+       counts (tests/tcl/tree.test: 40 switches at l = 1 um). The dc bench on the extracted
+       dac8 is not built yet.
    * - R2
      - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
        because every row's chains hang on the string.
@@ -34,7 +36,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - Row gating of the tap-side array lines by a decoder row beside each row; switch
        widths from the decoder study. No sizing reaches the 170 ns target at ss_lv: the
        chosen sizes read 241 ns on the schematic with estimated wiring, and the string's
-       own RC with the switches' junctions sets the floor.
+       own RC with the switches' junctions sets the floor. The array switches put the tap
+       and the row line on their inner diffusion strips, as the study assumed.
      - The decoder study's chained settling transient at every corner and crossing
        (doc/decoder_study.rst), and its step 0 to 128 at ss_lv in every CI run. The settle
        bench on the extracted layout is not built yet.
@@ -62,8 +65,9 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - high
      - ``rshunt = 1e12`` in the signoff options of dac8, and the cut placed on a row's /A2
        line above row 16.
-     - Not covered yet: the open_select faults and the dac8 signoff options come with the
-       dac8 layout. The study decks already run with ``rshunt = 1e12``.
+     - Not covered yet: the open_select faults and ``rshunt`` in dac8's signoff options
+       come with the dc bench. The layout they cut is built, and the study decks already
+       run with ``rshunt = 1e12``.
    * - R6
      - A drain contact stored a 0, so the single sense inverter read every word inverted.
      - high
@@ -92,19 +96,22 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - medium
      - Drivers sized for the full load; with row gating the tap-side lines are local to
        each row.
-     - The decoder study models the shared lines with their gates, 200 fF of wire and a
-       real driver. The predecoder layout is not built yet.
+     - The predecoder edge bench (doc/dac8_layout.rst) drives each line's gates and its
+       extracted wiring from the predecoder's own netlist at every locked corner. The
+       settle bench on the extracted dac8 is not built yet.
    * - R10
      - The half-length unit reads DNL -0.30 LSB against 0.25, a thin margin that a shorter
        unit would lose; the string area was under-counted.
      - medium
-     - The unit stays at l = 2 um, and a change that narrows the fault's margin is flagged.
-       The area estimate is 45,000 um2.
-     - rstring256 is built at l = 2 um (doc/rstring256.rst, area 19,900 um2 from its
-       signoff run). The half_length_unit fault is not built yet.
+     - The area estimate is 45,000 um2. The review of the unit-length change (U3 below)
+       replaced the rest of this fix: the unit is no longer held at 2 um for the fault's
+       sake, and the patch draws half the chosen length.
+     - dac8 is built at l = 2 um with an area of 50,042 um2 (signoff's area row,
+       ``signoff run signoff/dac8.toml`` on 2026-12-23). The half_length_unit fault is not
+       built yet.
 
-Second review
--------------
+Second reading
+--------------
 
 A second reading of the plan and the specification raised three cases. Nothing was
 simulated for them at the time.
@@ -144,3 +151,56 @@ simulated for them at the time.
        tap's two readings are never averaged.
      - measure/dac.py, with tests/test_dac.py, which plants that common shift. The dc
        bench that will call it is not built yet.
+
+Review of the unit-length change
+--------------------------------
+
+The plan made the unit length the last lever for settling, to be decided on the extracted
+settle bench, and a review of that change broke it in five places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A unit shorter than 1.77 um gives a row pitch that holds no 11 met3 tracks, and the
+       decoder computed its pitch as if l = 2 um.
+     - high
+     - The row pitch is the larger of the unit's height plus the gap and 6.93 um.
+       ``aca::decoder`` takes the unit length (``-length``), and ``aca::dac`` refuses a
+       string of another row pitch and names the gap it needs.
+     - tests/tcl/tree.test: the pitch is 6.94 um at l = 1.78 um and 6.93 um at 1.77, 1.765
+       and 1.4 um, and a string at l = 2.5 um is refused. dac8 is built and signed off at
+       l = 2 um. A shorter unit, if the settle bench asks for one, is not built yet.
+   * - U2
+     - The settling table quoted the faster of two schedules (231 to 235 ns at 2 um, not
+       247 ns).
+     - high
+     - The table holds the slower readings and the window of 1.32 to 1.6 um.
+     - Not covered yet: the settle bench's record of attempts.
+   * - U3
+     - At l = 1.4 um a patch that draws the unit at 1 um reads -0.141 to -0.148 LSB and
+       misses dnl.
+     - high
+     - The patch draws one unit at half the chosen length.
+     - Not covered yet: the half_length_unit fault.
+   * - U4
+     - The settle chain and its eighth-width fault take 41 to 49 CPU-min each on the
+       schematic, and more on the extracted netlist.
+     - high
+     - A budget table that each bench's issue measures under ``taskset -c 0,1``, and
+       savings in a fixed order. Nothing is dropped.
+     - The stage time table of ``.ci/run``. The rc extraction of dac8 alone takes 152 to
+       225 s in signoff's pex check (doc/dac8_layout.rst). The dc and settle benches are not
+       built yet.
+   * - U5
+     - 255 to 116 and 0 to 200, the slowest steps of the study, were not in the settling
+       list.
+     - medium
+     - Both are in the list, with 255 to 112, 0 to 140 and each corner's slowest target.
+     - Not covered yet: the settle bench. Its pending row says so.

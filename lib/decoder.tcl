@@ -1,7 +1,9 @@
 namespace eval aca {
     # Slot by slot from the west: first (1) or second (2) switch, and the local tap it
-    # serves. The two switches of a tap stand side by side with their B bars joined, and
-    # switches with equal gates stand side by side with their gate bars joined.
+    # serves. The two switches of a tap stand side by side with their A bars joined, and
+    # switches with equal gates stand side by side with their gate bars joined. The tap
+    # and the row line sit on the B strips, which are the inner ones of a folded switch,
+    # so that they carry the smaller share of its junction.
     variable switch_slots {
         2 1   1 1   1 3   2 3   2 7   1 7   1 5   2 5   2 0
         1 0   1 2   2 2   2 6   1 6   1 4   2 4   2 8   1 8
@@ -21,6 +23,10 @@ namespace eval aca {
         A1G 0 AG 1 A1GB 2 AGB 3 A2G 4 A0G 5 A2GB 6 A0GB 7 NAG 9 NAGB 10
     }
     variable switch_track_count 11
+
+    # slot and met3 track where each row line rises to met4: the slot's met2 tracks and
+    # that met3 track are free there
+    variable row_risers {O {4 3} E {12 2}}
 }
 
 proc aca::decoder_subckt {cell ports lines} {
@@ -28,15 +34,31 @@ proc aca::decoder_subckt {cell ports lines} {
 }
 
 # The subcircuits that a top cell places go into its own file before it, so that
-# the file stands alone for netgen, ngspice and aca::sizing.
+# the file stands alone for netgen, ngspice and aca::sizing. A file that is itself a
+# bundle brings its subcircuits along, and each subcircuit is written once.
 proc aca::decoder_bundle {top cells} {
     variable build
     set folder [file join $build netlist]
     set text ""
+    set written {}
     foreach cell [concat $cells [list $top]] {
         set in [open [file join $folder $cell.spice]]
-        append text [read $in]
+        set lines [split [string trimright [read $in] \n] \n]
         close $in
+        set block {}
+        foreach line $lines {
+            lappend block $line
+            if {[regexp {^\.ends\s+(\S+)} $line -> name]} {
+                if {$name ni $written} {
+                    append text [join $block \n] \n
+                    lappend written $name
+                }
+                set block {}
+            }
+        }
+        if {[string trim [join $block]] ne ""} {
+            error "[file join $folder $cell.spice] ends inside a subcircuit"
+        }
     }
     set out [open [file join $folder $top.spice] w]
     puts -nonewline $out $text
@@ -65,7 +87,8 @@ proc aca::decoder_length {command option value} {
 
 # ROW PITCH
 # The array stage follows the string: a unit of length l is 2 * xpc_head + l - res_l_delta
-# tall, and the rows stand -gap apart.
+# tall, and the rows stand -gap apart. A row must also hold its met3 tracks, so a short
+# unit leaves a wider gap.
 proc aca::decoder_pitch {command gap {length 2}} {
     variable rule
     if {$gap eq ""} {
@@ -75,7 +98,30 @@ proc aca::decoder_pitch {command gap {length 2}} {
     if {![aca::on_grid $gap]} {
         error "$command: -gap $gap um is off the $rule(grid) um grid"
     }
-    aca::tgate_number [aca::snap [expr {2 * $rule(xpc_head) + $length - $rule(res_l_delta) + $gap}]]
+    variable switch_track_count
+    set tracks [expr {$switch_track_count * ($rule(via2_area) + 2 * $rule(via2_m3_side) + $rule(met3_space))}]
+    aca::tgate_number [aca::snap [expr {max(2 * $rule(xpc_head) + $length - $rule(res_l_delta) + $gap, $tracks)}]]
+}
+
+# The switch cell with the fewest fingers that is at most height tall, and its finger count
+proc aca::decoder_fit {command wn wp lp vt height pitch} {
+    variable rule
+    for {set fingers 1} {$fingers <= 8} {incr fingers} {
+        set finger_wn [expr {double($wn) / $fingers}]
+        set finger_wp [expr {double($wp) / $fingers}]
+        # one finger goes to aca::tgate, whose own checks name what is wrong
+        if {$fingers > 1 && ($finger_wn < $rule(fet_w_min) || $finger_wp < $rule(fet_w_min))} {
+            break
+        }
+        if {$fingers > 1 && (![aca::on_grid $finger_wn] || ![aca::on_grid $finger_wp])} {
+            continue
+        }
+        set layout [aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp -fingers $fingers]
+        if {[dict get $layout height] <= $height + 1e-6} {
+            return [list $layout $fingers]
+        }
+    }
+    error "$command: a switch of -wn $wn and -wp $wp um is too tall for the $pitch um row pitch"
 }
 
 # PLAN
@@ -100,27 +146,7 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     set switch_y [expr {$strip_y1 + $rule(ptap_to_fet)}]
     set top [expr {$pitch + $strip_y0 - $rule(tap_to_nwell)}]
 
-    # The switch cell with the fewest fingers that fits under the next row's strip
-    set tgate ""
-    for {set fingers 1} {$fingers <= 8} {incr fingers} {
-        set finger_wn [expr {double($wn) / $fingers}]
-        set finger_wp [expr {double($wp) / $fingers}]
-        # one finger goes to aca::tgate, whose own checks name what is wrong
-        if {$fingers > 1 && ($finger_wn < $rule(fet_w_min) || $finger_wp < $rule(fet_w_min))} {
-            break
-        }
-        if {$fingers > 1 && (![aca::on_grid $finger_wn] || ![aca::on_grid $finger_wp])} {
-            continue
-        }
-        set layout [aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp -fingers $fingers]
-        if {$switch_y + [dict get $layout height] <= $top + 1e-6} {
-            set tgate $layout
-            break
-        }
-    }
-    if {$tgate eq ""} {
-        error "$command: a switch of -wn $wn and -wp $wp um is too tall for the $pitch um row pitch"
-    }
+    lassign [aca::decoder_fit $command $wn $wp $lp $vt [expr {$top - $switch_y}] $pitch] tgate fingers
     dict set plan tgate $tgate
     dict set plan fingers $fingers
     set width [dict get $tgate width]
@@ -129,10 +155,11 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     set via $rule(via1_area)
     lassign [dict get $tgate G] - - - g1
     lassign [dict get $tgate A] - - - a1
-    lassign [dict get $tgate B] - - - b1
+    lassign [dict get $tgate B] - b0 - b1
     lassign [dict get $tgate GB] - - - gb1
     lassign [dict get $tgate VDD] - v0
     foreach {pin y0 y1} [list G [expr {$g1 - $via}] $g1  A [expr {$a1 - $via}] $a1 \
+                             B $b0 [expr {$b0 + $via}] \
                              GB [expr {$gb1 - $via}] $gb1  VDD $v0 [expr {$v0 + $via}]] {
         dict set plan pad $pin [list [expr {$switch_y + $y0}] [expr {$switch_y + $y1}]]
     }
@@ -140,7 +167,7 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     # lanes: the row line over the n devices, two second-switch lines over the p devices
     set n_band0 [expr {$g1 + $rule(met1_space)}]
     set n_band1 [expr {$a1 - $via - $rule(met1_space)}]
-    set p_band0 [expr {$b1 + $rule(met1_space)}]
+    set p_band0 [expr {max($b1, $b0 + $via) + $rule(met1_space)}]
     set p_band1 [expr {$gb1 - $via - $rule(met1_space)}]
     if {$n_band1 - $n_band0 < $via - 1e-6} {
         error "$command: -wn $wn um leaves no room for the row line over the n devices"
@@ -277,6 +304,22 @@ proc aca::decoder_track {plan k x0 x1} {
     aca::paint_rect metal3 $from [expr {$y - $half}] $to [expr {$y + $half}]
 }
 
+# From a via2 on a met2 track whose left edge is x, at y: a met3 pad, a via3 beside the
+# via2 and a met4 line to x_end. Magic keeps one contact a point on met3, so the two vias
+# stand side by side.
+proc aca::decoder_met4 {x y x_end} {
+    variable rule
+    set via3_x [expr {$x + $rule(via3_shift)}]
+    set via3_x1 [expr {$via3_x + $rule(via3_area)}]
+    set half [expr {$rule(via3_area) / 2.0}]
+    set m3_half [expr {$rule(via2_area) / 2.0 + $rule(via2_m3_side)}]
+    aca::paint_rect metal3 [expr {$x - $rule(via2_m3_side)}] [expr {$y - $m3_half}] \
+        [expr {$via3_x1 + $rule(via3_m3_end)}] [expr {$y + $m3_half}]
+    aca::paint_rect via3 $via3_x [expr {$y - $half}] $via3_x1 [expr {$y + $half}]
+    aca::paint_rect metal4 [expr {min($x_end, $via3_x - $rule(via3_m4_side))}] [expr {$y - $half - $rule(via3_m4_side)}] \
+        [expr {max($x_end, $via3_x1 + $rule(via3_m4_side))}] [expr {$y + $half + $rule(via3_m4_side)}]
+}
+
 # ONE ROW
 # Draws the switches, the decoder row, the strip, lanes, tracks and vertical lines of
 # row r into the cell in edit, from x0. Returns the netlist lines of what it places and
@@ -313,19 +356,19 @@ proc aca::decoder_draw_row {plan r x0 pins} {
         aca::place $cell XT${kind}_$tap $x $switch_y
         lassign [dict get $switch_table $tap] row_line first second
         if {$kind == 1} {
-            lappend lines "XT1_$tap T$tap M$tap ${first}G ${first}GB VDD VSS $cell"
+            lappend lines "XT1_$tap M$tap T$tap ${first}G ${first}GB VDD VSS $cell"
         } else {
-            lappend lines "XT2_$tap $row_line M$tap $second [aca::decoder_complement $second] VDD VSS $cell"
+            lappend lines "XT2_$tap M$tap $row_line $second [aca::decoder_complement $second] VDD VSS $cell"
         }
         incr index
     }
 
-    # bars joined across the gaps
+    # bars joined across the gaps: the chain nodes on A, the row lines on B
     set joins {
-        B {0 2 4 6 8 10 12 14 16}
+        A {0 2 4 6 8 10 12 14 16}
         G {1 3 5 9 11 13 15}
         GB {1 3 5 9 11 13 15}
-        A {3 11 15}
+        B {3 11 15}
     }
     dict for {pin lefts} $joins {
         lassign [dict get $tgate $pin] - y0 - y1
@@ -387,7 +430,7 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     }
     # lone second switches to their lanes
     foreach {index g_lane gb_lane} {0 low high 7 low high 8 low high 15 low high} {
-        foreach {track pin lane} [list 0 G $g_lane 1 A row 2 GB $gb_lane] {
+        foreach {track pin lane} [list 0 G $g_lane 1 B row 2 GB $gb_lane] {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
             aca::decoder_bar_pad $x {*}[dict get $pads $pin]
             aca::decoder_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via1 [dict get $lane_y $lane]]]
@@ -402,9 +445,19 @@ proc aca::decoder_draw_row {plan r x0 pins} {
             aca::decoder_via1 $x [dict get $lane_y $lane]
         }
         set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
-        aca::decoder_bar_pad $x {*}[dict get $pads A]
-        aca::decoder_jumper $x [list [list via1 [dict get $pad_y A]] [list via1 [dict get $lane_y row]]]
+        aca::decoder_bar_pad $x {*}[dict get $pads B]
+        aca::decoder_jumper $x [list [list via1 [dict get $pad_y B]] [list via1 [dict get $lane_y row]]]
     }
+    # ROW LINES TO MET4
+    variable row_risers
+    foreach {net spec} $row_risers {
+        lassign $spec index k
+        set x [expr {$x0 + [aca::decoder_track_x $plan $index 0]}]
+        set y [lindex $tracks $k]
+        aca::decoder_jumper $x [list [list via1 [dict get $lane_y row]] [list via2 $y]]
+        aca::decoder_met4 $x $y [expr {$x0 + [dict get $plan width]}]
+    }
+
     # supplies
     set x [expr {$x0 + [aca::decoder_track_x $plan 16 0]}]
     aca::decoder_bar_pad $x {*}[dict get $pads VDD]
@@ -419,8 +472,8 @@ proc aca::decoder_draw_row {plan r x0 pins} {
         if {$kind == 1} {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
             set k [dict get $switch_tracks T$tap]
-            aca::decoder_bar_pad $x {*}[dict get $pads A]
-            aca::decoder_jumper $x [list [list via1 [dict get $pad_y A]] [list via2 [lindex $tracks $k]]]
+            aca::decoder_bar_pad $x {*}[dict get $pads B]
+            aca::decoder_jumper $x [list [list via1 [dict get $pad_y B]] [list via2 [lindex $tracks $k]]]
             dict set track_x_of T$tap $x
         }
         incr index
@@ -509,11 +562,29 @@ proc aca::decoder_row_ports {} {
         A NA A0 A1 A2 VDD VSS
 }
 
-# THE ARRAY STAGE
+# THE DECODER
+# The array stage alone, or with -tree 3 -tree 2 the whole decoder of dac8: the array
+# rows, the trees east of them and the predecoder row below.
 proc aca::decoder {args} {
+    variable built
+    # -tree comes once for each tree stage, in order from the string side
+    set trees {}
+    set rest {}
+    if {[llength $args] % 2 == 0} {
+        foreach {key value} $args {
+            if {$key eq "-tree"} {
+                lappend trees $value
+            } else {
+                lappend rest $key $value
+            }
+        }
+    } else {
+        set rest $args
+    }
     set opt [aca::options aca::decoder {
-        array "" rows 32 wn 1.0 wp 2.0 lp 0.35 vt lvt gap "" name ""
-    } $args]
+        array "" tree {} rows 32 wn 1.0 wp 2.0 lp 0.35 vt lvt gap "" length 2 name ""
+        tree_wn 5 tree_wp 10 tree_lp 0.35 top_lp 1
+    } $rest]
     dict with opt {}
     if {$array eq ""} {
         error "aca::decoder: -array is required"
@@ -521,16 +592,25 @@ proc aca::decoder {args} {
     if {$array ne "3"} {
         error "aca::decoder: -array $array is not built; only -array 3, rows of 8 taps, is"
     }
+    if {$trees ni {{} {3 2}}} {
+        error "aca::decoder: -tree [join $trees { -tree }] is not built; only -tree 3 -tree 2, in that order, is"
+    }
     aca::positive_integer aca::decoder rows $rows
     if {$rows > 32} {
         error "aca::decoder: -rows $rows is more than the 32 rows that D3..D7 select"
+    }
+    if {$trees ne {} && $rows != 32} {
+        error "aca::decoder: the trees need all 32 rows, not $rows"
     }
     if {$name eq ""} {
         set name decoder$rows
     } elseif {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "aca::decoder: -name '$name' is not a cell name of letters, digits and _"
     }
-    set pitch [aca::decoder_pitch aca::decoder $gap]
+    foreach option {length tree_wn tree_wp tree_lp top_lp} {
+        aca::decoder_length aca::decoder $option [set $option]
+    }
+    set pitch [aca::decoder_pitch aca::decoder $gap $length]
     set plan [aca::decoder_plan aca::decoder $wn $wp $lp $vt $pitch]
     set tgate [dict get [dict get $plan tgate] cell]
     set decrow [dict get [dict get $plan decrow] cell]
@@ -552,33 +632,112 @@ proc aca::decoder {args} {
         aca::decoder_subckt $row [aca::decoder_row_ports] [dict get $drawn lines]
         lappend row_cells $row
     }
-
-    # STACK
-    set ports {}
+    set taps {}
     for {set k 0} {$k <= 8 * $rows} {incr k} {
-        lappend ports T$k
+        lappend taps T$k
     }
-    for {set r 0} {$r < $rows} {incr r} {
-        lappend ports E$r O$r
+    set layout [dict create plan $plan rows $rows pitch $pitch x0 0 y0 0 \
+        width [dict get $plan width] height [expr {$rows * $pitch}] length $length]
+
+    if {$trees eq {}} {
+        # STACK
+        set ports $taps
+        for {set r 0} {$r < $rows} {incr r} {
+            lappend ports E$r O$r
+        }
+        lappend ports B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS
+        aca::netlist::begin $name $ports
+        aca::new_cell $name
+        for {set r 0} {$r < $rows} {incr r} {
+            aca::place [lindex $row_cells $r] ROW$r 0 [expr {$r * $pitch}]
+            set row_taps [lmap t {0 1 2 3 4 5 6 7 8} {string cat T [expr {8 * $r + $t}]}]
+            aca::netlist::add "XROW$r [join $row_taps] E$r O$r B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS [lindex $row_cells $r]"
+        }
+        aca::decoder_label_stack $plan $rows 1
+        aca::save_cell $name
+        aca::netlist::write
+        aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells]
+        set built($name) $layout
+        return $name
     }
-    lappend ports B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS
+
+    # TREES
+    set tree [aca::tree_column aca::decoder ${name}_tree $plan $rows $tree_wn $tree_wp $tree_lp $top_lp $vt]
+    set tree_x [dict get $plan width]
+
+    # PREDECODER
+    # Every vertical line of the rows and the trees comes down into its channel.
+    set lines [dict create]
+    foreach net {B NB S NS A NA A0 A1 A2 VDD VSS} {
+        dict lappend lines $net [dict get $plan lines $net]
+    }
+    foreach k {3 4 5 6 7} {
+        dict lappend lines DL$k [dict get $plan lines D$k]
+        dict lappend lines NDL$k [dict get $plan lines ND$k]
+    }
+    foreach {net x} [dict get $tree lines] {
+        dict lappend lines $net [aca::snap [expr {$tree_x + $x}]]
+    }
+    set width [aca::snap [expr {$tree_x + [dict get $tree width]}]]
+    set pre [aca::predecoder -name ${name}_pre -width $width -lines $lines]
+    set pre_height [dict get $pre height]
+
+    # WHOLE DECODER
+    set bits {DL3 DL4 DL5 DL6 DL7 NDL3 NDL4 NDL5 NDL6 NDL7}
+    set ports [concat $taps {D0 D1 D2 D3 D4 D5 D6 D7 REF0 REF1 VDD VSS}]
     aca::netlist::begin $name $ports
     aca::new_cell $name
+    set row_lines {}
     for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$r * $pitch}]
-        aca::place [lindex $row_cells $r] ROW$r 0 $y
-        set taps [lmap t {0 1 2 3 4 5 6 7 8} {string cat T [expr {8 * $r + $t}]}]
-        aca::netlist::add "XROW$r [join $taps] E$r O$r B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS [lindex $row_cells $r]"
+        aca::place [lindex $row_cells $r] ROW$r 0 [expr {$r * $pitch}]
+        set row_taps [lmap t {0 1 2 3 4 5 6 7 8} {string cat T [expr {8 * $r + $t}]}]
+        aca::netlist::add "XROW$r [join $row_taps] E$r O$r B NB S NS [join $bits] A NA A0 A1 A2 VDD VSS [lindex $row_cells $r]"
+        lappend row_lines E$r O$r
     }
-    aca::decoder_label_stack $plan $rows
+    aca::place [dict get $tree cell] TREE $tree_x 0
+    aca::netlist::add "XTREE [join $row_lines] [join $bits] REF0 REF1 VDD VSS [dict get $tree cell]"
+    aca::place [dict get $pre cell] PRE 0 [expr {-$pre_height}]
+    aca::netlist::add "XPRE D0 D1 D2 D3 D4 D5 D6 D7 B NB S NS A NA A0 A1 A2 [join $bits] VDD VSS [dict get $pre cell]"
+
+    # ports on metal of the decoder cell itself
+    variable rule
+    aca::decoder_label_stack $plan $rows 0
+    dict for {pin box} [dict get $pre pins] {
+        lassign $box x0 y0 x1 y1
+        set box [list $x0 [expr {$y0 - $pre_height}] $x1 [expr {$y1 - $pre_height}]]
+        aca::paint_rect metal2 {*}$box
+        aca::label_rect $pin metal2 {*}$box
+        dict set layout pins $pin $box
+    }
+    set top [expr {$rows * $pitch}]
+    foreach net {REF0 REF1} {
+        set x [expr {$tree_x + [dict get $tree ref $net]}]
+        set box [list $x [expr {$top - $rule(met2_track)}] [expr {$x + $rule(met2_track)}] $top]
+        aca::paint_rect metal2 {*}$box
+        aca::label_rect $net metal2 {*}$box
+        dict set layout pins $net $box
+    }
+    foreach net {VDD VSS} {
+        set x [dict get $plan lines $net]
+        set box [list $x [expr {$top - $rule(met2_track)}] [expr {$x + $rule(met2_track)}] $top]
+        aca::paint_rect metal2 {*}$box
+        aca::label_rect $net metal2 {*}$box
+        dict set layout pins $net $box
+    }
     aca::save_cell $name
     aca::netlist::write
-    aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells]
+    aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells \
+        [dict get $tree cells] [list [dict get $tree cell] [dict get $pre cell]]]
+    dict set layout width $width
+    dict set layout y0 [expr {-$pre_height}]
+    dict set layout tree $tree
+    set built($name) [dict merge $layout [dict create pre $pre]]
     return $name
 }
 
-# Labels of the stack's ports on metal painted in the stack itself
-proc aca::decoder_label_stack {plan rows} {
+# Labels of the stack's ports on metal painted in the stack itself: the taps, and with
+# lines the row lines and the vertical lines too
+proc aca::decoder_label_stack {plan rows lines} {
     variable rule
     variable switch_tracks
     set pitch [dict get $plan pitch]
@@ -593,6 +752,9 @@ proc aca::decoder_label_stack {plan rows} {
             aca::paint_rect metal2 {*}$box
             aca::label_rect T[expr {8 * $r + $t}] metal2 {*}$box
         }
+        if {!$lines} {
+            continue
+        }
         foreach {net lane} {E row O row} {
             lassign [dict get $plan lane $lane] y0 y1
             set spec [expr {$net eq "O" ? {0 1} : {8 1}}]
@@ -602,7 +764,9 @@ proc aca::decoder_label_stack {plan rows} {
             aca::label_rect $net$r metal1 {*}$box
         }
     }
-    aca::decoder_label_lines $plan 0
+    if {$lines} {
+        aca::decoder_label_lines $plan 0
+    }
 }
 
 # THE ROW CELL

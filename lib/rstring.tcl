@@ -125,6 +125,11 @@ proc aca::rstring {args} {
     resumeall
     aca::save_cell $name
     aca::netlist::write
+    variable built
+    set outer [expr {$ring eq "none" ? 0 : $rule(res_to_tap) + $rule(ring_width)}]
+    set built($name) [dict create units $units row $row rows $rows dummies $dummies \
+        w $w head $head height $height pitch_x $pitch_x pitch_y $pitch_y \
+        x_end $x_end y_end $y_end outer $outer length $length model $model]
     return $name
 }
 

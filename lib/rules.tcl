@@ -65,6 +65,24 @@ namespace eval aca {
         string_to_tap    0.50
     }
 
+    # row lines on met4, and the tree column
+    array set rule {
+        via3_area        0.32
+        via3_m3_end      0.03
+        via3_m4_side     0.01
+        via3_shift       0.40
+        met4_space       0.30
+        tree_margin      1.30
+    }
+
+    # predecoder
+    array set rule {
+        predecoder_wn    2.0
+        predecoder_wp    4.0
+        met3_area        0.24
+        top_clearance    0.35
+    }
+
     # high-resistance poly widths by device suffix
     variable res_width
     array set res_width {

@@ -541,14 +541,14 @@ test decoder-walk-mutant "the walk finds a switch moved to the wrong tap" -body 
     aca::decoder -array 3 -rows 1 -name walk_mutant
     set path [file join $aca::build netlist walk_mutant.spice]
     set wrong [decoder_write walk_mutant.spice \
-        [string map {"XT1_3 T3 M3" "XT1_3 T2 M3"} [decoder_read $path]]]
+        [string map {"XT1_3 M3 T3" "XT1_3 M3 T2"} [decoder_read $path]]]
     list [decoder_walk [decoder_parse $path] walk_mutant_row0 0] \
         [llength [decoder_walk [decoder_parse $wrong] walk_mutant_row0 0]]
 } -result {{} 2}
 
 test decoder-walk-gates "the walk fails on a switch with both gates on one line" -body {
     aca::decoder -array 3 -rows 1 -name walk_gates
-    set wrong [decoder_write walk_gates.spice [string map {"XT2_3 O M3 B NB" "XT2_3 O M3 B B"} \
+    set wrong [decoder_write walk_gates.spice [string map {"XT2_3 M3 O B NB" "XT2_3 M3 O B B"} \
         [decoder_read [file join $aca::build netlist walk_gates.spice]]]]
     decoder_walk [decoder_parse $wrong] walk_gates_row0 0
 } -returnCodes error -result "switch XT2_3 has both gates at 0"
@@ -759,10 +759,10 @@ foreach {case call message} {
     grid {-array 3 -rows 1 -wn 1.002} "aca::tgate: -wn 1.002 um is off the 0.005 um grid"
     garbled {-array 3 -rows 1 -wp 2um} "aca::decoder: -wp '2um' is not a length in um"
     row-line {-array 3 -rows 1 -wn 0.445} "aca::decoder: -wn 0.445 um leaves no room for the row line over the n devices"
-    lanes {-array 3 -rows 1 -wp 0.8} "aca::decoder: -wp 0.8 um leaves no room for the two second-switch lines over the p devices"
+    lanes {-array 3 -rows 1 -wp 0.83} "aca::decoder: -wp 0.83 um leaves no room for the two second-switch lines over the p devices"
     tall {-array 3 -rows 1 -wn 0.45 -wp 3.58} "aca::decoder: a switch of -wn 0.45 and -wp 3.58 um is too tall for the 7.16 um row pitch"
     nokit {-array 3 -rows 1 -vt nokit} "aca::decoder: -vt 'nokit' is not svt or lvt"
-    option {-array 3 -width 1} "aca::decoder: unknown option -width (known: array rows wn wp lp vt gap name)"
+    option {-array 3 -width 1} "aca::decoder: unknown option -width (known: array tree rows wn wp lp vt gap length name tree_wn tree_wp tree_lp top_lp)"
 } {
     test decoder-refuse-$case "aca::decoder $call is refused" -body {
         aca::decoder {*}$call
@@ -771,7 +771,7 @@ foreach {case call message} {
 
 foreach {case call} {
     row_line {-wn 0.45}
-    lanes {-wp 0.805}
+    lanes {-wp 0.835}
     tall {-wn 0.45 -wp 3.575}
 } {
     test decoder-limit-$case "aca::decoder $call, just inside the limit, builds DRC clean" -body {

@@ -1,0 +1,161 @@
+dac8 layout
+===========
+
+dac8 is built in one Magic run by ``blocks/dac8.tcl`` (``make dac8``) from three calls::
+
+    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 2 -dummies 2 -ring ptap
+    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -wn 4 -wp 8 -lp 0.35 -length 2
+    aca::dac -name dac8 -string dac8_string -decoder dac8_decoder
+
+The recipe writes build/gds/dac8.gds, build/mag, build/netlist/dac8.spice (every subcircuit
+that dac8 places, then dac8 itself) and build/lef/dac8.lef. The devices and sizes are those
+that the decoder study chose (doc/decoder_study.rst).
+
+Floorplan
+---------
+
+::
+
+    +----------------+-------------------------------------------+--------------+
+    | string         | 32 array rows: 18 switches and a decoder  | tree column  |  REF0, REF1
+    | 256 units,     | row each, at the string's 7.16 um pitch    | 124 switches |  at the top
+    | dummies, ring  |                                           |              |
+    +----------------+-------------------------------------------+--------------+
+                     | predecoder: 58 logic leaves and a routing channel        |
+                     +----------------------------------------------------------+
+                       D0..D7 at the bottom edge
+
+================================  ====================================
+bounding box                      194.05 um x 257.43 um
+area (signoff's area row)         50,042 um2 (specification: 80,000)
+string with its ring              80.89 um wide
+array row                         88.52 um wide, 7.16 um pitch
+tree column                       24.64 um wide
+predecoder                        113.16 um x 20.37 um
+devices                           7,552 after netgen's merging
+================================  ====================================
+
+The figures of this note come from ``signoff run signoff/dac8.toml`` and ``make edges`` on
+2026-12-23, on the commit that adds the note.
+
+The decoder's rows start at the outer edge of the string's p-tap ring, so that the p-tap
+strip of every row runs on from the ring. Row r of the string stands in the middle of array
+row r. VSS is the only substrate tie: the ring, the row strips, the tree strips and the
+predecoder's strip are one net.
+
+String and taps
+---------------
+
+The string is rstring256's (doc/rstring256.rst). Each row of the string reaches its nine
+taps through a met1 head, a met2 jumper over the unit and a met3 track to the west edge of
+its array row, where the row's tap pins meet them. The end taps of a row are reached by both
+rows that share them.
+
+Array rows
+----------
+
+The rows are the row cell's array stage (blocks/dacrow.tcl draws one with its string row).
+Two things changed with dac8:
+
+- The tap and the row line of every switch sit on its B strips, which are the two inner
+  diffusion strips of a four-finger switch, and the chain node on the three A strips. The
+  extracted source and drain areas show it: 0.24 um2 on the tap side against 0.365 um2 on
+  the chain side of an outer finger.
+- E and O rise to met4 over a slot whose three met2 tracks are free, on a met3 track that is
+  free there (O over slot 4 on track 3, E over slot 12 on track 2), and run east on met4 to
+  the tree column.
+
+Trees
+-----
+
+The tree column holds four slots a row, each slot as wide as the long switch:
+
+=====  ========================================================================
+slot   switch
+=====  ========================================================================
+0      first level of E: E[r] to N1E, gate D3 or its complement
+1      second level: N1E to N2E in even local rows, N1O to N2O in odd ones, D4
+2      first level of O: O[r] to N1O, D3
+3      third level in local rows 2, 3, 6, 7 (D5); 2-bit tree in rows 4 and 5 of
+       each group (D6), and in rows 8, 9, 24 and 25 (D7) to REF0 and REF1
+=====  ========================================================================
+
+A first-level switch and the second-level switch beside it share their node through their
+joined B bars. The other nodes run on met2 tracks over their slots, and the second-level
+nodes cross to slot 3 on met3. The gate lines DL3 to DL7 and their complements run the full
+height of the column, and the two copies of D3's lines are joined in row 0.
+
+All tree switches are low-Vt, n 5 um and p 10 um in four fingers. The 3-bit trees of groups 0
+to 2 have p-devices at l = 0.35 um, and the top group's tree and the 2-bit tree at l = 1 um
+(84 and 40 switches).
+
+Predecoder
+----------
+
+The predecoder is one row of standard-Vt leaves of 2/4 um under the array rows, with a
+channel of met3 tracks above it that carries every net to its leaves and to the vertical
+lines of the rows and the tree column. It makes:
+
+- B = D1, S = D1 xor D0, A = D2, and A0, A1, A2 as in the array table, with the complements
+  of B, S and A;
+- DL3 to DL7 and their complements, which feed both the decoder rows and the trees.
+
+Each row's select is decoded from DL3 to DL7 in the row's own decoder row, beside the row.
+
+Each output is driven by leaf inverters in parallel:
+
+=============================  ================
+lines                          driver n/p (um)
+=============================  ================
+S, NS                          8 / 16
+B, NB                          6 / 12
+DL3, NDL3, DL4, NDL4           4 / 8
+DL5 to DL7 and complements     2 / 4
+A, NA, A0, A1, A2              2 / 4
+=============================  ================
+
+The sizes come from the loads measured on the layout. ``make edges`` drives each line, from
+the predecoder's own netlist, into the wiring capacitance that the rc extraction of dac8 gives
+it and the gates that it drives in dac8, as kit devices of the same finger sizes with their
+channels at mid-scale (benches/edges/predecoder_edges.sp). S carries 518 fF of wiring and 160
+switch gates. At the first sizes (4/8 um for S and B, 2/4 um for the bit lines) S rose in
+2.72 ns and DL3 in 3.41 ns at ss_lv, over the 2 ns that the design allows. With the sizes
+above every edge is under 2 ns at every locked corner; the slowest is the rise of DL3 at
+ss_lv in 1.67 ns, and S rises in 1.33 ns there.
+
+The lumped load was compared once with a second simulation: the whole written dac8 netlist
+in a transient at ss_lv, with every real gate on the lines and no wiring, against the edge
+deck with its wiring removed. S rose in 0.794 ns against 0.781 ns and DL3 in 0.980 ns against
+0.973 ns, so the lumped gates stand for the real ones within 2 %. The whole-netlist run took
+22 minutes on one core, which is why the bench uses the lumped load.
+
+Ports
+-----
+
+======  ==========  ======  ==================================================
+port    direction   layer   place
+======  ==========  ======  ==================================================
+D0..D7  input       met2    bottom edge of the predecoder
+REF0    output      met2    top of the tree column
+REF1    output      met2    top of the tree column
+VREFH   inout       met1    head of T256, top row of the string
+VREFL   inout       met1    head of T0, bottom row of the string
+VDD     inout       met2    top of the array's VDD line
+VSS     inout       met2    top of the array's VSS line, and the ring
+======  ==========  ======  ==================================================
+
+Checks
+------
+
+- ``signoff run signoff/dac8.toml``: DRC, LVS (7,552 devices and 14 ports), extraction and
+  LEF pass, and so does the area row. The other rows wait for the dc and settle benches and
+  stand in signoff/pending. The rc extraction took 152 to 225 s in three runs on a shared
+  machine and gives 13.6 pF and 139,181 resistors of wiring.
+- ``python3 -m measure.function build/netlist/dac8.spice dac8`` walks the written netlist at
+  switch level for every code: the predecoder and decoder-row logic settles from D0..D7, and
+  REF0 must reach exactly T[k + D0] and REF1 exactly T[k | 1] through conducting switches. It
+  passes all 256 codes. tests/test_dac8.py runs it on a fresh build and on a copy with the
+  two gate lines of one first switch (row 5, T3) exchanged, which fails codes 42, 43, 46 and
+  47 as it must.
+- tests/tcl/tree.test checks the tree column alone (DRC, LVS, the switch counts and lengths)
+  and the whole decoder's 700 switches.

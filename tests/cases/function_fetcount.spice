@@ -1,0 +1,4 @@
+* XN0 has no body terminal
+.subckt top D0 REF0 REF1 VREFH VREFL VDD VSS
+XN0 REF0 D0 REF1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends top

@@ -1,0 +1,5 @@
+* two instances named XN0 would share their inner nets
+.subckt top D0 REF0 REF1 VREFH VREFL VDD VSS
+XN0 REF0 D0 REF1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN0 REF1 D0 REF0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends top

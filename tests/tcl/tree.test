@@ -1,0 +1,103 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+# The full DRC and netgen checks live in the decoder's test file. Run alone, this file
+# loads them with the decoder's own cases skipped.
+if {[info commands decoder_lvs_cell] eq ""} {
+    set tree_skip [configure -skip]
+    configure -skip decoder-*
+    source [file join [file dirname [info script]] decoder.test]
+    configure -skip $tree_skip
+}
+
+proc tree_build {name} {
+    set plan [aca::decoder_plan test 4 8 0.35 lvt [aca::decoder_pitch test {} 2]]
+    aca::tree_column test $name $plan 32 5 10 0.35 1 lvt
+}
+
+proc tree_written {tree} {
+    set folder [file join $aca::build netlist]
+    decoder_join_files [dict get $tree cell]_all.spice \
+        [lmap cell [concat [dict get $tree cells] [list [dict get $tree cell]]] {file join $folder $cell.spice}]
+}
+
+# TREE COLUMN
+
+test tree-drc "the tree column is DRC clean in Magic's full rules" -body {
+    decoder_full_drc [dict get [tree_build tree_drc] cell]
+} -result {}
+
+test tree-lvs "netgen matches the tree column to its written netlist" -body {
+    set tree [tree_build tree_lvs]
+    decoder_lvs_cell tree_lvs [tree_written $tree] tree_lvs
+} -result "Circuits match uniquely."
+
+test tree-switches "112 switches in the 3-bit trees and 12 in the 2-bit tree, 40 of them with long p devices" -body {
+    set tree [tree_build tree_count]
+    set instances [lindex [dict get [decoder_parse [file join $aca::build netlist tree_count.spice]] tree_count] 1]
+    set counts [dict create]
+    foreach instance $instances {
+        lassign $instance name nets model
+        regexp {^XL(\d)} $name -> level
+        dict incr counts [list [expr {$level <= 3 ? "3-bit" : "2-bit"}] [regsub {.*_lp(\w+)_f\d+$} $model {\1}]]
+    }
+    lsort -stride 2 -index 0 $counts
+} -result {{2-bit 1p00} 12 {3-bit 0p35} 84 {3-bit 1p00} 28}
+
+test tree-width "the tree column stands beside the rows at the row pitch" -body {
+    set tree [tree_build tree_size]
+    list [dict get $tree width] [dict get $tree height]
+} -result {24.640 229.120}
+
+# WHOLE DECODER
+
+test tree-decoder "the whole decoder counts 700 switches and its ports are the taps, the code, REF0, REF1 and the supplies" -body {
+    set cell [aca::decoder -array 3 -tree 3 -tree 2 -wn 4 -wp 8 -name whole]
+    set path [file join $aca::build netlist $cell.spice]
+    set ports [lindex [dict get [decoder_parse $path] $cell] 0]
+    list [aca::sizing -netlist $path] [llength $ports] [lrange $ports 255 end]
+} -result {{resistors 0 switches 700 dummies 0} 269 {T255 T256 D0 D1 D2 D3 D4 D5 D6 D7 REF0 REF1 VDD VSS}}
+
+foreach {case call message} {
+    order {-array 3 -tree 2 -tree 3} "aca::decoder: -tree 2 -tree 3 is not built; only -tree 3 -tree 2, in that order, is"
+    one {-array 3 -tree 3} "aca::decoder: -tree 3 is not built; only -tree 3 -tree 2, in that order, is"
+    rows {-array 3 -tree 3 -tree 2 -rows 31} "aca::decoder: the trees need all 32 rows, not 31"
+    garbled {-array 3 -tree 3 -tree 2 -tree_wn 5um} "aca::decoder: -tree_wn '5um' is not a length in um"
+    pairs {-array 3 -tree} "aca::decoder: options come in pairs: -array 3 -tree"
+    short {-array 3 -tree 3 -tree 2 -top_lp 0.345} "aca::tgate: -lp 0.345 um is under the kit's minimum length 0.35 um of sky130_fd_pr__pfet_01v8_lvt"
+} {
+    test tree-refuse-$case "aca::decoder $call is refused" -body {
+        aca::decoder {*}$call
+    } -returnCodes error -result $message
+}
+
+test tree-pitch "a short unit keeps the rows at the pitch of 11 met3 tracks" -body {
+    lmap length {1.78 1.77 1.765 1.4} {aca::decoder_pitch test {} $length}
+} -result {6.94 6.93 6.93 6.93}
+
+# THE DAC
+
+test tree-dac-refuse "aca::dac refuses a string or decoder it cannot join" -body {
+    aca::rstring -name dac_string64 -units 64 -ring ptap
+    aca::rstring -name dac_string_long -units 256 -length 2.5 -ring ptap
+    aca::decoder -array 3 -rows 8 -name dac_notree
+    set result {}
+    foreach call {
+        {-string nosuch -decoder dac_notree}
+        {-string dac_string64 -decoder nosuch}
+        {-string dac_string64 -decoder dac_notree}
+        {-string dac_string64 -decoder whole}
+        {-string dac_string_long -decoder whole}
+        {-name {two words}}
+    } {
+        catch {aca::dac {*}$call} message
+        lappend result $message
+    }
+    join $result \n
+} -result [join {
+    "aca::dac: -string 'nosuch' names no cell that aca::rstring built"
+    "aca::dac: -decoder 'nosuch' names no cell that aca::decoder built"
+    "aca::dac: decoder dac_notree has no trees; it needs -tree 3 -tree 2"
+    "aca::dac: string dac_string64 has 64 units in rows of 8, not 8 for each of the decoder's 32 rows"
+    "aca::dac: the string's row pitch 7.66 um is not the decoder's 7.16 um; build the string with -gap 0.5"
+    "aca::dac: -name 'two words' is not a cell name of letters, digits and _"
+} \n]

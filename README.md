@@ -11,17 +11,27 @@ The first release holds two blocks:
 - rom16x8, a 16-word by 8-bit contact-programmed NOR ROM with its read path.
 
 Today the library draws the unit poly resistor, the guard ring, the folded resistor string,
-the transmission gate and the decoder's array stage. The block `rstring256` is dac8's string
-alone, and `dacrow` is one row of it with its 18 switches and its decoder row; each is signed
-off on its own. `aca::sizing` counts the switches of array and tree decoders, by formula and
-from a generated netlist.
+the transmission gate, the decoder's array stage, its trees and its predecoder, and dac8
+whole. The block `rstring256` is dac8's string alone, and `dacrow` is one row of it with its
+18 switches and its decoder row; each is signed off on its own. `aca::sizing` counts the
+switches of array and tree decoders, by formula and from a generated netlist. rom16x8 is not
+built yet.
+
+dac8 is built by blocks/dac8.tcl from three calls:
+
+    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 2 -dummies 2 -ring ptap
+    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -wn 4 -wp 8 -lp 0.35 -length 2
+    aca::dac -name dac8 -string dac8_string -decoder dac8_decoder
+
+`aca::decoder` builds only `-array 3`, alone or with `-tree 3 -tree 2` in that order, and the
+trees need all 32 rows. doc/dac8_layout.rst describes the layout.
 
 ## Set-up and use
 
 The tools are magic, netgen, ngspice and klayout, the sky130A kit under `$PDK_ROOT`, make,
-Python 3 with pytest, and `signoff`, the sign-off command that this project needs. It judges
-DRC, LVS, extraction and every row of the specification on the extracted netlists. Only a run
-whose last line is `SIGNOFF PASS` is signed off.
+Python 3 with pytest and numpy, and `signoff`, the sign-off command that this project needs.
+It judges DRC, LVS, extraction and every row of the specification on the extracted
+netlists. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 On a fresh machine these two commands do all the set-up and the work:
 
@@ -31,6 +41,10 @@ On a fresh machine these two commands do all the set-up and the work:
 While working:
 
     make rstring256     # build/gds, build/mag and build/netlist from blocks/rstring256.tcl
+    make dac8           # the same for dac8, and build/lef/dac8.lef
+    python3 -m measure.function build/netlist/dac8.spice dac8
+                        # every code's two taps on REF0 and REF1, walked on the written netlist
+    make edges          # dac8's predecoder lines into their measured loads, five corners
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
