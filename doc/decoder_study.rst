@@ -108,11 +108,11 @@ array, both switches of a chain         4          8          0.35
 2-bit tree                              5          10         1
 ======================================  =========  =========  ==========
 
-The row cell ``dacrow`` (blocks/dacrow.tcl, signed off in signoff/dacrow.toml) draws each
-array switch as four fingers of 1/2 um. It puts the chain node on the two inner strips and
-the tap or row line on the other three, so the tap carries three quarters of an unfolded
-switch's junction, not the half that the study assumes. The dac8 layout is to put the tap on
-the inner strips; until it does, the study's unfolded runs bound the cost at about 8 ns. The 2-bit tree and the top group's tree see terminals within
+The row cell ``dacrow`` (blocks/dacrow.tcl, signed off in signoff/dacrow.toml) and dac8
+draw each array switch as four fingers of 1/2 um, with the tap or the row line on the two
+inner strips and the chain node on the other three, as the study assumes. The row cell
+first had them the other way round, which left three quarters of an unfolded switch's
+junction on the tap. The 2-bit tree and the top group's tree see terminals within
 0.4 V of VDD when off, so their p-devices are long; at l = 0.5 um the leakage error at
 ff_lv reaches 0.10 to 0.11 LSB (attempts below). The array of the top group keeps
 l = 0.35 um: its off switches see at most 2 LSB across them in the selected row, and the
