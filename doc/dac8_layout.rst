@@ -127,7 +127,9 @@ The lumped load was compared once with a second simulation: the whole written da
 in a transient at ss_lv, with every real gate on the lines and no wiring, against the edge
 deck with its wiring removed. S rose in 0.794 ns against 0.781 ns and DL3 in 0.980 ns against
 0.973 ns, so the lumped gates stand for the real ones within 2 %. The whole-netlist run took
-22 minutes on one core, which is why the bench uses the lumped load.
+22 minutes on one core, which is why the bench uses the lumped load. The bench multiplies
+the kit's devices with ``m``, and ngspice applies it there: with ``m = 1`` on the gates of S
+the same deck reads a rise of 0.03 ns.
 
 Ports
 -----

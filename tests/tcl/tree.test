@@ -101,3 +101,27 @@ test tree-dac-refuse "aca::dac refuses a string or decoder it cannot join" -body
     "aca::dac: the string's row pitch 7.66 um is not the decoder's 7.16 um; build the string with -gap 0.5"
     "aca::dac: -name 'two words' is not a cell name of letters, digits and _"
 } \n]
+
+# BUNDLE
+
+proc tree_netlist {name text} {
+    set folder [file join $aca::build netlist]
+    file mkdir $folder
+    set out [open [file join $folder $name.spice] w]
+    puts -nonewline $out $text
+    close $out
+}
+
+test tree-bundle-once "a subcircuit that two files bring is written once, before the top" -body {
+    tree_netlist bundle_leaf ".subckt bundle_leaf A\n.ends bundle_leaf\n"
+    tree_netlist bundle_mid ".subckt bundle_leaf A\n.ends bundle_leaf\n.subckt bundle_mid A\nX1 A bundle_leaf\n.ends bundle_mid\n"
+    tree_netlist bundle_top ".subckt bundle_top A\nX1 A bundle_mid\n.ends bundle_top\n"
+    set path [aca::decoder_bundle bundle_top {bundle_leaf bundle_mid}]
+    regexp -all -inline -line {^\.subckt \S+} [decoder_read $path]
+} -result {{.subckt bundle_leaf} {.subckt bundle_mid} {.subckt bundle_top}}
+
+test tree-bundle-cut "a file that ends inside a subcircuit fails the bundle" -body {
+    tree_netlist bundle_cut ".subckt bundle_cut A\nX1 A bundle_leaf\n"
+    tree_netlist bundle_top2 ".subckt bundle_top2 A\n.ends bundle_top2\n"
+    aca::decoder_bundle bundle_top2 {bundle_cut}
+} -returnCodes error -match glob -result {*bundle_cut.spice ends inside a subcircuit}
