@@ -10,7 +10,7 @@ LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
 BLOCKS := rstring256 dacrow dac8
 CONFIGS := rstring256 dacrow dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci edges clean
+.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci edges dc mc clean
 
 all: $(BLOCKS)
 
@@ -76,6 +76,24 @@ edges: $(BUILD)/gds/dac8.gds
 	done; \
 	ls edges_*.sp | xargs -P $(JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > $$(basename {} .sp).log 2>&1'
 	$(PYTHON) -m measure.edges $(EDGES)
+
+# dac8's dc bench outside CI, on signoff/dac8_dc.toml (doc/dac8_dc.rst). Each run on the
+# extracted dac8 holds about 4 GB, so DC_JOBS stays under what the memory allows.
+DC_JOBS ?= 4
+DC ?= $(BUILD)/dc
+dc: $(BUILD)/gds/dac8.gds
+	rm -rf $(DC)
+	OMP_NUM_THREADS=1 signoff sim signoff/dac8_dc.toml dc --samples 0 -j $(DC_JOBS) --out $(DC)
+
+# dac8's mismatch rows with more samples than CI: make mc SEEDS=400 SEED=1
+SEEDS ?= 400
+SEED ?= 1
+MC ?= $(BUILD)/mc
+mc: $(BUILD)/gds/dac8.gds
+	rm -rf $(MC)
+	OMP_NUM_THREADS=1 signoff sim signoff/dac8_dc.toml dc --corner tt --samples $(SEEDS) --seed $(SEED) \
+		-j $(DC_JOBS) --out $(MC)
+	$(PYTHON) -m measure.mc $(MC)/spec/values.csv $(SEEDS) | tee $(MC)/report.txt
 
 clean:
 	rm -rf $(BUILD)

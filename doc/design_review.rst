@@ -47,8 +47,11 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - high
      - One ``.dc`` sweep a run for the dc bench, one chained transient a corner for settle,
        and a stage time table in every CI log.
-     - The stage time table of ``.ci/run``. The dc and settle benches of dac8 are not built
-       yet.
+     - The stage time table of ``.ci/run``. The dc bench of dac8 is built as one sweep, and
+       its cost was measured (doc/dac8_dc.rst): on the extracted dac8 a run does not finish
+       within the CI budget, because KLU falls back to gmin stepping at every code and the
+       sparse solver is slower still. The bench runs outside CI (``signoff/dac8_dc.toml``)
+       and the budget goes back to review. The settle bench is not built yet.
    * - R4
      - Magic exits 0 after an error in a sourced script, and ``load`` of a missing file
        makes an empty cell; a failed tcltest run exits 0; ``scan "1G" %x`` returns 1.
@@ -65,9 +68,10 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - high
      - ``rshunt = 1e12`` in the signoff options of dac8, and the cut placed on a row's /A2
        line above row 16.
-     - Not covered yet: the open_select faults and ``rshunt`` in dac8's signoff options
-       come with the dc bench. The layout they cut is built, and the study decks already
-       run with ``rshunt = 1e12``.
+     - ``rshunt = 1e12`` is in dac8's signoff options; the ladder model puts its effect on
+       the INL at 0.0005 LSB (doc/dac8_dc.rst). The open_select patch cuts row 24's A2GB
+       line and fails LVS in every CI run (fault open_select_lvs). open_select_inl needs the
+       dc bench, which does not finish on the extracted dac8, so it is not entered.
    * - R6
      - A drain contact stored a 0, so the single sense inverter read every word inverted.
      - high
@@ -107,8 +111,9 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        replaced the rest of this fix: the unit is no longer held at 2 um for the fault's
        sake, and the patch draws half the chosen length.
      - dac8 is built at l = 2 um with an area of 50,042 um2 (signoff's area row,
-       ``signoff run signoff/dac8.toml`` on 2026-12-23). The half_length_unit fault is not
-       built yet.
+       ``signoff run signoff/dac8.toml`` on 2026-12-23). The half_length_unit patch fails
+       the string's own dnl row in CI at 0.295 to 0.305 LSB (``signoff/rstring256.toml``);
+       dac8's dnl row needs the dc bench.
 
 Second reading
 --------------
@@ -131,8 +136,9 @@ simulated for them at the time.
      - Every bench that feeds a signoff row runs all 256 codes and every listed transition,
        in CI as well. Time is saved by solver settings and by one sweep or one chained
        transient a run, never by fewer codes. Short forms belong to developer targets only.
-     - Not covered yet: the dc and settle benches of dac8 are not built. The rule stands in
-       the pending rows of inl, dnl, monotonic and settling.
+     - The dc bench sweeps all 256 codes in one run. It does not finish on the extracted
+       dac8 within CI's budget, so it runs outside CI and the rows stay pending; no code was
+       dropped to make it fit. The settle bench is not built yet.
    * - 2
      - The settling list's large falling steps all end at T0 or T1, where the string's
        resistance is almost nil, and its top-group steps end at 1.6 V, the easiest point
@@ -149,8 +155,8 @@ simulated for them at the time.
      - DNL and monotonic are judged over three sets of steps: the lower output between
        codes, the upper output between codes, and upper minus lower within each code. A
        tap's two readings are never averaged.
-     - measure/dac.py, with tests/test_dac.py, which plants that common shift. The dc
-       bench that will call it is not built yet.
+     - measure/dac.py, with tests/test_dac.py, which plants that common shift, called by
+       the dc bench's post script (measure/dac8_dc.py).
 
 Review of the unit-length change
 --------------------------------
@@ -188,7 +194,9 @@ settle bench, and a review of that change broke it in five places.
        misses dnl.
      - high
      - The patch draws one unit at half the chosen length.
-     - Not covered yet: the half_length_unit fault.
+     - The half_length_unit patch draws unit XR100 at ``$length / 2.0``; at l = 2 um it
+       fails the string's dnl row in CI at 0.295 to 0.305 LSB. The unit length is not yet
+       decided.
    * - U4
      - The settle chain and its eighth-width fault take 41 to 49 CPU-min each on the
        schematic, and more on the extracted netlist.

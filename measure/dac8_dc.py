@@ -1,0 +1,68 @@
+import os
+import sys
+from pathlib import Path
+
+from measure import ladder
+from measure.dac import CODES, dac_linearity
+from measure.rawfile import read
+
+
+class DcError(ValueError):
+    pass
+
+
+def sweep_readings(plots, path="dc.raw"):
+    """REF0 and REF1 at codes 0..255 from the one plot of a .dc sweep of the code."""
+    if len(plots) != 1:
+        raise DcError(f"{path}: expected one dc sweep, found plots {sorted(plots)}")
+    vectors = next(iter(plots.values()))
+    for name in ("v(code)", "v(ref0)", "v(ref1)"):
+        if name not in vectors:
+            raise DcError(f"{path}: vector {name} is missing")
+    codes = vectors["v(code)"]
+    if len(codes) != CODES:
+        raise DcError(f"{path}: {len(codes)} sweep points; one per code, {CODES}, are needed")
+    for k, code in enumerate(codes):
+        if abs(code - k) > 1e-6:
+            raise DcError(f"{path}: point {k} of the sweep is at code {code:g}, not {k}")
+    ref0 = vectors["v(ref0)"]
+    ref1 = vectors["v(ref1)"]
+    for name, values in (("v(ref0)", ref0), ("v(ref1)", ref1)):
+        if len(values) != CODES:
+            raise DcError(f"{path}: {name} has {len(values)} points, not {CODES}")
+    return ref0, ref1
+
+
+def model_error(folder, netlist, ref0, ref1):
+    """Worst difference in LSB between the readings and the ladder of the extracted string.
+
+    The units take the kit's nominal resistance at the run's own corner, so under mismatch the
+    figure holds the mismatch too.
+    """
+    network = ladder.read_netlist(netlist)
+    keys = {(unit.model, unit.l) for unit in network.units if not ladder.is_dummy(unit)}
+    ohms = ladder.kit_ohms(folder / "run.sp", sorted(keys), folder / "ladder")
+    return ladder.worst_error(ref0, ref1, ladder.model_readings(network, ohms))
+
+
+def main(argv):
+    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not name:
+        raise SystemExit("dac8_dc: no folder given and SIGNOFF_DIR is not set")
+    folder = Path(name)
+    netlist = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_NETLIST", "")
+    if not netlist:
+        raise SystemExit("dac8_dc: no netlist given and SIGNOFF_NETLIST is not set")
+    path = folder / "dc.raw"
+    ref0, ref1 = sweep_readings(read(path), path)
+    figures = dac_linearity(ref0, ref1)
+    worst = model_error(folder, netlist, ref0, ref1)
+    print(f"inl_lsb = {figures['inl_lsb']:.6g}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.6g}")
+    print(f"monotonic = {figures['monotonic']}")
+    print(f"model_error_lsb = {worst.error_lsb:.6g}")
+    print(f"* worst model error at code {worst.code} on {worst.output}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

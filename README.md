@@ -45,6 +45,9 @@ While working:
     python3 -m measure.function build/netlist/dac8.spice dac8
                         # every code's two taps on REF0 and REF1, walked on the written netlist
     make edges          # dac8's predecoder lines into their measured loads, five corners
+    make dc             # dac8's dc bench at the five corners, outside CI (doc/dac8_dc.rst)
+    make mc SEEDS=400 SEED=1
+                        # the dc bench's mismatch samples at tt, with a report of the worst
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
@@ -74,3 +77,8 @@ error exits 1. Magic alone exits 0 after an error in a sourced script.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 CI prints it on every run.
+
+`signoff/dac8_dc.toml` is dac8's configuration with its dc bench. CI validates it but does not
+run it: one run of the bench on the extracted dac8 does not finish within CI's budget, and
+doc/dac8_dc.rst gives the measured cost. dac8's static rows stay in `signoff/pending` until
+that is settled.
