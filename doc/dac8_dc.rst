@@ -48,12 +48,33 @@ Checks of the model, each run once:
   129.3995 ohm at l = 1 um, and 206.4853 ohm with ss devices, res high and -40 C. The three
   agree to better than 1e-12.
 - The solved ladder of the extracted dac8 against ngspice on the ladder alone (its wiring and
-  408 kit resistors): 29.6222 uA against 29.6221 uA from VREFH, and tap voltages within 1e-9 V.
+  408 kit resistors, with the same unit resistance in both): 29.6222 uA against 29.6221 uA
+  from VREFH, and tap voltages within 1e-9 V.
 - A hand-solved four-unit ladder with a dead-end branch and a series wire, in the tests.
 
-The model's own figures on the extracted dac8 at tt: INL 0.019 LSB, DNL 0.024 LSB. The largest
-spread between the pieces of one tap net is 0.038 LSB (T96). T128 is read through row 15 at
-code 127 and through row 16 at code 128, and the two switch points differ by 0.004 LSB.
+The model's own figures on the extracted dac8, with the units of each corner. They come from
+``python3 -m measure.ladder build/extracted/dac8.spice RUN_DECK`` on 2026-12-23, where
+RUN_DECK is the deck that ``signoff sim`` wrote for that corner (``make dc`` leaves them in
+build/dc/spec/dc/CORNER/run.sp), and ``signoff extract signoff/dac8.toml dac8`` wrote the
+netlist:
+
+======  ==========  ==========  ==========  ==============
+corner  unit, ohm   INL, LSB    DNL, LSB    string, uA
+======  ==========  ==========  ==========  ==============
+tt      186.04      0.019       0.024       28.8
+ss_lv   206.49      0.017       0.021       26.0
+ss_hv   215.46      0.017       0.020       25.0
+ff_lv   163.85      0.022       0.027       32.7
+ff_hv   157.10      0.023       0.028       34.0
+======  ==========  ==========  ==========  ==============
+
+Every step rises at every corner. These figures leave out what only the simulation holds:
+switch leakage into the taps and mismatch. The largest spread between the pieces of one tap
+net is 0.038 LSB (T96). T128 is read through row 15 at code 127 and through row 16 at code
+128, and the two switch points differ by 0.004 LSB.
+
+The post script reads the extracted netlist as one flat subcircuit, so it refuses the
+hierarchical netlist of a ``signoff sim --schematic`` run.
 
 Shunt resistance
 ----------------

@@ -2,6 +2,7 @@ import math
 import numbers
 import re
 import subprocess
+import sys
 from collections import deque, namedtuple
 from collections.abc import Mapping
 from pathlib import Path
@@ -526,3 +527,26 @@ def worst_error(ref0, ref1, model, lsb=LSB):
     # codes in order, REF0 before REF1 at one code, so a tie reports the first
     code, output = divmod(int(np.argmax(errors.T)), 2)
     return Worst(float(errors[output, code]) / lsb, code, ("REF0", "REF1")[output])
+
+
+def main(argv):
+    """The ladder's own figures of a netlist, with the units of a sign-off run deck's corner."""
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m measure.ladder NETLIST RUN_DECK")
+    from measure.dac import dac_linearity
+
+    netlist = read_netlist(argv[1])
+    keys = sorted({(unit.model, unit.l) for unit in netlist.units if not is_dummy(unit)})
+    ohms = kit_ohms(argv[2], keys, Path(argv[2]).parent / "ladder")
+    readings = model_readings(netlist, ohms)
+    figures = dac_linearity(readings.ref0, readings.ref1)
+    for (model, l), value in sorted(ohms.items()):
+        print(f"* {model} l={l:g}: {value:.6g} ohm")
+    print(f"inl_lsb = {figures['inl_lsb']:.6g}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.6g}")
+    print(f"monotonic = {figures['monotonic']}")
+    print(f"string_ua = {solve(netlist, ohms).current * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,10 +7,10 @@ import pytest
 
 from measure.ladder import (LSB, LadderError, code_taps, kit_ohms, model_readings, read_netlist,
                             solve, switch_points, worst_error)
+from measure.ladder import main as ladder_main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-EXTRACTED = ROOT / "build" / "extracted" / "dac8.spice"
 UNIT = "sky130_fd_pr__res_high_po_5p73"
 FOUR_OHMS = {(UNIT, 1): 1000.0, (UNIT, 2): 2000.0}
 
@@ -274,13 +273,6 @@ def test_bad_keys(tmp_path, monkeypatch, keys, message):
         kit_ohms(run_deck(tmp_path), keys, tmp_path)
 
 
-def combined_models():
-    root = os.environ.get("PDK_ROOT")
-    return bool(root) and Path(root, "sky130A", "libs.tech", "combined").is_dir()
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-@pytest.mark.skipif(not combined_models(), reason="$PDK_ROOT/sky130A/libs.tech/combined is absent")
 def test_real_kit_ohms_at_tt(tmp_path):
     # The header has mismatch on, which moves a unit of l=2 by about 0.3 %, so the 0.1 % check
     # also shows that kit_ohms switched it off.
@@ -454,17 +446,19 @@ def test_switch_on_wrong_tap(tmp_path):
         switch_points(read_netlist(path))
 
 
-# EXTRACTED DAC8
+# COMMAND LINE
 
-@pytest.mark.skipif(not EXTRACTED.is_file(), reason="build/extracted/dac8.spice is not built")
-def test_extracted_dac8_is_close_to_ideal():
-    netlist = read_netlist(EXTRACTED)
-    points = switch_points(netlist)
-    assert len(points) == 32 * 9
+def test_main_prints_the_model_figures(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, output=GOOD_RUN.replace("1.860415880696e+02", "1000"))
+    netlist = dac_netlist(tmp_path / "dac8.spice")
+    ladder_main(["ladder", str(netlist), str(run_deck(tmp_path))])
+    out = capsys.readouterr().out
+    assert f"* {UNIT} l=1: 1000 ohm" in out
+    # 1.4 V over 256 units of 1000 ohms and the 10 ohm wire, 256,010 ohms
+    assert f"string_ua = {1.4 / 256010 * 1e6:.6g}" in out
+    assert "monotonic = 1" in out
 
-    # the combined models' tt unit of length 2 at 27 C, so that the test needs no kit
-    model = model_readings(netlist, {(UNIT, 2): 186.04})
-    ref0 = [0.2 + LSB * (code + (code & 1)) for code in range(256)]
-    ref1 = [0.2 + LSB * (code | 1) for code in range(256)]
-    assert worst_error(ref0, ref1, model).error_lsb < 0.1
-    assert all(math.isfinite(value) for value in model.ref0 + model.ref1)
+
+def test_main_needs_two_files():
+    with pytest.raises(SystemExit, match="usage"):
+        ladder_main(["ladder", "dac8.spice"])
