@@ -102,6 +102,10 @@ extracted dac8, coupling capacitors moved to ground, KLU         first code 329 
 (a probe, not signoff's netlist)                                 71 s (factor 47 s)
 extracted dac8, ngspice's own sparse solver                      first code not solved after
                                                                  27 CPU-min, stopped
+whole dac8, schematic, sparse solver, five corners               gmin stepping at every code,
+(``signoff sim --schematic``)                                    about five codes a corner when
+                                                                 signoff's 30-minute limit
+                                                                 stopped each run
 whole decoder, schematic, ideal taps, KLU                        gmin stepping at 15 of 16
                                                                  codes, 313 iterations a code,
                                                                  0.045 s an iteration
@@ -114,9 +118,11 @@ predecoder, 16 array rows and tree, sparse solver                56 iterations a
 
 The unselected rows leave their row lines and chain nodes floating, tied to the string only
 through off switches. With 16 or more such rows KLU reports the matrix singular and falls
-back to gmin stepping at every code. The sparse solver keeps Newton's iteration, but it is
-far slower on the 75,000 equations of the extracted netlist. A code takes tens of Newton
-iterations in any case, because the predecoder and the row decoders switch full swing.
+back to gmin stepping at every code. The sparse solver keeps Newton's iteration on 16 rows,
+but on the whole dac8 it steps gmin at every code too, and it is far slower on the 75,000
+equations of the extracted netlist. A code takes tens of Newton iterations in any case,
+because the predecoder and the row decoders switch full swing. signoff also stops a run
+after 30 minutes unless the bench sets ``minutes``.
 
 Against the CI budget of 120 CPU-min on two cores, a CI pass would need 55 runs of the bench
 (five corners, 40 samples at tt, and five for each of the two dc faults). Even if every code
