@@ -3,9 +3,9 @@ dac8 dc bench and ladder model
 
 The dc bench reads REF0 and REF1 of dac8 at all 256 codes and gives the static rows of the
 specification: INL, DNL, monotonic, string current and the ladder model's agreement. It is
-built and tested, and its figures come from the ladder model and the schematic. It does not
-run in CI, because one run on the extracted dac8 does not finish there. The measured cost is
-below, with what was tried.
+built and tested, but its figures so far come from the ladder model alone. It does not run in
+CI, because one run on the extracted dac8 does not finish there. The measured cost is below,
+with what was tried.
 
 Bench
 -----
@@ -45,8 +45,8 @@ voltage where the nfet and pfet of that row's first switch touch the tap.
 Checks of the model, each run once:
 
 - The unit resistance against the kit's equations by hand: 186.0416 ohm at tt and 27 C,
-  129.3995 ohm at l = 1 um, and 206.4853 ohm with ss devices, res high and -40 C. The three
-  agree to better than 1e-12.
+  129.3995 ohm at l = 1 um, and 206.4853 ohm with ss devices, res high and -40 C. ngspice and
+  the hand figures agree to better than 1e-12 in each.
 - The solved ladder of the extracted dac8 against ngspice on the ladder alone (its wiring and
   408 kit resistors, with the same unit resistance in both): 29.6222 uA against 29.6221 uA
   from VREFH, and tap voltages within 1e-9 V.
@@ -90,7 +90,9 @@ Cost
 ----
 
 Every figure below was measured on 2026-12-23 with ngspice 45, one thread a run, on the run
-decks that ``signoff sim`` writes (tt unless named).
+decks that ``signoff sim`` writes or on probes cut from them, at tt unless a line says
+otherwise. The partial decoders are the schematic's own subcircuits with the rest driven by
+ideal sources.
 
 =============================================================  ===============================
 extracted dac8 (rc), reading and expanding the netlist           82 s (load 38 s, expansion
