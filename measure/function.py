@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.spice import logical_lines
+
 KIT = "sky130_fd_pr__"
 KIT_KINDS = {"nfet_": "n", "pfet_": "p", "res_high_po_": "r"}
 KIT_TERMINALS = {"n": 4, "p": 4, "r": 3}
@@ -31,21 +33,6 @@ class Subckt:
 
 # PARSER
 
-def _logical_lines(path, text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise FunctionError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + line[1:]
-            continue
-        lines.append([number, line])
-    return lines
-
-
 def _kit_kind(ref):
     for prefix, kind in KIT_KINDS.items():
         if ref.startswith(KIT + prefix):
@@ -65,7 +52,7 @@ def parse(path):
 
     subckts = {}
     current = None
-    for number, line in _logical_lines(path, text):
+    for number, line in logical_lines(path, text, FunctionError):
         words = re.sub(r"\s*=\s*", "=", line).split()
         first = words[0].lower()
         if first == ".subckt":

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.spice import logical_lines
+
 VREFH_VOLTS = 1.6
 VREFL_VOLTS = 0.2
 LSB = 1.4 / 256
@@ -71,22 +73,6 @@ def tap_net(k):
     return f"t{k}"
 
 
-def _logical_lines(path, text):
-    lines = []
-    for line_number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LadderError(f"{path}:{line_number}: continuation line with nothing to "
-                                  "continue")
-            lines[-1][1] += " " + line[1:]
-            continue
-        lines.append([line_number, line])
-    return lines
-
-
 # NETLIST
 
 def read_netlist(path):
@@ -103,7 +89,7 @@ def read_netlist(path):
     ports = []
     ended = False
     resistors, units, devices = [], [], []
-    for line_number, line in _logical_lines(path, text):
+    for line_number, line in logical_lines(path, text, LadderError):
         where = f"{path}:{line_number}"
         words = line.split()
         first = words[0].lower()
