@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice import logical_lines
+from measure.spice import read_statements
 
 KIT = "sky130_fd_pr__"
 KIT_KINDS = {"nfet_": "n", "pfet_": "p", "res_high_po_": "r"}
@@ -43,16 +43,10 @@ def _kit_kind(ref):
 def parse(path):
     """Subcircuits of a netlist file by lower-case name."""
     path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"{path}: no such netlist")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FunctionError(f"{path}: cannot be read ({error})") from error
 
     subckts = {}
     current = None
-    for number, line in logical_lines(path, text, FunctionError):
+    for number, line in read_statements(path, FunctionError):
         words = re.sub(r"\s*=\s*", "=", line).split()
         first = words[0].lower()
         if first == ".subckt":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice import logical_lines
+from measure.spice import read_statements
 
 VREFH_VOLTS = 1.6
 VREFL_VOLTS = 0.2
@@ -78,18 +78,12 @@ def tap_net(k):
 def read_netlist(path):
     """The one flat .subckt of an extracted netlist: wiring resistors, kit resistors, fets."""
     path = Path(path)
-    if not path.is_file():
-        raise LadderError(f"{path}: no such netlist")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LadderError(f"{path}: cannot be read ({error})") from error
 
     name = None
     ports = []
     ended = False
     resistors, units, devices = [], [], []
-    for line_number, line in logical_lines(path, text, LadderError):
+    for line_number, line in read_statements(path, LadderError):
         where = f"{path}:{line_number}"
         words = line.split()
         first = words[0].lower()

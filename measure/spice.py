@@ -1,3 +1,6 @@
+from pathlib import Path
+
+
 def logical_lines(path, text, error=ValueError):
     """[line number, line] of each statement of a SPICE text, continuations joined.
 
@@ -16,3 +19,15 @@ def logical_lines(path, text, error=ValueError):
             continue
         lines.append([number, line])
     return lines
+
+
+def read_statements(path, error=ValueError):
+    """logical_lines of a netlist file. A missing or unreadable file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such netlist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: cannot be read ({reason})") from reason
+    return logical_lines(path, text, error)

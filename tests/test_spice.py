@@ -1,6 +1,6 @@
 import pytest
 
-from measure.spice import logical_lines
+from measure.spice import logical_lines, read_statements
 
 
 def test_continuations_and_comments():
@@ -13,3 +13,21 @@ def test_continuations_and_comments():
 def test_continuation_first():
     with pytest.raises(KeyError, match="n.spice:2: continuation line with nothing"):
         logical_lines("n.spice", "* title\n+ a b\n", KeyError)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(KeyError, match="no such netlist"):
+        read_statements(tmp_path / "none.spice", KeyError)
+
+
+def test_binary_file(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_bytes(b"\xff\xfe\x00R1 a b 1\n")
+    with pytest.raises(KeyError, match="cannot be read"):
+        read_statements(path, KeyError)
+
+
+def test_file_statements(tmp_path):
+    path = tmp_path / "n.spice"
+    path.write_text("* title\nR1 a b 1\n")
+    assert read_statements(path) == [[2, "R1 a b 1"]]
