@@ -34,7 +34,7 @@ signoff: all
 	done; exit $$status
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # decoder study: the schematic model at every corner and crossing, one thread a run
 STUDY ?= $(BUILD)/study

@@ -31,7 +31,7 @@ dc vcode 0 255 1
 let string = -i(vrefh) * 1e6
 let string_ua = vecmax(string)
 echo "string_ua = $&string_ua"
-set filetype = ascii
+set filetype = binary
 write dc.raw v(CODE) v(REF0) v(REF1) v(D0) v(D7) i(vrefh)
 .endc
 .end

@@ -24,7 +24,7 @@ vss VSS 0 0
 op
 let string_ua = -i(vrefh) * 1e6
 print string_ua
-set filetype = ascii
+set filetype = binary
 write taps.raw all
 .endc
 .end

@@ -1,5 +1,6 @@
-import math
 import numbers
+
+import numpy as np
 
 CODES = 256
 
@@ -30,10 +31,12 @@ def dac_linearity(ref0, ref1):
     """
     ref0 = _readings(ref0, "REF0")
     ref1 = _readings(ref1, "REF1")
+    codes = np.arange(CODES)
 
     # lower and upper outputs
-    lower = [ref0[k] if k % 2 == 0 else ref1[k] for k in range(CODES)]
-    upper = [ref1[k] if k % 2 == 0 else ref0[k] for k in range(CODES)]
+    even = codes % 2 == 0
+    lower = np.where(even, ref0, ref1)
+    upper = np.where(even, ref1, ref0)
 
     # terminal line
     lsb = (upper[-1] - lower[0]) / CODES
@@ -41,18 +44,15 @@ def dac_linearity(ref0, ref1):
         raise DacError("T256 (REF0 at code 255) does not read above T0 (REF0 at code 0)")
 
     # INL, one reading at a time
-    inl = [(value - lower[0]) / lsb - k for k, value in enumerate(lower)]
-    inl += [(value - lower[0]) / lsb - (k + 1) for k, value in enumerate(upper)]
+    inl = np.concatenate(((lower - lower[0]) / lsb - codes, (upper - lower[0]) / lsb - (codes + 1)))
 
     # DNL and monotonic over three step sets
-    steps = [lower[k + 1] - lower[k] for k in range(CODES - 1)]
-    steps += [upper[k + 1] - upper[k] for k in range(CODES - 1)]
-    steps += [upper[k] - lower[k] for k in range(CODES)]
+    steps = np.concatenate((np.diff(lower), np.diff(upper), upper - lower))
     return {
-        "inl_lsb": max(abs(value) for value in inl),
-        "dnl_lsb": max(abs(step / lsb - 1) for step in steps),
-        "monotonic": 1 if all(step > 0 for step in steps) else 0,
-        "lsb_v": lsb,
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "dnl_lsb": float(np.max(np.abs(steps / lsb - 1))),
+        "monotonic": 1 if np.all(steps > 0) else 0,
+        "lsb_v": float(lsb),
     }
 
 
@@ -61,18 +61,19 @@ def _readings(values, name):
         raise DacError(f"no {name} readings")
     if isinstance(values, (str, bytes)):
         raise DacError(f"{name} readings are text, not numbers")
+    if isinstance(values, np.ndarray) and values.ndim != 1:
+        raise DacError(f"{name} readings are not a flat sequence")
     try:
         values = list(values)
     except TypeError as error:
         raise DacError(f"{name} readings are not a sequence") from error
     if len(values) != CODES:
         raise DacError(f"{len(values)} {name} readings; one per code, {CODES}, are needed")
-    readings = []
     for k, value in enumerate(values):
-        if isinstance(value, (str, bytes, bool)) or not isinstance(value, numbers.Real):
+        if isinstance(value, (str, bytes, bool, np.bool_)) or not isinstance(value, numbers.Real):
             raise DacError(f"{name} at code {k} is {value!r}, not a number")
-        value = float(value)
-        if not math.isfinite(value):
-            raise DacError(f"{name} at code {k} is not a finite number")
-        readings.append(value)
+    readings = np.array(values, dtype=float)
+    bad = np.flatnonzero(~np.isfinite(readings))
+    if bad.size:
+        raise DacError(f"{name} at code {bad[0]} is not a finite number")
     return readings

@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure import ladder
 from measure.dac import CODES, dac_linearity
 from measure.rawfile import read
@@ -11,26 +13,14 @@ class DcError(ValueError):
     pass
 
 
-def sweep_readings(plots, path="dc.raw"):
+def sweep_readings(path):
     """REF0 and REF1 at codes 0..255 from the one plot of a .dc sweep of the code."""
-    if len(plots) != 1:
-        raise DcError(f"{path}: expected one dc sweep, found plots {sorted(plots)}")
-    vectors = next(iter(plots.values()))
-    for name in ("v(code)", "v(ref0)", "v(ref1)"):
-        if name not in vectors:
-            raise DcError(f"{path}: vector {name} is missing")
+    vectors = read(path, ["v(code)", "v(ref0)", "v(ref1)"], points=CODES)
     codes = vectors["v(code)"]
-    if len(codes) != CODES:
-        raise DcError(f"{path}: {len(codes)} sweep points; one per code, {CODES}, are needed")
-    for k, code in enumerate(codes):
-        if abs(code - k) > 1e-6:
-            raise DcError(f"{path}: point {k} of the sweep is at code {code:g}, not {k}")
-    ref0 = vectors["v(ref0)"]
-    ref1 = vectors["v(ref1)"]
-    for name, values in (("v(ref0)", ref0), ("v(ref1)", ref1)):
-        if len(values) != CODES:
-            raise DcError(f"{path}: {name} has {len(values)} points, not {CODES}")
-    return ref0, ref1
+    off = np.flatnonzero(np.abs(codes - np.arange(CODES)) > 1e-6)
+    if off.size:
+        raise DcError(f"{path}: point {off[0]} of the sweep is at code {codes[off[0]]:g}, not {off[0]}")
+    return vectors["v(ref0)"], vectors["v(ref1)"]
 
 
 def model_error(folder, netlist, ref0, ref1):
@@ -54,7 +44,7 @@ def main(argv):
     if not netlist:
         raise SystemExit("dac8_dc: no netlist given and SIGNOFF_NETLIST is not set")
     path = folder / "dc.raw"
-    ref0, ref1 = sweep_readings(read(path), path)
+    ref0, ref1 = sweep_readings(path)
     figures = dac_linearity(ref0, ref1)
     worst = model_error(folder, netlist, ref0, ref1)
     print(f"inl_lsb = {figures['inl_lsb']:.6g}")

@@ -1,4 +1,4 @@
-import math
+import numpy as np
 
 
 class LinearityError(ValueError):
@@ -13,21 +13,22 @@ def linearity(volts):
     """
     if volts is None:
         raise LinearityError("no levels")
-    levels = [float(value) for value in volts]
-    if len(levels) < 3:
-        raise LinearityError(f"{len(levels)} levels; at least 3 are needed")
-    if not all(math.isfinite(value) for value in levels):
+    levels = np.asarray(volts, dtype=float)
+    if levels.ndim != 1:
+        raise LinearityError("the levels are not a flat sequence")
+    if levels.size < 3:
+        raise LinearityError(f"{levels.size} levels; at least 3 are needed")
+    if not np.all(np.isfinite(levels)):
         raise LinearityError("a level is not a finite number")
-    steps = len(levels) - 1
-    lsb = (levels[-1] - levels[0]) / steps
+    codes = np.arange(levels.size)
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
     if not lsb > 0:
         raise LinearityError("the last level is not above the first")
-    inl = [(value - levels[0]) / lsb - code for code, value in enumerate(levels)]
-    dnl = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(steps)]
-    rises = all(levels[code + 1] > levels[code] for code in range(steps))
+    inl = (levels - levels[0]) / lsb - codes
+    steps = np.diff(levels)
     return {
-        "inl_lsb": max(abs(value) for value in inl),
-        "dnl_lsb": max(abs(value) for value in dnl),
-        "monotonic": 1 if rises else 0,
-        "lsb_v": lsb,
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "dnl_lsb": float(np.max(np.abs(steps / lsb - 1))),
+        "monotonic": 1 if np.all(steps > 0) else 0,
+        "lsb_v": float(lsb),
     }

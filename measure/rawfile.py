@@ -1,90 +1,52 @@
-import math
 from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
 
 
 class RawError(ValueError):
     pass
 
 
-def read(path):
-    """Return {plot name: {vector name: [values]}} from an ASCII raw file."""
+def read(path, names, points=None, plot=None):
+    """The named vectors of an ngspice raw file, ASCII or binary, as {name: float array}.
+
+    spicelib reads the file. The file must hold exactly one plot unless plot names the one
+    to read. Names match without regard to case. With points given, every vector must hold
+    exactly that many points, and every value must be finite.
+    """
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
     try:
-        lines = path.read_bytes().decode("ascii").splitlines()
-    except UnicodeDecodeError as error:
-        raise RawError(f"{path}: not an ASCII raw file") from error
-    plots = {}
-    index = 0
-    while index < len(lines):
-        if not lines[index].strip():
-            index += 1
-            continue
-        name, vectors, index = _plot(lines, index, path)
-        if name in plots:
-            raise RawError(f"{path}: two plots are named '{name}'")
-        plots[name] = vectors
-    if not plots:
+        raw = RawRead(path, "*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        # spicelib raises its own exception, and KeyError or ValueError, on a garbled header or value
+        raise RawError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
+
+    found = raw.plots if plot is None else [each for each in raw.plots if each.get_plot_name() == plot]
+    if not raw.plots:
         raise RawError(f"{path}: no plot in the file")
-    return plots
+    if plot is None and len(found) != 1:
+        titles = ", ".join(f"'{each.get_plot_name()}'" for each in found)
+        raise RawError(f"{path}: {len(found)} plots ({titles}); one is read here")
+    if plot is not None and len(found) != 1:
+        raise RawError(f"{path}: {len(found)} plots are named '{plot}'")
+    chosen = found[0]
 
-
-def _plot(lines, index, path):
-    header = {}
-    while index < len(lines) and lines[index].strip() != "Variables:":
-        key, colon, value = lines[index].partition(":")
-        if not colon:
-            raise RawError(f"{path}:{index + 1}: expected a 'key: value' header line")
-        header[key.strip()] = value.strip()
-        index += 1
-    for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
-        if key not in header:
-            raise RawError(f"{path}: header line '{key}:' is missing")
-    name = header["Plotname"]
-    if "complex" in header["Flags"]:
-        raise RawError(f"{path}: complex plot '{name}' is not read here")
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except ValueError as error:
-        raise RawError(f"{path}: bad count in plot '{name}'") from error
-    if count < 1 or points < 1:
-        raise RawError(f"{path}: plot '{name}' is empty")
-    index += 1
-    names = []
-    for offset in range(count):
-        fields = lines[index + offset].split() if index + offset < len(lines) else []
-        if len(fields) < 3 or fields[0] != str(offset):
-            raise RawError(f"{path}:{index + offset + 1}: bad variable line")
-        names.append(fields[1].lower())
-    index += count
-    if index >= len(lines) or lines[index].strip() != "Values:":
-        raise RawError(f"{path}:{index + 1}: expected 'Values:'")
-    index += 1
-    values = [[] for _ in names]
-    for point in range(points):
-        # ngspice puts a blank line between the points of a sweep
-        while point > 0 and index < len(lines) and not lines[index].strip():
-            index += 1
-        for offset in range(count):
-            if index >= len(lines):
-                raise RawError(f"{path}: plot '{name}' ends early")
-            fields = lines[index].split()
-            if offset == 0:
-                if len(fields) != 2 or fields[0] != str(point):
-                    raise RawError(f"{path}:{index + 1}: bad point line")
-                text = fields[1]
-            else:
-                if len(fields) != 1:
-                    raise RawError(f"{path}:{index + 1}: bad value line")
-                text = fields[0]
-            try:
-                value = float(text)
-            except ValueError as error:
-                raise RawError(f"{path}:{index + 1}: '{text}' is not a number") from error
-            if not math.isfinite(value):
-                raise RawError(f"{path}:{index + 1}: value is not finite")
-            values[offset].append(value)
-            index += 1
-    return name, dict(zip(names, values)), index
+    spelled = {name.lower(): name for name in chosen.get_trace_names()}
+    vectors = {}
+    for name in names:
+        if name.lower() not in spelled:
+            raise RawError(f"{path}: no vector {name} in plot '{chosen.get_plot_name()}'")
+        wave = np.asarray(chosen.get_wave(spelled[name.lower()]))
+        if np.iscomplexobj(wave):
+            raise RawError(f"{path}: vector {name} is complex")
+        wave = wave.astype(float)
+        if points is not None and wave.size != points:
+            raise RawError(f"{path}: vector {name} has {wave.size} points, not {points}")
+        bad = np.flatnonzero(~np.isfinite(wave))
+        if bad.size:
+            raise RawError(f"{path}: vector {name} is not finite at point {bad[0]}")
+        vectors[name] = wave
+    return vectors

@@ -46,14 +46,8 @@ def read_schedule(path):
 def transitions(raw_path, steps, vdd):
     """Settling of each measured step: from and to codes, ns for REF0 and REF1, and the
     settled outputs' offsets from their taps' ideal voltages in LSB."""
-    plots = read(raw_path)
-    if len(plots) != 1:
-        raise StudyError(f"{raw_path}: expected one transient")
-    vectors = next(iter(plots.values()))
-    for name in ["time", "v(ref0)", "v(ref1)"] + [f"v(d{index})" for index in range(8)]:
-        if name not in vectors:
-            raise StudyError(f"{raw_path}: vector {name} is missing")
-    times = np.array(vectors["time"])
+    vectors = read(raw_path, ["time", "v(ref0)", "v(ref1)"] + [f"v(d{index})" for index in range(8)])
+    times = vectors["time"]
     results = []
     start = 0.0
     previous = steps[0][0]
@@ -68,7 +62,7 @@ def transitions(raw_path, steps, vdd):
             window = (times >= start * 1e-9) & (times <= stop * (1 + 1e-9))
             row = {"from": previous, "to": code}
             for output, tap in zip(("ref0", "ref1"), code_taps(code)):
-                volts = np.array(vectors[f"v({output})"])[window]
+                volts = vectors[f"v({output})"][window]
                 final = volts[-1]
 
                 # the last sample is only a final value if the output has stopped there
@@ -90,8 +84,8 @@ def _check_edge(vectors, times, edge, before, after, vdd):
     window = (times > edge - 1e-9) & (times < edge + 1e-9)
     if window.sum() < 2:
         raise StudyError(f"too few samples around the edge at {edge * 1e9:.1f} ns")
-    crossings = edge_times(times[window], np.array(vectors[f"v(d{index})"])[window], vdd / 2)
-    if min(abs(crossing - edge) for crossing in crossings) > 0.05e-9:
+    crossings = edge_times(times[window], vectors[f"v(d{index})"][window], vdd / 2)
+    if np.min(np.abs(np.array(crossings) - edge)) > 0.05e-9:
         raise StudyError(f"d{index} does not cross half VDD at {edge * 1e9:.2f} ns")
 
 

@@ -2,25 +2,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.linearity import linearity
 from measure.rawfile import read
 
 TAPS = 257
 
 
-def tap_volts(plots, taps=TAPS):
-    if len(plots) != 1:
-        raise ValueError(f"expected one operating point, found plots {sorted(plots)}")
-    vectors = next(iter(plots.values()))
-    volts = []
-    for k in range(taps):
-        name = f"v(t{k})"
-        if name not in vectors:
-            raise ValueError(f"tap voltage {name} is missing")
-        if len(vectors[name]) != 1:
-            raise ValueError(f"{name} has {len(vectors[name])} points, not one")
-        volts.append(vectors[name][0])
-    return volts
+def tap_volts(path, taps=TAPS):
+    """T0..T256 of the one operating point in a raw file."""
+    names = [f"v(t{k})" for k in range(taps)]
+    vectors = read(path, names, points=1)
+    return np.array([vectors[name][0] for name in names])
 
 
 def main(argv):
@@ -28,7 +22,7 @@ def main(argv):
     if not name:
         raise SystemExit("taps: no folder given and SIGNOFF_DIR is not set")
     folder = Path(name)
-    figures = linearity(tap_volts(read(folder / "taps.raw")))
+    figures = linearity(tap_volts(folder / "taps.raw"))
     print(f"inl_lsb = {figures['inl_lsb']:.6g}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.6g}")
     print(f"monotonic = {figures['monotonic']}")

@@ -1,7 +1,9 @@
 import pytest
 
-from measure import dac8_dc, ladder
+from measure import ladder
 from measure.dac8_dc import DcError, main, sweep_readings
+from measure.rawfile import RawError
+from raw_cases import raw_text, write_raw
 from tests.test_ladder import UNIT, dac_netlist
 
 LSB = 1.4 / 256
@@ -15,24 +17,8 @@ def ideal_readings(tmp_path):
 
 def write_dc_raw(path, ref0, ref1, codes=None, names=("v(code)", "v(ref0)", "v(ref1)")):
     codes = list(range(len(ref0))) if codes is None else codes
-    columns = [codes, ref0, ref1][:len(names)]
-    lines = [
-        "Title: * dac8 dc",
-        "Date: Wed Dec 23 05:00:00  2026",
-        "Plotname: DC transfer characteristic",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(codes)}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(len(codes)):
-        lines.append(f" {point}\t{columns[0][point]:.12e}")
-        lines += [f"\t{column[point]:.12e}" for column in columns[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    vectors = dict(zip(names, [codes, ref0, ref1]))
+    return write_raw(path, "DC transfer characteristic", vectors, title="* dac8 dc")
 
 
 def folder_with(tmp_path, ref0, ref1, **raw):
@@ -109,16 +95,16 @@ def test_missing_netlist(tmp_path, fixed_units):
 
 def test_missing_vector(tmp_path):
     path = write_dc_raw(tmp_path / "dc.raw", *ideal_readings(tmp_path), names=("v(code)", "v(ref0)"))
-    with pytest.raises(DcError, match=r"v\(ref1\) is missing"):
-        sweep_readings(dac8_dc.read(path), path)
+    with pytest.raises(RawError, match=r"dc.raw: no vector v\(ref1\)"):
+        sweep_readings(path)
 
 
 @pytest.mark.parametrize("count", [255, 257])
 def test_wrong_point_count(tmp_path, count):
     volts = [0.9] * count
     path = write_dc_raw(tmp_path / "dc.raw", volts, volts)
-    with pytest.raises(DcError, match=f"{count} sweep points"):
-        sweep_readings(dac8_dc.read(path), path)
+    with pytest.raises(RawError, match=f"has {count} points, not 256"):
+        sweep_readings(path)
 
 
 def test_codes_out_of_order(tmp_path):
@@ -126,17 +112,19 @@ def test_codes_out_of_order(tmp_path):
     codes[7], codes[8] = 8, 7
     path = write_dc_raw(tmp_path / "dc.raw", *ideal_readings(tmp_path), codes=codes)
     with pytest.raises(DcError, match="point 7 of the sweep is at code 8"):
-        sweep_readings(dac8_dc.read(path), path)
+        sweep_readings(path)
 
 
-def test_two_plots():
+def test_two_plots(tmp_path):
     vectors = {"v(code)": list(range(256)), "v(ref0)": [0.9] * 256, "v(ref1)": [0.9] * 256}
-    with pytest.raises(DcError, match="expected one dc sweep"):
-        sweep_readings({"DC transfer characteristic": vectors, "Operating Point": vectors})
+    path = tmp_path / "dc.raw"
+    path.write_text(raw_text("DC transfer characteristic", vectors) + raw_text("Operating Point", vectors))
+    with pytest.raises(RawError, match="2 plots"):
+        sweep_readings(path)
 
 
 def test_garbled_value(tmp_path):
     path = write_dc_raw(tmp_path / "dc.raw", *ideal_readings(tmp_path))
-    path.write_text(path.read_text().replace("2.000000000000e-01", "2.0e-01x", 1))
-    with pytest.raises(ValueError, match="not a number"):
-        sweep_readings(dac8_dc.read(path), path)
+    path.write_text(path.read_text().replace("2.000000000000000e-01", "2.0e-01x", 1))
+    with pytest.raises(RawError, match="not a readable raw file"):
+        sweep_readings(path)

@@ -1,14 +1,11 @@
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from measure.linearity import LinearityError, linearity
 from measure.rawfile import read
+from raw_cases import run_case
 
-CASES = Path(__file__).parent / "cases"
 START = 0.2
 LSB = 0.005
 
@@ -129,15 +126,9 @@ def test_ladder_by_hand():
 
 
 def test_ladder_in_ngspice(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(CASES / "ladder4.sp", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "ladder4.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_case("ladder4.sp", tmp_path)
 
-    plots = read(tmp_path / "ladder4.raw")
-    assert list(plots) == ["Operating Point"]
-    vectors = plots["Operating Point"]
+    vectors = read(tmp_path / "ladder4.raw", [f"v(t{k})" for k in range(5)], points=1)
     taps = [vectors[f"v(t{k})"][0] for k in range(5)]
     assert taps == pytest.approx(LADDER_TAPS, abs=1e-6)
 

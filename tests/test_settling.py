@@ -1,14 +1,12 @@
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from measure.rawfile import read
 from measure.settling import SettleError, edge_times, settle_chain, settle_time
+from raw_cases import run_case
 
-CASES = Path(__file__).parent / "cases"
 LSB = 1.4 / 256
 BAND = LSB / 2
 NS = 1e-9
@@ -234,15 +232,10 @@ def rc_exact(levels, starts, pole, ramp):
 
 
 def test_rc_in_ngspice(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(CASES / "settle_rc.sp", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "settle_rc.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_case("settle_rc.sp", tmp_path)
 
-    table = tmp_path / "settle_rc.txt"
-    assert table.read_text().split("\n", 1)[0].split() == ["time", "v(d)", "v(out)"]
-    times, data, out = np.loadtxt(table, skiprows=1, unpack=True)
+    vectors = read(tmp_path / "settle_rc.raw", ["time", "v(d)", "v(out)"])
+    times, data, out = vectors["time"], vectors["v(d)"], vectors["v(out)"]
 
     edges = edge_times(times, data, 0.9)
     assert edges == pytest.approx([10.05 * NS, 110.05 * NS, 210.05 * NS], abs=PS)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from measure.rawfile import RawError
 from measure.settling import SettleError
 from measure.study import (StudyError, corner_supplies, dc_readings, echoed, read_schedule, transitions,
                            worst)
+from raw_cases import write_raw
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.4 / 256
@@ -110,26 +112,13 @@ def waveforms(steps, offsets=None, shifts=None, slow=None, stop=None):
     return vectors, exact
 
 
-# ngspice's ASCII layout, with a blank line after each point
-def write_raw(path, vectors):
-    names = list(vectors)
-    count = len(vectors["time"])
-    lines = ["Title: * dac8 study: settling at tt", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
-              for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(count):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
-        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def write_settle_raw(path, vectors):
+    return write_raw(path, "Transient Analysis", vectors, title="* dac8 study: settling at tt")
 
 
 def raw(tmp_path, **changes):
     vectors, exact = waveforms(STEPS, **changes)
-    return write_raw(tmp_path / "settle_tt.raw", vectors), exact
+    return write_settle_raw(tmp_path / "settle_tt.raw", vectors), exact
 
 
 # REF0 settles in 1 ns * ln(512) = 6.24 ns from 0 to 255, REF1 in 2 ns * ln(508) = 12.46 ns.
@@ -159,8 +148,8 @@ def test_transitions_offset(tmp_path, output, lsb):
 def test_transitions_missing_vector(tmp_path, name):
     vectors, _ = waveforms(STEPS)
     del vectors[name]
-    with pytest.raises(StudyError, match="is missing"):
-        transitions(write_raw(tmp_path / "settle_tt.raw", vectors), STEPS, VDD)
+    with pytest.raises(RawError, match=rf"no vector {re.escape(name)}"):
+        transitions(write_settle_raw(tmp_path / "settle_tt.raw", vectors), STEPS, VDD)
 
 
 def test_transitions_record_ends_early(tmp_path):
@@ -404,7 +393,7 @@ def test_transitions_still_limit(tmp_path, fraction, moving):
     tail = (times >= 70 * NS) & (times <= 90 * NS)
     vectors["v(ref0)"] = vectors["v(ref0)"].copy()
     vectors["v(ref0)"][tail] -= delta * (90 * NS - times[tail]) / (20 * NS)
-    path = write_raw(tmp_path / "settle_tt.raw", vectors)
+    path = write_settle_raw(tmp_path / "settle_tt.raw", vectors)
     if moving:
         with pytest.raises(SettleError, match="still moving"):
             transitions(path, STEPS, VDD)

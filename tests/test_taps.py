@@ -1,6 +1,7 @@
 import pytest
 
 from measure.taps import TAPS, main
+from raw_cases import write_raw
 
 LSB = 1.4 / 256
 
@@ -13,26 +14,9 @@ def staircase():
 
 
 def write_taps_raw(folder, volts, points=1, skip=()):
-    names = ["v(xdut.t37__label)", "string_ua"]
-    names += [f"v(t{k})" for k in range(len(volts)) if k not in skip]
-    values = [0.9, 28.8] + [value for k, value in enumerate(volts) if k not in skip]
-
-    lines = [
-        "Title: * taps",
-        "Date: Tue Dec 22 21:32:30  2026",
-        "Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970",
-        "Plotname: Operating Point",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{values[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in values[1:]]
-    (folder / "taps.raw").write_text("\n".join(lines) + "\n")
+    vectors = {"v(xdut.t37__label)": [0.9] * points, "string_ua": [28.8] * points}
+    vectors.update({f"v(t{k})": [value] * points for k, value in enumerate(volts) if k not in skip})
+    write_raw(folder / "taps.raw", "Operating Point", vectors, title="* taps")
 
 
 def test_known_staircase(tmp_path, capsys):
@@ -69,7 +53,7 @@ def test_two_plots(tmp_path):
     text = (tmp_path / "taps.raw").read_text()
     sweep = text.replace("Plotname: Operating Point", "Plotname: DC transfer characteristic")
     (tmp_path / "taps.raw").write_text(text + sweep)
-    with pytest.raises(ValueError, match="one operating point"):
+    with pytest.raises(ValueError, match="2 plots"):
         main(["taps", str(tmp_path)])
 
 

@@ -335,7 +335,7 @@ proc settle_deck {corner vdd temp steps} {
 
     # only the written vectors are kept: all of them take gigabytes over the chain
     append text ".save v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n"
-    append text "\n.control\ntran 0.5n [expr {$time}]n\nset filetype = ascii\nwrite settle_$corner.raw v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n.endc\n.end\n"
+    append text "\n.control\ntran 0.5n [expr {$time}]n\nset filetype = binary\nwrite settle_$corner.raw v(ref0) v(ref1) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)\n.endc\n.end\n"
     return $text
 }
 

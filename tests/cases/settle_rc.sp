@@ -7,11 +7,7 @@ c1 out 0 1p ic=0.2
 
 .control
 tran 10p 310n 0 10p uic
-* a wrdata table, not an ASCII raw file: measure/rawfile.py stops at the blank
-* line that ngspice writes between the points of a transient
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata settle_rc.txt v(d) v(out)
+set filetype = binary
+write settle_rc.raw v(d) v(out)
 .endc
 .end

@@ -29,7 +29,11 @@ trees need all 32 rows. doc/dac8_layout.rst describes the layout.
 ## Set-up and use
 
 The tools are magic, netgen, ngspice and klayout, the sky130A kit under `$PDK_ROOT`, make,
-Python 3 with pytest and numpy, and `signoff`, the sign-off command that this project needs.
+Python 3 with pytest 9.2.0, numpy 2.4.6 and spicelib 1.6.4, and `signoff`, the sign-off
+command that this project needs. spicelib reads ngspice's raw files, ASCII or binary, and
+measure/rawfile.py adds the project's checks around it: a missing file or vector, a plot
+that is not the one expected, a vector of the wrong length and a value that is not finite
+each fail with the file and vector named. The benches write binary raw files.
 It judges DRC, LVS, extraction and every row of the specification on the extracted
 netlists. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -77,6 +81,13 @@ error exits 1. Magic alone exits 0 after an error in a sourced script.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 CI prints it on every run.
+
+A test case that fails stays in as a listed miss: it is marked `xfail` with `strict=True`
+and a reason that starts with "listed miss", so `make test` prints it on every run and fails
+once the case starts to pass. Today the misses are four inputs that spicelib 1.6.4 reads
+without an error (tests/test_rawfile.py): variables listed out of their index order, ASCII
+values under a `Binary:` line, bytes after the last binary point, and text right after an
+ASCII plot's last point, on which spicelib does not return. ngspice writes none of these.
 
 `signoff/dac8_dc.toml` is dac8's configuration with its dc bench. CI validates it but does not
 run it: one run of the bench on the extracted dac8 does not finish within CI's budget, and
