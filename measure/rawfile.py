@@ -24,9 +24,9 @@ def read(path, names, points=None, plot=None):
         # spicelib raises its own exception, and KeyError or ValueError, on a garbled header or value
         raise RawError(f"{path}: not a readable raw file ({type(error).__name__}: {error})") from error
 
-    found = raw.plots if plot is None else [each for each in raw.plots if each.get_plot_name() == plot]
     if not raw.plots:
         raise RawError(f"{path}: no plot in the file")
+    found = raw.plots if plot is None else [each for each in raw.plots if each.get_plot_name() == plot]
     if plot is None and len(found) != 1:
         titles = ", ".join(f"'{each.get_plot_name()}'" for each in found)
         raise RawError(f"{path}: {len(found)} plots ({titles}); one is read here")

@@ -319,20 +319,16 @@ def staircase():
     return ref0, ref1
 
 
-def test_bigger_error_first():
+@pytest.mark.parametrize("at_ref0, at_ref1, expected", [
+    (0.5, 0.3, (0.5, 10, "REF0")),
+    (0.3, 0.5, (0.5, 200, "REF1")),
+], ids=["bigger_first", "bigger_last"])
+def test_bigger_error_wins(at_ref0, at_ref1, expected):
     model = staircase()
     ref0, ref1 = staircase()
-    ref0[10] += 0.5 * LSB
-    ref1[200] -= 0.3 * LSB
-    assert worst_error(ref0, ref1, model) == pytest.approx((0.5, 10, "REF0"))
-
-
-def test_bigger_error_last():
-    model = staircase()
-    ref0, ref1 = staircase()
-    ref0[10] += 0.3 * LSB
-    ref1[200] -= 0.5 * LSB
-    assert worst_error(ref0, ref1, model) == pytest.approx((0.5, 200, "REF1"))
+    ref0[10] += at_ref0 * LSB
+    ref1[200] -= at_ref1 * LSB
+    assert worst_error(ref0, ref1, model) == pytest.approx(expected)
 
 
 def test_error_just_past_a_value():

@@ -204,25 +204,27 @@ def test_garbled_binary(tmp_path, data):
 
 # LISTED MISSES
 # spicelib 1.6.4 reads these inputs without an error, and the checks around it cannot see them.
+# Only pytest's own failure (no RawError raised, or no return) counts as the miss; any other
+# error in these cases is a plain failure.
 
-@pytest.mark.xfail(strict=True, reason="listed miss: spicelib takes the variables in file order, "
-                                       "not by their index numbers")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss: spicelib takes the variables in file order, not by their index numbers")
 def test_variables_out_of_order(tmp_path):
     text = VALID.replace("\t0\tv(T0)\tvoltage\n\t1\tv(T1)\tvoltage", "\t1\tv(T1)\tvoltage\n\t0\tv(T0)\tvoltage")
     with pytest.raises(RawError):
         read(write(tmp_path, text), ["v(t0)"], plot="Operating Point")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ASCII values under a 'Binary:' line are read as "
-                                       "doubles of the text's bytes")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss: ASCII values under a 'Binary:' line are read as doubles of the text's bytes")
 def test_ascii_values_under_binary_line(tmp_path):
     text = VALID.replace("Values:\n 0\t0.0", "Binary:\n 0\t0.0")
     with pytest.raises(RawError):
         read(write(tmp_path, text), SWEEP_NAMES, plot="DC transfer characteristic")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: bytes after the last binary point are not read "
-                                       "and not refused")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss: bytes after the last binary point are not read and not refused")
 def test_binary_trailing_bytes(tmp_path):
     path = tmp_path / "case.raw"
     path.write_bytes(sweep_bytes() + struct.pack("<3d", 0.7, 0.8, 0.9))
@@ -232,8 +234,8 @@ def test_binary_trailing_bytes(tmp_path):
 
 # spicelib 1.6.4 loops for ever when text follows an ASCII plot's last point without the
 # blank line that ngspice writes there, so the reader runs in a child process.
-@pytest.mark.xfail(strict=True, reason="listed miss: spicelib does not return on an ASCII plot "
-                                       "followed directly by text")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss: spicelib does not return on an ASCII plot followed directly by text")
 def test_text_right_after_last_point(tmp_path):
     path = write(tmp_path, VALID.removesuffix("\n") + "Title: * appended\n")
     child = [sys.executable, "-c", "import sys; from measure.rawfile import read; "
