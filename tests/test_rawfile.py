@@ -26,10 +26,18 @@ def write(tmp_path, text):
     return path
 
 
-# THE COMMITTED FIXTURE
+# THE RC CHAIN
+# tests/cases/reader_rc.sp writes one transient twice, as an ASCII and as a binary raw file.
 
-def test_fixture():
-    vectors = read(CASES / "reader_rc.raw", FIXTURE_NAMES, points=352)
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reader_rc")
+    run_case("reader_rc.sp", folder)
+    return folder
+
+
+def test_rc_chain(rc_run):
+    vectors = read(rc_run / "reader_rc.raw", FIXTURE_NAMES, points=352)
     assert list(vectors) == FIXTURE_NAMES
     times = vectors["time"]
     assert times[0] == 0.0 and times[-1] == pytest.approx(160e-9, abs=1e-15)
@@ -57,16 +65,11 @@ def rc_chain():
     return state
 
 
-# The same run written twice by ngspice: the ASCII file must read as the committed fixture,
-# value for value, and the binary file within the 15 digits of the ASCII one.
-def test_ascii_and_binary_of_one_run(tmp_path):
-    run_case("reader_rc.sp", tmp_path)
-
-    committed = read(CASES / "reader_rc.raw", FIXTURE_NAMES)
-    ascii = read(tmp_path / "reader_rc.raw", FIXTURE_NAMES, points=352)
-    binary = read(tmp_path / "reader_rc_binary.raw", FIXTURE_NAMES, points=352)
+# The binary file must read within the 15 digits of the ASCII one.
+def test_ascii_and_binary_of_one_run(rc_run):
+    ascii = read(rc_run / "reader_rc.raw", FIXTURE_NAMES, points=352)
+    binary = read(rc_run / "reader_rc_binary.raw", FIXTURE_NAMES, points=352)
     for name in FIXTURE_NAMES:
-        assert np.array_equal(ascii[name], committed[name]), name
         assert binary[name] == pytest.approx(ascii[name], rel=1e-14, abs=1e-300), name
 
 

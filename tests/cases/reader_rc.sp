@@ -1,4 +1,4 @@
-* reader_rc: a two-pole RC chain driven by a staircase; this deck wrote tests/cases/reader_rc.raw
+* reader_rc: a two-pole RC chain driven by a staircase; tests/test_rawfile.py runs it
 
 vin in 0 pwl(0 0.2 10n 0.2 10.2n 1.0 60n 1.0 60.2n 0.6 110n 0.6 110.2n 1.5)
 r1 in mid 10k
