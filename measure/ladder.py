@@ -37,6 +37,11 @@ UNITS_DECK = "units.sp"
 UNITS_LOG = "units.log"
 LOG_TAIL = 20
 
+# the rc and the c extraction of dac8 must give INL and DNL within this of each other
+DIFFERENCE_LSB = 0.05
+EXTRACTION_FIGURES = ("inl_rc_lsb", "inl_c_lsb", "dnl_rc_lsb", "dnl_c_lsb", "inl_difference_lsb",
+                      "dnl_difference_lsb")
+
 Resistor = namedtuple("Resistor", "name a b ohms")
 Unit = namedtuple("Unit", "name r0 r1 model l")
 Device = namedtuple("Device", "name kind drain source")
@@ -169,20 +174,30 @@ def is_dummy(unit):
 
 # KIT UNITS
 
-def corner_header(run_deck):
-    """The lines of a sign-off run deck before its cells, with mismatch switched off."""
-    path = Path(run_deck)
+def corner_header(source, header_only=False):
+    """The corner header of a sign-off run, with mismatch switched off.
+
+    source is a run deck that signoff sim wrote, whose header is the lines before its cells, or
+    with header_only the header file that a command bench reads as $SIGNOFF_HEADER, which is all
+    header and holds no cells.
+    """
+    path = Path(source)
+    what = "header" if header_only else "run deck"
     if not path.is_file():
-        raise LadderError(f"{path}: no such run deck")
+        raise LadderError(f"{path}: no such {what}")
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise LadderError(f"{path}: cannot be read ({error})") from error
     found = [index for index, line in enumerate(lines) if line.strip() == CELLS_LINE]
-    if len(found) != 1:
+    if header_only:
+        if found:
+            raise LadderError(f"{path}: '{CELLS_LINE}' is there, and a header holds no cells")
+        header = lines
+    elif len(found) != 1:
         raise LadderError(f"{path}: '{CELLS_LINE}' is there {len(found)} times, not once")
-
-    header = lines[:found[0]]
+    else:
+        header = lines[:found[0]]
     switched = 0
     in_param = False
     for index, line in enumerate(header):
@@ -195,7 +210,8 @@ def corner_header(run_deck):
             header[index], count = MISMATCH.subn(r"\g<1>0", line)
             switched += count
     if not switched:
-        raise LadderError(f"{path}: no .param MC_MM_SWITCH before '{CELLS_LINE}'")
+        where = "" if header_only else f" before '{CELLS_LINE}'"
+        raise LadderError(f"{path}: no .param MC_MM_SWITCH{where}")
     return header
 
 
@@ -215,13 +231,14 @@ def _tail(text):
     return "\n".join(text.splitlines()[-LOG_TAIL:])
 
 
-def kit_ohms(run_deck, keys, folder):
+def kit_ohms(run_deck, keys, folder, header_only=False):
     """Nominal ohms of one kit resistor of each (model, l) in the corner of a sign-off run deck.
 
     It runs one ngspice operating point in folder with each unit across the drop a unit of the
-    string sees, on the models and parameters the sign-off simulation used.
+    string sees, on the models and parameters the sign-off simulation used. With header_only,
+    run_deck is a command bench's header file (corner_header).
     """
-    header = corner_header(run_deck)
+    header = corner_header(run_deck, header_only)
     keys = list(dict.fromkeys(_unit_key(key) for key in keys))
     if not keys:
         raise LadderError("no units to measure")
@@ -507,6 +524,71 @@ def worst_error(ref0, ref1, model, lsb=LSB):
     # codes in order, REF0 before REF1 at one code, so a tie reports the first
     code, output = divmod(int(np.argmax(errors.T)), 2)
     return Worst(float(errors[output, code]) / lsb, code, ("REF0", "REF1")[output])
+
+
+# EXTRACTIONS
+
+def extraction_differences(rc, c, limit=DIFFERENCE_LSB):
+    """INL and DNL of the rc and the c extraction, |rc - c| of each, and what is out of limit.
+
+    rc and c hold inl_lsb and dnl_lsb, as dac_linearity gives them. Returns the figures by their
+    printed names and a message for each difference that is limit or more; a figure that is not
+    a finite number raises LadderError.
+    """
+    figures, faults = {}, []
+    for what in ("inl", "dnl"):
+        values = {}
+        for name, given in (("rc", rc), ("c", c)):
+            try:
+                value = given[f"{what}_lsb"]
+            except (KeyError, TypeError):
+                raise LadderError(f"the {name} extraction gives no {what}_lsb") from None
+            if not _finite(value):
+                raise LadderError(f"{what.upper()} of the {name} extraction is {value!r}, not a "
+                                  "finite number")
+            values[name] = figures[f"{what}_{name}_lsb"] = float(value)
+        difference = figures[f"{what}_difference_lsb"] = abs(values["rc"] - values["c"])
+        if not difference < limit:
+            faults.append(f"{what.upper()} of the rc extraction ({values['rc']:.6g} LSB) and of "
+                          f"the c extraction ({values['c']:.6g} LSB) differ by {difference:.6g} "
+                          f"LSB, which is not under {limit:g} LSB")
+    return {key: figures[key] for key in EXTRACTION_FIGURES}, faults
+
+
+def compare_extractions(rc_netlist, c_netlist, header, folder):
+    """The ladder model of dac8 on its rc and its c extraction, with the same unit ohms.
+
+    The units take the kit's nominal resistance at the corner of a command bench's header file,
+    measured in folder. The rc netlist must carry wiring resistance in its string and the c
+    netlist none, so that each is the extraction it is named for. Returns the figures and faults
+    of extraction_differences, the unit ohms, and the solved Ladder of each netlist by name.
+    """
+    from measure.dac import DacError, dac_linearity
+
+    netlists = {"rc": read_netlist(rc_netlist), "c": read_netlist(c_netlist)}
+    keys = sorted({(unit.model, unit.l) for netlist in netlists.values()
+                   for unit in netlist.units if not is_dummy(unit)})
+    if not keys:
+        raise LadderError(f"{rc_netlist} and {c_netlist} hold no unit of a string")
+    ohms = kit_ohms(header, keys, folder, header_only=True)
+
+    linearity, ladders = {}, {}
+    for name, netlist in netlists.items():
+        readings = model_readings(netlist, ohms)
+        ladders[name] = solve(netlist, ohms)
+        try:
+            linearity[name] = dac_linearity(readings.ref0, readings.ref1)
+        except DacError as error:
+            raise LadderError(f"{netlist.path}: {error}") from error
+    taps = CODES + 1
+    if ladders["rc"].nodes <= taps:
+        raise LadderError(f"{netlists['rc'].path}: the string is its {taps} taps alone, with no "
+                          "wiring resistance, so this is not an rc extraction")
+    if ladders["c"].nodes != taps:
+        raise LadderError(f"{netlists['c'].path}: the string has {ladders['c'].nodes} nodes, not "
+                          f"its {taps} taps alone, so this is not a c extraction")
+    figures, faults = extraction_differences(linearity["rc"], linearity["c"])
+    return figures, faults, ohms, ladders
 
 
 def main(argv):

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from measure.ladder import (LSB, LadderError, code_taps, kit_ohms, model_readings, read_netlist,
-                            solve, switch_points, worst_error)
+from measure.ladder import (LSB, LadderError, code_taps, compare_extractions,
+                            extraction_differences, kit_ohms, model_readings, read_netlist, solve,
+                            switch_points, worst_error)
 from measure.ladder import main as ladder_main
+from measure.ladder_extractions import main as extractions_main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -253,6 +255,48 @@ def test_missing_run_deck(tmp_path, monkeypatch):
         kit_ohms(tmp_path / "run.sp", [(UNIT, 2)], tmp_path)
 
 
+def header_file(tmp_path, old="", new=""):
+    """The header file of a command bench: the run deck's lines before its cells."""
+    header = FAKE_RUN_DECK[:FAKE_RUN_DECK.index(".include cells.spice")]
+    assert old in header
+    path = tmp_path / "header.spice"
+    path.write_text(header.replace(old, new, 1))
+    return path
+
+
+def test_kit_ohms_from_a_header(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    ohms = kit_ohms(header_file(tmp_path), [(UNIT, 2), (UNIT, 1)], tmp_path / "units",
+                    header_only=True)
+    assert ohms == {(UNIT, 2): 186.0415880696, (UNIT, 1): 129.4}
+    deck = (tmp_path / "units" / "units.sp").read_text().splitlines()
+    assert deck[:6] == ["* run at nokit, a mismatch sample", ".param MC_MM_SWITCH=0",
+                        ".param MC_PR_SWITCH=0", ".include /nokit/models.spice", ".temp 27",
+                        f"xu0 u0 0 0 {UNIT} l=2"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".temp 27\n", ".temp 27\n.include cells.spice\n", "is there, and a header holds no cells"),
+    (".param MC_MM_SWITCH=1\n", "", r"header.spice: no .param MC_MM_SWITCH$"),
+], ids=["cells_in_header", "no_mismatch_parameter"])
+def test_garbled_header(tmp_path, monkeypatch, old, new, message):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(LadderError, match=message):
+        kit_ohms(header_file(tmp_path, old, new), [(UNIT, 2)], tmp_path, header_only=True)
+
+
+def test_run_deck_is_not_a_header(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(LadderError, match="is there, and a header holds no cells"):
+        kit_ohms(run_deck(tmp_path), [(UNIT, 2)], tmp_path, header_only=True)
+
+
+def test_missing_header(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(LadderError, match="header.spice: no such header"):
+        kit_ohms(tmp_path / "header.spice", [(UNIT, 2)], tmp_path, header_only=True)
+
+
 def test_no_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LadderError, match="ngspice is not on PATH"):
@@ -381,17 +425,18 @@ def tap_name(k):
     return {0: "VREFL", 256: "VREFH"}.get(k, f"t{k}")
 
 
-def dac_netlist(path, skip=(), wrong=()):
+def dac_netlist(path, skip=(), wrong=(), wire=10):
     """An ideal dac8 with units of 1000 ohms and each switch hung off its tap by 5 ohms.
 
-    Tap 100 alone carries a 10 ohm wire in the string, with its nfet below and its pfet
-    above the wire.
+    Tap 100 alone carries a wire of wire ohms in the string, with its nfet below and its pfet
+    above the wire. wire=None gives the c extraction of the same dac8, with no wiring resistance.
     """
     lines = [".subckt dac8 D0 D1 D2 D3 D4 D5 D6 D7 REF0 REF1 VREFH VREFL VDD VSS"]
     for k in range(256):
-        start = "t100__up" if k == 100 else tap_name(k)
+        start = "t100__up" if k == 100 and wire else tap_name(k)
         lines.append(f"Xu{k} {start} {tap_name(k + 1)} VSS {UNIT} l=1")
-    lines.append("Rs t100 t100__up 10")
+    if wire:
+        lines.append(f"Rs t100 t100__up {wire}")
     for row in range(32):
         for local in range(9):
             tap = tap_name(8 * row + local + (1 if (row, local) in wrong else 0))
@@ -400,7 +445,9 @@ def dac_netlist(path, skip=(), wrong=()):
                 if (row, local, kind) in skip:
                     continue
                 piece = f"{tap}__{kind}{row}"
-                if tap == "t100":
+                if not wire:
+                    piece = tap
+                elif tap == "t100":
                     piece = {"n": "t100", "p": "t100__up"}[kind]
                 else:
                     lines.append(f"Rw{kind}{row}_{local} {tap} {piece} 5")
@@ -458,3 +505,164 @@ def test_main_prints_the_model_figures(tmp_path, monkeypatch, capsys):
 def test_main_needs_two_files():
     with pytest.raises(SystemExit, match="usage"):
         ladder_main(["ladder", "dac8.spice"])
+
+
+# BOTH EXTRACTIONS
+
+def readings(inl, dnl):
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "monotonic": 1}
+
+
+@pytest.mark.parametrize("what", ["inl", "dnl"])
+@pytest.mark.parametrize("higher", ["rc", "c"])
+@pytest.mark.parametrize("difference, passes", [(0.0499, True), (0.0501, False)])
+def test_difference_limit(what, higher, difference, passes):
+    given = {"rc": {"inl": 0.02, "dnl": 0.03}, "c": {"inl": 0.02, "dnl": 0.03}}
+    given[higher][what] += difference
+    figures, faults = extraction_differences(readings(**given["rc"]), readings(**given["c"]))
+    assert figures[f"{what}_difference_lsb"] == pytest.approx(difference, abs=1e-12)
+    assert figures[f"{what}_{higher}_lsb"] == pytest.approx(given[higher][what])
+    other = {"inl": "dnl", "dnl": "inl"}[what]
+    assert figures[f"{other}_difference_lsb"] == 0
+    if passes:
+        assert faults == []
+    else:
+        assert len(faults) == 1
+        assert faults[0].startswith(f"{what.upper()} of the rc extraction")
+        assert "not under 0.05 LSB" in faults[0]
+
+
+def test_difference_of_exactly_the_limit_fails():
+    figures, faults = extraction_differences(readings(0.05, 0.0), readings(0.0, 0.05))
+    assert figures["inl_difference_lsb"] == figures["dnl_difference_lsb"] == 0.05
+    assert [fault[:3] for fault in faults] == ["INL", "DNL"]
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "0.02"])
+@pytest.mark.parametrize("which", ["rc", "c"])
+def test_difference_of_no_number(which, value):
+    given = {"rc": readings(0.02, 0.02), "c": readings(0.02, 0.02)}
+    given[which]["dnl_lsb"] = value
+    with pytest.raises(LadderError, match=f"DNL of the {which} extraction is"):
+        extraction_differences(given["rc"], given["c"])
+
+
+def test_difference_of_a_missing_figure():
+    with pytest.raises(LadderError, match="the c extraction gives no inl_lsb"):
+        extraction_differences(readings(0.02, 0.02), {"dnl_lsb": 0.02})
+
+
+def extraction_files(tmp_path, monkeypatch, wire=10):
+    fake_ngspice(tmp_path, monkeypatch, output=GOOD_RUN.replace("1.860415880696e+02", "1000"))
+    return (dac_netlist(tmp_path / "rc.spice", wire=wire),
+            dac_netlist(tmp_path / "c.spice", wire=None), header_file(tmp_path))
+
+
+def run_extractions(rc, c, header, folder):
+    extractions_main(["ladder_extractions", str(rc), str(c), str(header), str(folder)])
+
+
+def test_extractions_print_both(tmp_path, monkeypatch, capsys):
+    rc, c, header = extraction_files(tmp_path, monkeypatch)
+    run_extractions(rc, c, header, tmp_path)
+    out = capsys.readouterr().out
+    printed = {name: float(value) for name, _, value in
+               (line.partition(" = ") for line in out.splitlines() if not line.startswith("*"))}
+    assert list(printed) == ["inl_rc_lsb", "inl_c_lsb", "dnl_rc_lsb", "dnl_c_lsb",
+                             "inl_difference_lsb", "dnl_difference_lsb"]
+    # the 10 ohm wire below T101 puts T101 101 - (101,010 / 256,010) x 256 LSB low; T100 is read
+    # halfway up the wire, so each step beside it is 1,005 ohms of the 256,010
+    assert printed["inl_rc_lsb"] == pytest.approx(101010 / 256010 * 256 - 101, rel=1e-5)
+    assert printed["dnl_rc_lsb"] == pytest.approx(1005 * 256 / 256010 - 1, rel=1e-5)
+    assert printed["inl_c_lsb"] == pytest.approx(0, abs=1e-9)
+    assert printed["dnl_c_lsb"] == pytest.approx(0, abs=1e-9)
+    assert printed["inl_difference_lsb"] == pytest.approx(printed["inl_rc_lsb"], abs=1e-9)
+    assert printed["dnl_difference_lsb"] == pytest.approx(printed["dnl_rc_lsb"], abs=1e-9)
+    assert f"* {UNIT} l=1: 1000 ohm" in out
+    assert "* c netlist" in out and ": 257 ladder nodes" in out
+
+    # one unit resistance for both netlists, from the header and not from a run deck
+    deck = (tmp_path / "ladder" / "units.sp").read_text()
+    assert deck.count(f"xu0 u0 0 0 {UNIT} l=1") == 1 and "xu1" not in deck
+    assert deck.startswith("* run at nokit")
+
+
+def test_extractions_differ_too_much(tmp_path, monkeypatch, capsys):
+    rc, c, header = extraction_files(tmp_path, monkeypatch, wire=200)
+    with pytest.raises(SystemExit) as raised:
+        run_extractions(rc, c, header, tmp_path)
+    assert raised.value.code != 0
+    message = str(raised.value.code)
+    assert "INL of the rc extraction" in message and "DNL of the rc extraction" in message
+    assert "not under 0.05 LSB" in message
+    # the figures are printed before the verdict
+    assert "inl_difference_lsb = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("which", ["rc", "c"])
+def test_extractions_missing_netlist(tmp_path, monkeypatch, which):
+    files = dict(zip(("rc", "c", "header"), extraction_files(tmp_path, monkeypatch)))
+    files[which].unlink()
+    with pytest.raises(SystemExit, match=f"{which}.spice: no such netlist"):
+        run_extractions(files["rc"], files["c"], files["header"], tmp_path)
+
+
+def truncated(tmp_path):
+    path = dac_netlist(tmp_path / "truncated.spice")
+    path.write_text("\n".join(path.read_text().splitlines()[:300]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("garbled, message", [
+    (lambda tmp_path: CASES / "function_unparsable.spice", "unparsable.spice:3: cannot parse"),
+    (lambda tmp_path: CASES / "function_noends.spice", "a second .subckt"),
+    (lambda tmp_path: CASES / "ladder_four.spice", "row 0 M0 has no nfet switch to vrefl"),
+    (truncated, "truncated.spice: .subckt dac8 has no .ends"),
+], ids=["unparsable", "two_subckts", "not_a_dac", "truncated"])
+@pytest.mark.parametrize("which", ["rc", "c"])
+def test_extractions_garbled_netlist(tmp_path, monkeypatch, which, garbled, message):
+    files = dict(zip(("rc", "c", "header"), extraction_files(tmp_path, monkeypatch)))
+    files[which] = garbled(tmp_path)
+    with pytest.raises(SystemExit, match=message):
+        run_extractions(files["rc"], files["c"], files["header"], tmp_path)
+
+
+@pytest.mark.parametrize("rc_wire, c_wire, message", [
+    (None, None, "rc.spice: the string is its 257 taps alone.* not an rc extraction"),
+    # 257 taps, the piece above the wire and the tap-side pieces of the 574 other switches
+    (10, 10, "c.spice: the string has 832 nodes, not its 257 taps alone.* not a c extraction"),
+], ids=["c_as_rc", "rc_as_c"])
+def test_extractions_swapped(tmp_path, monkeypatch, rc_wire, c_wire, message):
+    _, _, header = extraction_files(tmp_path, monkeypatch)
+    rc = dac_netlist(tmp_path / "rc.spice", wire=rc_wire)
+    c = dac_netlist(tmp_path / "c.spice", wire=c_wire)
+    with pytest.raises(SystemExit, match=message):
+        run_extractions(rc, c, header, tmp_path)
+
+
+def test_extractions_missing_header(tmp_path, monkeypatch):
+    rc, c, header = extraction_files(tmp_path, monkeypatch)
+    header.unlink()
+    with pytest.raises(SystemExit, match="header.spice: no such header"):
+        run_extractions(rc, c, header, tmp_path)
+
+
+def test_extractions_garbled_header(tmp_path, monkeypatch):
+    rc, c, _ = extraction_files(tmp_path, monkeypatch)
+    with pytest.raises(SystemExit, match="is there, and a header holds no cells"):
+        run_extractions(rc, c, run_deck(tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("argv", [["x"], ["x", "a", "b", "c"], ["x", "a", "", "c", "d"]])
+def test_extractions_usage(argv):
+    with pytest.raises(SystemExit, match="usage"):
+        extractions_main(argv)
+
+
+def test_compare_extractions_ladders(tmp_path, monkeypatch):
+    rc, c, header = extraction_files(tmp_path, monkeypatch)
+    figures, faults, ohms, ladders = compare_extractions(rc, c, header, tmp_path / "units")
+    assert faults == [] and ohms == {(UNIT, 1): 1000.0}
+    assert ladders["c"].nodes == 257 and ladders["c"].core == 0
+    assert ladders["rc"].nodes > 257
+    assert ladders["rc"].current == pytest.approx(1.4 / 256010, rel=1e-9)
