@@ -46,10 +46,18 @@ def main(argv):
     path = folder / "dc.raw"
     ref0, ref1 = sweep_readings(path)
     figures = dac_linearity(ref0, ref1)
-    worst = model_error(folder, netlist, ref0, ref1)
     print(f"inl_lsb = {figures['inl_lsb']:.6g}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.6g}")
     print(f"monotonic = {figures['monotonic']}")
+
+    # A netlist that the model cannot read leaves model_error_lsb unprinted, so its row fails
+    # as not measured while the readings' own rows are still judged. A cut line that fails
+    # LVS leaves the extracted nets without the schematic's names.
+    try:
+        worst = model_error(folder, netlist, ref0, ref1)
+    except ladder.LadderError as error:
+        print(f"* model_error_lsb not measured: {error}")
+        return
     print(f"model_error_lsb = {worst.error_lsb:.6g}")
     print(f"* worst model error at code {worst.code} on {worst.output}")
 

@@ -33,8 +33,12 @@ def fixed_units(monkeypatch):
 
 
 def figures(capsys):
+    return figures_of(capsys.readouterr().out)
+
+
+def figures_of(out):
     printed = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in out.splitlines():
         name, equals, value = line.partition(" = ")
         if equals and not name.startswith("*"):
             printed[name] = float(value)
@@ -87,10 +91,23 @@ def test_missing_raw(tmp_path, fixed_units):
         main(["dac8_dc", str(tmp_path), str(dac_netlist(tmp_path / "cells.spice"))])
 
 
-def test_missing_netlist(tmp_path, fixed_units):
+# The model's row is left unmeasured, which fails it, and the readings are still judged.
+def test_missing_netlist(tmp_path, capsys, fixed_units):
     write_dc_raw(tmp_path / "dc.raw", *ideal_readings(tmp_path))
-    with pytest.raises(ladder.LadderError, match="no such netlist"):
-        main(["dac8_dc", str(tmp_path), str(tmp_path / "cells.spice")])
+    main(["dac8_dc", str(tmp_path), str(tmp_path / "cells.spice")])
+    out = capsys.readouterr().out
+    assert "model_error_lsb not measured" in out and "no such netlist" in out
+    assert set(figures_of(out)) == {"inl_lsb", "dnl_lsb", "monotonic"}
+
+
+def test_netlist_without_a_switch(tmp_path, capsys, fixed_units):
+    folder, _ = folder_with(tmp_path, *ideal_readings(tmp_path))
+    netlist = dac_netlist(tmp_path / "cut.spice", skip={(24, 8, "p")})
+    main(["dac8_dc", str(folder), str(netlist)])
+    out = capsys.readouterr().out
+    assert "model_error_lsb not measured" in out and "row 24 M8" in out
+    assert "model_error_lsb =" not in out
+    assert figures_of(out)["monotonic"] == 1
 
 
 def test_missing_vector(tmp_path):
