@@ -10,7 +10,7 @@ LIBRARY := acatap.tcl $(wildcard lib/*.tcl lib/leaf/*.tcl)
 BLOCKS := rstring256 dacrow dac8
 CONFIGS := rstring256 dacrow dac8 rom16x8
 
-.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci edges dc mc clean
+.PHONY: all $(BLOCKS) signoff test recipe study study-settle study-ci edges dc mc dc-probe ladder clean
 
 all: $(BLOCKS)
 
@@ -94,6 +94,26 @@ mc: $(BUILD)/gds/dac8.gds
 	OMP_NUM_THREADS=1 signoff sim signoff/dac8_dc.toml dc --corner tt --samples $(SEEDS) --seed $(SEED) \
 		-j $(DC_JOBS) --out $(MC)
 	$(PYTHON) -m measure.mc $(MC)/spec/values.csv $(SEEDS) | tee $(MC)/report.txt
+
+# dac8's dc sweep under one setting of the convergence study, on a run deck and start-up file
+# that make dc left, e.g. make dc-probe PROBE="codes=16 netlist=parks options=klu,noopiter"
+PROBE_CORNER ?= tt
+PROBE_DIR ?= $(BUILD)/dc_probe
+dc-probe:
+	@test -f $(DC)/spec/dc/$(PROBE_CORNER)/run.sp || { echo "make dc-probe needs the run decks of make dc"; exit 1; }
+	rm -rf $(PROBE_DIR)
+	tclsh benches/dc_cost/probe.tcl $(DC)/spec/dc/$(PROBE_CORNER)/run.sp $(PROBE_DIR) $(PROBE)
+	cd $(PROBE_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/$(DC)/spice OMP_NUM_THREADS=1 ngspice -b probe.sp > probe.log 2>&1
+	@grep -E '^(Subckt and Param expansion time|Total iterations|Total analysis time|Matrix (load|factor) time)' \
+		$(PROBE_DIR)/probe.log | tail -n 5
+	@printf 'codes that fell to gmin stepping: '; grep -c 'Starting dynamic gmin stepping' $(PROBE_DIR)/probe.log || true
+
+# dac8's ladder model on the c and the rc extraction at the five corners ("dac8 dc bench and
+# ladder model", section "Ladder model"); fails when their INL or DNL differ by 0.05 LSB or
+# more. signoff sim extracts the rc netlist.
+ladder: $(BUILD)/gds/dac8.gds
+	signoff extract signoff/dac8.toml dac8
+	OMP_NUM_THREADS=1 signoff sim signoff/dac8_rc.toml ladder --samples 0 --out $(BUILD)/ladder
 
 clean:
 	rm -rf $(BUILD)

@@ -28,6 +28,8 @@ bd7 D7 0 v = {vdd} * (floor((v(CODE) + 0.5) / 128) - 2 * floor((v(CODE) + 0.5) /
 .control
 save v(CODE) v(REF0) v(REF1) v(D0) v(D7) i(vrefh)
 dc vcode 0 255 1
+* the run's cost: Newton iterations and analysis time
+rusage totiter time
 let string = -i(vrefh) * 1e6
 let string_ua = vecmax(string)
 echo "string_ua = $&string_ua"

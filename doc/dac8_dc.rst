@@ -2,19 +2,25 @@ dac8 dc bench and ladder model
 ==============================
 
 The dc bench reads REF0 and REF1 of dac8 at all 256 codes and gives the static rows of the
-specification: INL, DNL, monotonic, string current and the ladder model's agreement. It is
-built and tested, but its figures so far come from the ladder model alone. It does not run in
-CI, because one run on the extracted dac8 does not finish there. The measured cost is below,
-with what was tried.
+specification: INL, DNL, monotonic, string current and the ladder model's agreement. It runs
+on the C extraction of dac8. A run costs several times what CI's budget gives it, so the
+bench runs outside CI (``make dc``, ``make mc``) and its rows stay pending with the figures of
+the full run below. The cost of every attempt to bring it into the budget is in "Cost".
 
 Bench
 -----
 
 ``benches/dac8_dc.sp`` is one ``.dc`` sweep of a code source from 0 to 255. Eight behavioural
 sources turn the code into D0..D7 at VDD level (bit i is floor(c / 2^i) - 2 floor(c / 2^(i+1)),
-with half a code of offset), so that the kit's subcircuits are expanded once a run and each
-code starts from the solution of the one before. VREFH is 1.6 V, VREFL 0.2 V, and each output
-carries its 0.5 pF, which a dc sweep does not see.
+with half a code of offset), so that the kit's subcircuits are expanded once a run. VREFH is
+1.6 V, VREFL 0.2 V, and each output carries its 0.5 pF, which a dc sweep does not see.
+
+The solver options are in the [spice] options of ``signoff/dac8.toml``: ``rshunt=1e12 klu
+noopiter gminfactor=100``. ngspice's Newton iteration from the previous code's solution fails
+at every code of the extracted dac8, so every code is solved by dynamic gmin stepping from
+the initial junction voltages. ``noopiter`` skips the plain Newton attempt that would start
+that search, and ``gminfactor=100`` takes the stepping down in factors of 100 instead of 10.
+The deck prints ngspice's iteration count and analysis time after the sweep.
 
 The deck prints ``string_ua``, the largest current drawn from VREFH over the 256 codes.
 ``measure/dac8_dc.py`` reads ``dc.raw`` and prints:
@@ -31,6 +37,43 @@ model_error_lsb     worst difference between a reading and the ladder model, wit
 The readings are judged as ``measure/dac.py`` defines them: the terminal line runs through
 REF0 at code 0 (T0) and REF0 at code 255 (T256), and each tap is judged every time it is read.
 
+Results
+-------
+
+``make dc`` on 2026-12-23 at tt, ss_lv and ss_hv, and ff_lv and ff_hv again with the longer
+limit (section "Cost"). The layout is that of commit 3aa6464, which this work leaves
+unchanged, and the options are those above:
+
+======  ========  =========  =========  ==========  ===========
+corner  INL, LSB  DNL, LSB   monotonic  string, uA  model error,
+                                                    LSB
+======  ========  =========  =========  ==========  ===========
+tt      0.0041    0.00014    1          29.40       0.0042
+ss_lv   0.0049    0.00016    1          26.49       0.0051
+ss_hv   0.0048    0.00024    1          25.38       0.0051
+ff_lv   0.233     0.125      1          33.42       0.124
+ff_hv   0.0031    0.00009    1          34.81       0.0032
+======  ========  =========  =========  ==========  ===========
+
+Every binding row holds at every corner but model_agreement at ff_lv, where the readings
+stand 0.124 LSB from the ladder model (0.1 LSB allowed), and the stretch row dnl_fine there
+(0.125 against 0.1). INL, DNL and monotonic hold there with margin.
+
+At ff_lv (ff, 1.62 V, 85 C) the difference from the model grows along the string, and within
+each group of 8 rows it grows toward the group's top row: 0.06 LSB in row 15, 0.018 LSB in
+row 16. Within row 31 the readings are pulled toward the row's middle, +0.124 LSB at code 248
+and -0.113 LSB at code 255. This points at leakage through the off switches of the selected
+row and of the trees, largest near VREFH, where an off p-device's gate sits only 20 mV above
+its source. The decoder study's schematic model read at most 0.049 LSB of leakage error at
+this corner, less than half of what the extracted dac8 reads. The other four corners read
+within 0.006 LSB of the model. This row stays open in ``signoff/pending`` with its figure.
+
+``make mc SEEDS=40 SEED=1`` on 2026-12-23 ran the 40 mismatch samples at tt. The worst INL is
+0.208 LSB (sample 10001), the worst DNL 0.038 LSB (sample 10014), and every sample is
+monotonic, so inl_mc, dnl_mc and monotonic_mc hold, and the stretch row dnl_fine_mc too. The
+nominal run reads 0.004 LSB, so the samples' INL is the mismatch's. A sample took 14,600 to 15,400 iterations and 695 to 1,114 s of analysis, three at
+once beside three other runs.
+
 Ladder model
 ------------
 
@@ -38,8 +81,8 @@ Ladder model
 the tap nets and on VREFH and VREFL, and every unit that is not a dummy. Each unit takes the
 kit's nominal resistance at the run's own corner, from one ngspice operating point of a single
 unit under the corner header of the run's deck with mismatch switched off, at the 5.47 mV a
-unit sees. The model drops dangling wiring and merges series chains (3,885 nodes of the
-extracted dac8 come down to 269), solves the rest with numpy, and gives each reading the mean
+unit sees. The model drops dangling wiring and merges series chains (the 3,900 ladder nodes of
+the rc netlist come down to 227), solves the rest with numpy, and gives each reading the mean
 voltage where the nfet and pfet of that row's first switch touch the tap.
 
 Checks of the model, each run once:
@@ -52,11 +95,10 @@ Checks of the model, each run once:
   from VREFH, and tap voltages within 1e-9 V.
 - A hand-solved four-unit ladder with a dead-end branch and a series wire, in the tests.
 
-The model's own figures on the extracted dac8, with the units of each corner. They come from
-``python3 -m measure.ladder build/extracted/dac8.spice RUN_DECK`` on 2026-12-23, where
-RUN_DECK is the deck that ``signoff sim`` wrote for that corner (``make dc`` leaves them in
-build/dc/spec/dc/CORNER/run.sp), and ``signoff extract signoff/dac8.toml dac8`` wrote the
-netlist:
+The model's own figures on dac8's rc netlist, with the units of each corner. They come from
+``python3 -m measure.ladder NETLIST RUN_DECK`` on 2026-12-23, where RUN_DECK is the deck that
+``signoff sim`` wrote for that corner and NETLIST the rc extraction, before dac8 moved to the
+C extraction. ``make ladder`` now prints the same figures as inl_rc_lsb and dnl_rc_lsb:
 
 ======  ==========  ==========  ==========  ==============
 corner  unit, ohm   INL, LSB    DNL, LSB    string, uA
@@ -76,78 +118,205 @@ net is 0.038 LSB (T96). T128 is read through row 15 at code 127 and through row 
 The post script reads the extracted netlist as one flat subcircuit, so it refuses the
 hierarchical netlist of a ``signoff sim --schematic`` run.
 
+The rc and the c extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dac8 signs off on Magic's c extraction, which has the devices and the wiring capacitance but
+no wire resistance. The wire resistance that matters at dc is the string's own, so the ladder
+model reads the string from both extractions.
+
+``make ladder`` runs the model on both extractions at the five corners.
+``signoff extract signoff/dac8.toml dac8`` writes the c netlist, and ``signoff sim
+signoff/dac8_rc.toml ladder --samples 0`` extracts the rc netlist and runs the command bench
+``ladder`` once a corner. ``signoff/dac8_rc.toml`` is dac8 on the rc extraction with that
+bench alone; it passes ``signoff validate`` and is never run whole. At each corner
+``measure/ladder_extractions.py`` measures the unit once under the corner header that signoff
+gives the bench, solves both netlists with that same unit resistance, and prints:
+
+======================  ==================================================================
+inl_rc_lsb, inl_c_lsb   the model's INL on the rc and on the c netlist
+dnl_rc_lsb, dnl_c_lsb   the model's DNL on each
+inl_difference_lsb      \|inl_rc_lsb - inl_c_lsb\|
+dnl_difference_lsb      \|dnl_rc_lsb - dnl_c_lsb\|
+======================  ==================================================================
+
+It exits non-zero, and ``signoff sim`` and ``make ladder`` with it, when either difference is
+0.05 LSB or more, when a netlist is missing or cannot be read, when the rc netlist's string
+has no wiring resistance, or when the c netlist's string has any.
+
+The c netlist holds no wiring resistor, and the model reads it as it is: 257 ladder nodes, the
+tap nets alone, joined by the 256 units in one series chain. Its INL and DNL are zero to
+rounding, under 1e-12 LSB, so each difference is the share of the string's wiring resistance.
+The rc netlist of this run gives 3,900 ladder nodes, 227 of them solved together.
+
+From ``make ladder`` on 2026-12-23: 3 min 31 s of wall time for the two extractions and the
+five corners, beside other ngspice runs on the machine:
+
+======  ==========  ==========  ==========  ==========  ==========  =============
+corner  unit, ohm   INL rc,     DNL rc,     INL and     INL         DNL
+                    LSB         LSB         DNL c, LSB  difference  difference
+======  ==========  ==========  ==========  ==========  ==========  =============
+tt      186.04      0.0192      0.0235      < 1e-12     0.0192      0.0235
+ss_lv   206.49      0.0174      0.0212      < 1e-12     0.0174      0.0212
+ss_hv   215.46      0.0166      0.0203      < 1e-12     0.0166      0.0203
+ff_lv   163.85      0.0218      0.0266      < 1e-12     0.0218      0.0266
+ff_hv   157.10      0.0227      0.0277      < 1e-12     0.0227      0.0277
+======  ==========  ==========  ==========  ==========  ==========  =============
+
+Both differences are under 0.05 LSB at every corner, the largest 0.028 LSB (DNL, ff_hv). The
+string draws 28.8 uA on the rc netlist and 29.4 uA on the c netlist at tt.
+
 Shunt resistance
 ----------------
 
 ``rshunt = 1e12`` is in the [spice] options of ``signoff/dac8.toml``, so that a node which a
 planted open cuts off goes to ground the same way at every corner. The clean INL must move by
-less than 0.01 LSB with it. The ladder model with 1e-12 S from each of the 3,885 ladder nodes
-to ground moves the INL by -0.0005 LSB, and no reading by more than 0.004 LSB. Nodes off the
-ladder draw their shunt current through an on switch or not at all. A pair of dc runs with and
-without the shunt, which would show this on the simulation itself, was not made.
+less than 0.01 LSB with it. Two runs at tt were made beside the full run, each on a copy of the
+project with that one option changed in ``signoff/dac8.toml`` and ``signoff sim
+signoff/dac8_dc.toml dc --corner tt``:
+
+- Without the shunt the sweep does not finish. At code 0 dynamic and true gmin stepping
+  failed and source stepping found the point. At code 6, 50 minutes into the run, all three
+  failed and ngspice fell back to a transient operating point, and the run was stopped. The
+  shunt's 1e-12 S from every node is what ends gmin stepping at every code.
+- With ``rshunt = 1e13``, a tenth of the conductance, INL reads 0.00082 LSB and DNL
+  0.000048 LSB, against 0.00406 and 0.00014 LSB with the signed-off shunt.
+
+So the shunt moves INL by 0.0032 LSB over nine tenths of its conductance, about 0.0036 LSB in
+all, under the 0.01 LSB. The pair of runs that the check asks for, with and without the shunt,
+could not be made, and this pair stands in for it. The ladder model had put the effect at
+-0.0005 LSB with one shunt on each of its 3,885 ladder nodes; the simulation puts one on every
+node of the expanded netlist, the devices' inner nodes too.
 
 Cost
 ----
 
-Every figure below was measured on 2026-12-23 with ngspice 45, one thread a run, on the run
-decks that ``signoff sim`` writes or on probes cut from them, at tt unless a line says
-otherwise. The partial decoders are the schematic's own subcircuits with the rest driven by
-ideal sources.
+A run of the extracted dac8 on the C extraction, measured at review on one core at tt with
+KLU: 38 s of reading and expansion, 3.8 GB, and 45 ms a Newton iteration (18 ms load, 22 ms
+factor). With ngspice's defaults every code falls back to gmin stepping, about 170 iterations
+a code and 1,650 s a run. The target was 100 CPU-s a run, reading included, which leaves about
+5 iterations a code.
 
-=============================================================  ===============================
-extracted dac8 (rc), reading and expanding the netlist           82 s (load 38 s, expansion
-                                                                 44 s), 3.7 GB a run
-extracted dac8, KLU                                              dynamic gmin stepping at
-                                                                 every code; 28 CPU-min for
-                                                                 the first two codes, stopped
-extracted dac8, coupling capacitors moved to ground, KLU         first code 329 iterations,
-(a probe, not signoff's netlist)                                 71 s (factor 47 s)
-extracted dac8, ngspice's own sparse solver                      first code not solved after
-                                                                 27 CPU-min, stopped
-whole dac8, schematic, sparse solver, five corners               gmin stepping at every code,
-(``signoff sim --schematic``)                                    about five codes a corner when
-                                                                 signoff's 30-minute limit
-                                                                 stopped each run
-whole decoder, schematic, ideal taps, KLU                        gmin stepping at 15 of 16
-                                                                 codes, 313 iterations a code,
-                                                                 0.045 s an iteration
-predecoder and tree, row lines driven, KLU                       27 iterations a code
-predecoder, 4 array rows and tree, KLU                           43 iterations a code
-predecoder, 16 array rows and tree, KLU                          gmin stepping at every code
-predecoder, 16 array rows and tree, sparse solver                56 iterations a code, no
-                                                                 stepping, 4.5 s a code
-=============================================================  ===============================
+Attempts
+~~~~~~~~
 
-The unselected rows leave their row lines and chain nodes floating, tied to the string only
-through off switches. With 16 or more such rows KLU reports the matrix singular and falls
-back to gmin stepping at every code. The sparse solver keeps Newton's iteration on 16 rows,
-but on the whole dac8 it steps gmin at every code too, and it is far slower on the 75,000
-equations of the extracted netlist. A code takes tens of Newton iterations in any case,
-because the predecoder and the row decoders switch full swing. signoff also stops a run
-after 30 minutes unless the bench sets ``minutes``.
+The levers were measured in the plan's order on the first 16 codes at tt (rows 0 and 1), each
+a run of a probe deck: the dc bench's header and sources, the sweep cut to 16 codes, and the
+netlist of ``signoff sim`` or a copy of it with parks or merged fingers.
+``benches/dc_cost/probe.tcl`` writes such a deck and ``make dc-probe PROBE="..."`` runs it;
+the runs below were made on 2026-12-23 from decks of the same lines, four to six runs at once
+on 8 cores, so an iteration reads 44 to 67 ms and not 45 ms.
 
-Against the CI budget of 120 CPU-min on two cores, a CI pass would need 55 runs of the bench
-(five corners, 40 samples at tt, and five for each of the two dc faults). Even if every code
-of the extracted dac8 took only the 43 iterations of the partial decoder, at the 0.2 s an
-iteration of the KLU probe, a run would cost about 37 CPU-min after its 82 s of set-up, and
-the 55 runs about 35 CPU-hours. The plan's figure of 50 to 120 CPU-s a run assumed a few
-iterations a code.
+=====================================================  ==========  ======  =========  ========
+setting (16 codes, tt)                                 iterations  a code  codes to   analysis
+                                                                           gmin       s
+=====================================================  ==========  ======  =========  ========
+defaults, ngspice's own sparse solver                  2,717       170     16         731
+KLU                                                    2,718       170     16         171
+KLU, Gray-code order                                   2,718       170     16         173
+KLU, parks                                             1,915       120     8          127
+KLU, parks, 1 Gohm on each logic stack node            1,767       110     7          112
+KLU, parks, 1 Gohm on each chain node and row line     1,802       113     7          120
+KLU, itl2 = 200                                        2,718       170     16         156
+KLU, noopiter                                          1,102       69      16         53
+KLU, noopiter, parks                                   1,109       69      16         53
+KLU, noopiter, gminfactor = 30                         1,224       77      16         58
+KLU, noopiter, gminfactor = 100                        857         54      16         37
+KLU, noopiter, gminfactor = 100, vntol = 1e-4          840         53      16         37
+KLU, noopiter, gminfactor = 100, merged fingers        1,173       73      16         36
+=====================================================  ==========  ======  =========  ========
+
+- Gray-code order. Every code falls back to gmin stepping, which starts again from the
+  initial junction voltages, so the order of the codes cannot change the count, and it did
+  not. Newton fails even where the code does not change: a sweep that held each code for two
+  points fell back at the second point too. Raising itl2 from 50 to 200 changes nothing, so
+  the iteration limit is not what stops it.
+- Parks. A standard-Vt nfet (0.42/0.15) from each chain node and row line to VSS, driven by
+  an inverter from the row's select, 416 devices added to the netlist only. Half the codes
+  still fell back, and 1 Gohm more on the logic's stack nodes or on the array's nodes took
+  one code more each. In every local code the selected row keeps two or three chain nodes
+  off at both ends (T6 and T7 at local code 0, T4, T7 and T8 at code 1), which parks gated by
+  the select cannot reach. With the chosen options below parks gain nothing, so they were not
+  drawn and the decoder study was not run for them. The sizing report is unchanged.
+- Solver options. ``noopiter`` drops the 100 iterations of the plain Newton attempt that
+  starts each fallback, and ``gminfactor = 100`` halves the gmin steps. Steps of 30 take more
+  iterations. Steps of 300 and 1e10 ran slower and were stopped after 11 and 13 codes, and
+  steps of 10,000 made dynamic gmin stepping fail at code 0. itl2 = 10 or 25 and abstol = 1e-10 cost more or gained nothing. The
+  chosen options are ``klu noopiter gminfactor=100``, in ``signoff/dac8.toml``.
+- Two fingers. The array switches' fingers merged in pairs in the netlist (7,552 devices to
+  5,248) halve the reading (23 s against 54 s) and cut the time an iteration by 30 %, but took
+  37 % more iterations, so the sweep itself gained nothing. The switch of two fingers does
+  not fit the row pitch without a new leaf cell, so it was not drawn.
+
+Full run
+~~~~~~~~
+
+``make dc`` on 2026-12-23 ran the five corners on the chosen options, three at once beside
+three other runs of the same size. ff_lv and ff_hv passed signoff's 60-minute limit at codes
+240 and 233 under that load, so the bench now allows 240 minutes, and the two corners ran
+again on their own (``signoff sim signoff/dac8_dc.toml dc --corner ff_lv``, the same for
+ff_hv) in six runs at once:
+
+======  ==========  ======  ===========  =========
+corner  iterations  a code  analysis, s  wall, min
+======  ==========  ======  ===========  =========
+tt      13,804      54      763          14
+ss_lv   41,145      161     2,100        36
+ss_hv   13,381      52      753          14
+ff_lv   78,633      307     4,091        69
+ff_hv   70,409      275     4,121        70
+======  ==========  ======  ===========  =========
+
+A mismatch sample at tt takes 14,600 to 15,400 iterations. The peak memory of a run is 3.49 GB
+(``/usr/bin/time`` on the full probe at tt), and the post's ladder model adds about 0.6 GB
+after ngspice ends.
+
+Budget
+~~~~~~
+
+A CI pass needs 55 dc runs: five corners, 40 samples at tt, and five corners for each of the
+two dc faults. At tt a run costs about 800 CPU-s, eight times the target, at ss_lv 2,100 CPU-s
+and at the two ff corners over 4,000 CPU-s. The 55 runs come to about 70,000 CPU-s, over
+three hours at the six runs that memory holds, against the 40 minutes that dac8 has in CI. After the four attempts above the target
+is out of reach for this netlist, so the dc bench stays out of ``signoff/dac8.toml``, and its
+rows stay pending with the figures of the full run. The run was not repeated alone on an idle
+machine, so every time here is under load.
+
+Planted faults
+--------------
+
+Each patch was applied to a copy of the project, dac8 rebuilt, and the dc bench run at the
+five corners with ``signoff sim signoff/dac8_dc.toml dc`` on 2026-12-23 (ff_lv and ff_hv again
+with the longer limit):
+
+================  ======  ======  ======  ======  ======  =========================
+fault             tt      ss_lv   ss_hv   ff_lv   ff_hv   row and limit
+================  ======  ======  ======  ======  ======  =========================
+half_length_unit  0.304   0.302   0.308   0.309   0.298   dnl, at most 0.25 LSB
+open_select       4.67    4.70    4.60    4.76    4.66    inl, at most 0.5 LSB
+================  ======  ======  ======  ======  ======  =========================
+
+half_length_unit draws unit XR100 at half the string's unit length, in layout and netlist,
+and reads INL 0.18 to 0.22 LSB beside its DNL. open_select cuts row 24's A2GB line in the
+layout only, and every corner reads it non-monotonic too. Its cut fails LVS, so the extracted
+nets do not carry the schematic's names and the ladder model cannot find the switches. The
+post then prints the readings' figures and leaves model_error_lsb unmeasured, which fails
+that row as well. The runs of open_select at tt, ss_lv and ss_hv were made before the post
+did so, and half_length_unit at ss_hv was stopped before signoff ran its post. Their figures
+come from ``python3 -m measure.dac8_dc FOLDER FOLDER/cells.spice`` on each run's ``dc.raw``,
+the post's own command.
+
+Both faults are entered in ``signoff/dac8_dc.toml``: half_length_unit on spec:dnl and
+open_select_inl on spec:inl. They run with the dc bench, outside CI. half_length_unit stays
+entered in ``signoff/rstring256.toml`` too, where CI catches it on the string's own dnl row,
+and open_select_lvs in ``signoff/dac8.toml``.
 
 What runs where
 ---------------
 
-``signoff/dac8_dc.toml`` is dac8's configuration with the dc bench added. CI validates it and
-does not run it. ``make dc`` runs it at the five corners and ``make mc SEEDS=400 SEED=1`` runs
-its mismatch samples, each with ``signoff sim``. Neither has finished a run on the extracted
-dac8, so no mismatch report exists yet. The rows stay in ``signoff/pending`` with the figures
-above.
-
-The planted faults of these rows are built:
-
-- half_length_unit draws unit XR100 at half the string's unit length, in layout and netlist.
-  LVS stays clean and the extracted netlist holds one unit at l = 1 um. The ladder model of
-  that netlist reads DNL 0.30 LSB at tt. signoff catches it in CI on the string alone, whose
-  own dnl row (``signoff/rstring256.toml``) has the same 0.25 LSB limit. dac8's dnl row needs
-  the dc bench.
-- open_select cuts row 24's A2GB line, the p-gate line of its first switch of local tap 8, in
-  the layout only. LVS fails on it in CI (open_select_lvs). open_select_inl needs the dc bench.
+``signoff/dac8.toml`` runs in CI with the layout checks, the area and the open_select_lvs
+fault. ``signoff/dac8_dc.toml`` is that configuration with the dc bench and its two faults.
+CI validates it and does not run it. ``make dc`` runs it at the five corners and ``make mc
+SEEDS=400 SEED=1`` runs its mismatch samples, each with ``signoff sim``, and ``make dc-probe``
+runs one setting of the cost study on a run deck of ``make dc``. The dc rows stay in
+``signoff/pending`` with the figures above.

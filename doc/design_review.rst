@@ -28,7 +28,9 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        run, and the row cell's select bench near VREFH (signoff/dacrow.toml). The dac8
        layout draws the long p-devices where the study put them, which the tree test
        counts (tests/tcl/tree.test: 40 switches at l = 1 um). The dc bench on the extracted
-       dac8 is not built yet.
+       dac8, run outside CI at ff_lv, reads INL 0.233 LSB but stands 0.124 LSB from the
+       ladder model against the 0.1 LSB of model_agreement, which stays open
+       (doc/dac8_dc.rst, section "Results").
    * - R2
      - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
        because every row's chains hang on the string.
@@ -50,8 +52,10 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - The stage time table of ``.ci/run``. The dc bench of dac8 is built as one sweep, and
        its cost was measured (doc/dac8_dc.rst): on the extracted dac8 a run does not finish
        within the CI budget, because KLU falls back to gmin stepping at every code and the
-       sparse solver is slower still. The bench runs outside CI (``signoff/dac8_dc.toml``)
-       and the budget goes back to review. The settle bench is not built yet.
+       sparse solver is slower still. On the C extraction with the chosen solver options a
+       run costs 800 to 4,100 CPU-s by corner, so the bench still runs outside CI
+       (``signoff/dac8_dc.toml``) and its rows stay pending with the figures of a full run
+       (review finding C2). The settle bench is not built yet.
    * - R4
      - Magic exits 0 after an error in a sourced script, and ``load`` of a missing file
        makes an empty cell; a failed tcltest run exits 0; ``scan "1G" %x`` returns 1.
@@ -68,10 +72,12 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - high
      - ``rshunt = 1e12`` in the signoff options of dac8, and the cut placed on a row's /A2
        line above row 16.
-     - ``rshunt = 1e12`` is in dac8's signoff options; the ladder model puts its effect on
-       the INL at 0.0005 LSB (doc/dac8_dc.rst). The open_select patch cuts row 24's A2GB
-       line and fails LVS in every CI run (fault open_select_lvs). open_select_inl needs the
-       dc bench, which does not finish on the extracted dac8, so it is not entered.
+     - ``rshunt = 1e12`` is in dac8's signoff options. A dc run with a tenth of the shunt
+       puts its effect on the INL at about 0.0036 LSB, and a run without it does not finish
+       (doc/dac8_dc.rst, section "Shunt resistance"). The open_select patch cuts row 24's
+       A2GB line and fails LVS in every CI run (fault open_select_lvs). On the dc bench
+       outside CI it reads INL 4.6 to 4.8 LSB at every corner, and it is entered as
+       open_select_inl in ``signoff/dac8_dc.toml``.
    * - R6
      - A drain contact stored a 0, so the single sense inverter read every word inverted.
      - high
@@ -112,8 +118,9 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        sake, and the patch draws half the chosen length.
      - dac8 is built at l = 2 um with an area of 50,042 um2 (signoff's area row,
        ``signoff run signoff/dac8.toml`` on 2026-12-23). The half_length_unit patch fails
-       the string's own dnl row in CI at 0.295 to 0.305 LSB (``signoff/rstring256.toml``);
-       dac8's dnl row needs the dc bench.
+       the string's own dnl row in CI at 0.295 to 0.305 LSB (``signoff/rstring256.toml``).
+       On dac8's dc bench outside CI it reads DNL 0.298 to 0.309 LSB at every corner and is
+       entered in ``signoff/dac8_dc.toml``.
 
 Second reading
 --------------
@@ -136,8 +143,8 @@ simulated for them at the time.
      - Every bench that feeds a signoff row runs all 256 codes and every listed transition,
        in CI as well. Time is saved by solver settings and by one sweep or one chained
        transient a run, never by fewer codes. Short forms belong to developer targets only.
-     - The dc bench sweeps all 256 codes in one run. It does not finish on the extracted
-       dac8 within CI's budget, so it runs outside CI and the rows stay pending; no code was
+     - The dc bench sweeps all 256 codes in one run. A run costs several times what CI's
+       budget gives it, so it runs outside CI and the rows stay pending; no code was
        dropped to make it fit. The settle bench is not built yet.
    * - 2
      - The settling list's large falling steps all end at T0 or T1, where the string's
@@ -212,3 +219,61 @@ settle bench, and a review of that change broke it in five places.
      - medium
      - Both are in the list, with 255 to 112, 0 to 140 and each corner's slowest target.
      - Not covered yet: the settle bench. Its pending row says so.
+
+Review of the bench-cost change
+-------------------------------
+
+The plan moved dac8's benches to the C extraction, listed the dc bench's convergence levers,
+and set a budget for CI on signoff's three stages. A review of that change found five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - signoff's ``-j`` counts only cores. Eight runs of the extracted dac8 at 3.8 GB each
+       do not fit in 24 GB, so the out-of-memory killer would void a run in every CI pass.
+     - high
+     - ``.ci/run`` computes ``-j`` from the memory available at its start and 4,000 MB a
+       run (3.49 GB measured on a full dc run at tt, and the post's ladder model), at most
+       the cores, and fails when not one run fits. It passes ``-j`` to every ``signoff run``
+       and prints it with the cores and the memory under the stage times.
+     - The last line of the stage table in every CI log.
+   * - C2
+     - The budget packed every stage five wide, but the layout checks run one after
+       another and the faults run last, one core each, so dac8 alone took about 77 min.
+     - high
+     - The budget is written on signoff's three stages, with targets of 100 CPU-s a dc run
+       and 150 CPU-s a settle run.
+     - The attempts and the full run in doc/dac8_dc.rst, section "Cost". No lever brought a
+       dc run near 100 CPU-s (about 800 CPU-s at tt and 2,100 at ss_lv), so the dc bench
+       runs outside CI and its rows stay pending with the figures of a full run. The settle
+       bench is not built yet.
+   * - C3
+     - A 270 ns hold turns the eighth-width tree fault into a run that errors instead of a
+       row that fails.
+     - high
+     - A window that ends outside its band prints the hold length as a lower bound.
+     - Not covered yet: the settle bench and the tree_eighth_width fault are not built.
+   * - C4
+     - The target of 10 Newton iterations a code sat below the measured floor of 27.
+     - medium
+     - The plan gives today's figures beside the targets and counts fewer devices and more
+       runs at once as levers.
+     - The iterations a code of every attempt in doc/dac8_dc.rst, section "Cost". Every
+       code of the extracted dac8 falls back to gmin stepping, and the chosen solver
+       options bring that to 54 iterations a code at tt and 161 at ss_lv.
+   * - C5
+     - Parks gated by the row select leave floating chain nodes in the selected row (local
+       code 4 leaves the chains of T3 and T2 off at both ends).
+     - medium
+     - The plan says that parks clear the 31 unselected rows only.
+     - The park attempt in doc/dac8_dc.rst, on the extracted netlist with parks added, and
+       the count of the selected row's floating chain nodes there (two or three in every
+       local code). Parks gained nothing with the chosen solver options, so they were not
+       drawn and the decoder study was not run for them.

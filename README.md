@@ -52,6 +52,9 @@ While working:
     make dc             # dac8's dc bench at the five corners, outside CI (doc/dac8_dc.rst)
     make mc SEEDS=400 SEED=1
                         # the dc bench's mismatch samples at tt, with a report of the worst
+    make dc-probe PROBE="codes=16 netlist=parks"
+                        # one setting of the dc sweep's convergence study, after make dc
+    make ladder         # the ladder model on dac8's rc and c extractions, five corners
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
@@ -89,7 +92,12 @@ without an error (tests/test_rawfile.py): variables listed out of their index or
 values under a `Binary:` line, bytes after the last binary point, and text right after an
 ASCII plot's last point, on which spicelib does not return. ngspice writes none of these.
 
+dac8 is signed off on Magic's C extraction, which has every device and the wiring
+capacitance but no wire resistance. `signoff/dac8_rc.toml` serves `make ladder`, which CI
+runs: the ladder model reads the string from the rc and the c extraction, and the two must give
+INL and DNL within 0.05 LSB of each other.
+
 `signoff/dac8_dc.toml` is dac8's configuration with its dc bench. CI validates it but does not
-run it: one run of the bench on the extracted dac8 does not finish within CI's budget, and
-doc/dac8_dc.rst gives the measured cost. dac8's static rows stay in `signoff/pending` until
-that is settled.
+run it: one run of the bench costs several times what CI's budget gives it, and
+doc/dac8_dc.rst gives the measured cost of every attempt. dac8's static rows stay in
+`signoff/pending` with the figures of a full run outside CI.
