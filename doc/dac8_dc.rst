@@ -200,7 +200,7 @@ a code and 1,650 s a run. The target was 100 CPU-s a run, reading included, whic
 Attempts
 ~~~~~~~~
 
-The levers were measured in the plan's order on the first 16 codes at tt (rows 0 and 1), each
+The levers were measured in this order on the first 16 codes at tt (rows 0 and 1), each
 a run of a probe deck: the dc bench's header and sources, the sweep cut to 16 codes, and the
 netlist of ``signoff sim`` or a copy of it with parks or merged fingers.
 ``benches/dc_cost/probe.tcl`` writes such a deck and ``make dc-probe PROBE="..."`` runs it;

@@ -223,7 +223,7 @@ settle bench, and a review of that change broke it in five places.
 Review of the bench-cost change
 -------------------------------
 
-The plan moved dac8's benches to the C extraction, listed the dc bench's convergence levers,
+The bench-cost change moved dac8's benches to the C extraction, listed the dc bench's convergence levers,
 and set a budget for CI on signoff's three stages. A review of that change found five faults.
 
 .. list-table::
@@ -263,8 +263,8 @@ and set a budget for CI on signoff's three stages. A review of that change found
    * - C4
      - The target of 10 Newton iterations a code sat below the measured floor of 27.
      - medium
-     - The plan gives today's figures beside the targets and counts fewer devices and more
-       runs at once as levers.
+     - Today's figures stand beside the targets, and fewer devices and more runs at once
+       count as levers too.
      - The iterations a code of every attempt in doc/dac8_dc.rst, section "Cost". Every
        code of the extracted dac8 falls back to gmin stepping, and the chosen solver
        options bring that to 54 iterations a code at tt and 161 at ss_lv.
@@ -272,7 +272,7 @@ and set a budget for CI on signoff's three stages. A review of that change found
      - Parks gated by the row select leave floating chain nodes in the selected row (local
        code 4 leaves the chains of T3 and T2 off at both ends).
      - medium
-     - The plan says that parks clear the 31 unselected rows only.
+     - Parks are taken to clear the floating nodes of the 31 unselected rows only.
      - The park attempt in doc/dac8_dc.rst, on the extracted netlist with parks added, and
        the count of the selected row's floating chain nodes there (two or three in every
        local code). Parks gained nothing with the chosen solver options, so they were not
