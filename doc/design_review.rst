@@ -42,7 +42,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        and the row line on their inner diffusion strips, as the study assumed.
      - The decoder study's chained settling transient at every corner and crossing
        (doc/decoder_study.rst), and its step 0 to 128 at ss_lv in every CI run. The settle
-       bench on the extracted layout is not built yet.
+       bench on the extracted layout reads 291.6 ns at ss_lv, so the settling row stays
+       open (doc/dac8_settling.rst).
    * - R3
      - ngspice spends 13 to 25 s expanding the kit subcircuits; 256 separate operating
        points, 5 corners, 40 samples and the faults come to at least 145 CPU-min.
@@ -55,7 +56,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        sparse solver is slower still. On the C extraction with the chosen solver options a
        run costs 800 to 4,100 CPU-s by corner, so the bench still runs outside CI
        (``signoff/dac8_dc.toml``) and its rows stay pending with the figures of a full run
-       (review finding C2). The settle bench is not built yet.
+       (review finding C2). The settle bench is one chained transient a corner, in a full
+       form outside CI and a short form in CI (doc/dac8_settling.rst).
    * - R4
      - Magic exits 0 after an error in a sourced script, and ``load`` of a missing file
        makes an empty cell; a failed tcltest run exits 0; ``scan "1G" %x`` returns 1.
@@ -108,7 +110,7 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        each row.
      - The predecoder edge bench (doc/dac8_layout.rst) drives each line's gates and its
        extracted wiring from the predecoder's own netlist at every locked corner. The
-       settle bench on the extracted dac8 is not built yet.
+       settle bench drives D0..D7 through the extracted predecoder with 0.2 ns edges.
    * - R10
      - The half-length unit reads DNL -0.30 LSB against 0.25, a thin margin that a shorter
        unit would lose; the string area was under-counted.
@@ -145,7 +147,10 @@ simulated for them at the time.
        transient a run, never by fewer codes. Short forms belong to developer targets only.
      - The dc bench sweeps all 256 codes in one run. A run costs several times what CI's
        budget gives it, so it runs outside CI and the rows stay pending; no code was
-       dropped to make it fit. The settle bench is not built yet.
+       dropped to make it fit. The settle bench's short form in CI, which the review of the
+       bench-cost change (C2) brought in, holds the branch steps and every locked corner's
+       slowest step of the last full form; the full form runs every listed step outside CI
+       and a test fails when the short form lacks a slowest step of its report.
    * - 2
      - The settling list's large falling steps all end at T0 or T1, where the string's
        resistance is almost nil, and its top-group steps end at 1.6 V, the easiest point
@@ -153,8 +158,8 @@ simulated for them at the time.
      - The study's chained transient adds 255 to 112, 255 to 116, 0 to 140 and 0 to 200.
        The case held: 255 to 116 is the slowest step at ss_lv, and 0 to 200 was the
        slowest everywhere before the top group's p-devices were narrowed.
-     - The decoder study (doc/decoder_study.rst). The settle bench of dac8 will take the
-       list from there; its pending row says so.
+     - The decoder study (doc/decoder_study.rst) and the full form of the settle bench,
+       where 255 to 116 reads 286.9 ns at ss_lv, second only to 0 to 127.
    * - 3
      - DNL does not say which readings form a step. With an error common to both outputs
        at one code (both lifted 0.4 LSB at code 127), the step within each code stays
@@ -189,36 +194,43 @@ settle bench, and a review of that change broke it in five places.
        string of another row pitch and names the gap it needs.
      - tests/tcl/tree.test: the pitch is 6.94 um at l = 1.78 um and 6.93 um at 1.77, 1.765
        and 1.4 um, and a string at l = 2.5 um is refused. dac8 is built and signed off at
-       l = 2 um. A shorter unit, if the settle bench asks for one, is not built yet.
+       l = 2 um. Built on a copy at l = 1.4 um with the named gap of 1.37 um, dac8 is LVS
+       clean but has 192 met4 spacing errors where the rows' E and O lines meet the tree
+       column (doc/dac8_settling.rst, "Unit length"), so no shorter unit is signed off.
    * - U2
      - The settling table quoted the faster of two schedules (231 to 235 ns at 2 um, not
        247 ns).
      - high
      - The table holds the slower readings and the window of 1.32 to 1.6 um.
-     - Not covered yet: the settle bench's record of attempts.
+     - The record of attempts in doc/dac8_settling.rst, "Unit length", on the extracted
+       dac8's full form at ss_lv. The study's 0 to 128 at ss_lv reads 246.7 ns in
+       ``make study-ci``, the slower schedule, against 281.6 ns extracted.
    * - U3
      - At l = 1.4 um a patch that draws the unit at 1 um reads -0.141 to -0.148 LSB and
        misses dnl.
      - high
      - The patch draws one unit at half the chosen length.
      - The half_length_unit patch draws unit XR100 at ``$length / 2.0``; at l = 2 um it
-       fails the string's dnl row in CI at 0.295 to 0.305 LSB. The unit length is not yet
-       decided.
+       fails the string's dnl row in CI at 0.295 to 0.305 LSB. The unit stays at 2 um, so
+       the patch was not rerun at another length.
    * - U4
      - The settle chain and its eighth-width fault take 41 to 49 CPU-min each on the
        schematic, and more on the extracted netlist.
      - high
      - A budget table that each bench's issue measures under ``taskset -c 0,1``, and
        savings in a fixed order. Nothing is dropped.
-     - The stage time table of ``.ci/run``. The rc extraction of dac8 alone takes 152 to
-       225 s in signoff's pex check (doc/dac8_layout.rst). The dc and settle benches are not
-       built yet.
+     - The stage time table of ``.ci/run``. The dc bench runs outside CI (doc/dac8_dc.rst).
+       The settle bench runs in CI in its short form and its fault, measured in
+       doc/dac8_settling.rst, "Cost", on this machine's 8 cores.
    * - U5
      - 255 to 116 and 0 to 200, the slowest steps of the study, were not in the settling
        list.
      - medium
      - Both are in the list, with 255 to 112, 0 to 140 and each corner's slowest target.
-     - Not covered yet: the settle bench. Its pending row says so.
+     - The full form of the settle bench holds all eleven and each corner's slowest
+       target by path resistance, from 0 and from 255; the short form in CI holds every
+       locked corner's slowest step of the committed report, which a test checks. The step
+       from 0 to that target is the slowest at every locked corner.
 
 Review of the bench-cost change
 -------------------------------
@@ -253,13 +265,17 @@ and set a budget for CI on signoff's three stages. A review of that change found
      - The attempts and the full run in doc/dac8_dc.rst, section "Cost". No lever brought a
        dc run near 100 CPU-s (about 800 CPU-s at tt and 2,100 at ss_lv), so the dc bench
        runs outside CI and its rows stay pending with the figures of a full run. The settle
-       bench is not built yet.
+       bench's short form costs about 600 CPU-s a run, four times its target, and runs in
+       CI with its fault (doc/dac8_settling.rst, "Cost").
    * - C3
      - A 270 ns hold turns the eighth-width tree fault into a run that errors instead of a
        row that fails.
      - high
      - A window that ends outside its band prints the hold length as a lower bound.
-     - Not covered yet: the settle bench and the tree_eighth_width fault are not built.
+     - tests/test_dac8_settle.py: a step that never enters its band, a tail that moves away
+       and a window just outside its band each give the lower bound, and a missing or
+       garbled waveform fails. The tree_eighth_width fault is entered on the settling row
+       and reads lower bounds of 500 ns at ss_lv on the full form.
    * - C4
      - The target of 10 Newton iterations a code sat below the measured floor of 27.
      - medium

@@ -162,3 +162,48 @@ def _band(band):
     if not band > 0:
         raise SettleError(f"band is {band:.6g} V; it must be above zero")
     return band
+
+
+def settle_window(times, volts, edge, stop, band, tail):
+    """Settling of one held code, judged against the final value that its tail points to.
+
+    The window runs from edge to stop. The final value is extrapolated from the samples at
+    stop - 2 tail, stop - tail and stop (read on straight lines between samples) as the
+    limit of a decaying exponential through them; a tail flatter than band / 32 is its own
+    final value. Returns (seconds, final): seconds is None when the window ends outside
+    final ± band, or when its tail neither lies flat nor decays toward one value, so that
+    the hold is a lower bound of the settling time.
+    """
+    times, volts = _record(times, volts)
+    edge = _number(edge, "edge")
+    stop = _number(stop, "stop")
+    band = _band(band)
+    tail = _number(tail, "tail")
+    if not tail > 0:
+        raise SettleError(f"tail is {tail:.6g} s; it must be above zero")
+    if not times[0] <= edge < stop - 2 * tail:
+        raise SettleError(
+            f"window from {edge:.6g} s to {stop:.6g} s holds no tail of 2 x {tail:.6g} s after its edge")
+    if stop > times[-1] * (1 + 1e-12):
+        raise SettleError(f"window ends at {stop:.6g} s, after the record's end at {times[-1]:.6g} s")
+    stop = min(stop, float(times[-1]))
+    inside = (times > edge) & (times < stop)
+    if np.count_nonzero(inside) < 2:
+        raise SettleError(f"window from {edge:.6g} s to {stop:.6g} s holds under 2 samples")
+
+    v0, v1, v2 = np.interp([stop - 2 * tail, stop - tail, stop], times, volts)
+    first, second = v1 - v0, v2 - v1
+    if abs(v2 - v0) <= band / 32:
+        final = float(v2)
+    elif first * second > 0 and abs(second) < abs(first):
+        ratio = second / first
+        final = float(v2 + second * ratio / (1 - ratio))
+    else:
+        return None, float(v2)
+    if abs(v2 - final) > band:
+        return None, final
+
+    window_t = np.concatenate(([edge], times[inside], [stop]))
+    window_v = np.concatenate((np.interp([edge], times, volts), volts[inside],
+                               np.interp([stop], times, volts)))
+    return _settle(window_t, window_v, edge, final, band, len(window_t), "the window"), final

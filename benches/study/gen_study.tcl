@@ -16,6 +16,7 @@ array set size {
     tap_ff 4   node_ff 15   shared_wire_ff 200
     fold 1
     segment_ns 500   park_ns 250
+    unit_l 2
 }
 
 set out [lindex $argv 0]
@@ -418,6 +419,26 @@ proc floor_deck {tap_ff switch_ohm} {
     return $text
 }
 
+# On-resistance of one switch of each stage with both terminals at a voltage swept over
+# the string, 1 mV across it, gates fully on; and of one string unit. measure.settle_targets
+# sums them along each code's path to pick the slowest targets of the settle bench.
+proc ron_deck {corner vdd temp} {
+    global size
+    set text "* dac8 study: switch and unit resistance at $corner\n.lib corners.lib $corner\n.temp $temp\n\n"
+    append text "vdd vdd 0 $vdd\nvsweep a 0 0.9\nvon on 0 $vdd\nvoff off 0 0\n"
+    set probes {}
+    foreach stage {array top_array tree top_tree root} {
+        append text "e$stage b$stage 0 a 0 1\nv$stage b$stage c$stage 0.001\n"
+        append text [tgate $stage a c$stage on off $size(${stage}_wn) $size(${stage}_wp) $size(${stage}_lp)]
+        lappend probes i(v$stage)
+    }
+    append text "eunit bunit 0 a 0 1\nvunit bunit cunit 0.001\nxunit a cunit 0 sky130_fd_pr__res_high_po_5p73 l=$size(unit_l)\n"
+    lappend probes i(vunit)
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\ndc vsweep 0.2 1.6 [expr {1.4 / 256}]\n"
+    append text "wrdata ron_$corner.txt [join $probes { }]\n.endc\n.end\n"
+    return $text
+}
+
 write_file [file join $out corners.lib] [corner_library $corners]
 foreach {tap_ff switch_ohm} {0 100  4 100  4 10000  12 100  12 10000} {
     write_file [file join $out floor_${tap_ff}f_${switch_ohm}.sp] [floor_deck $tap_ff $switch_ohm]
@@ -432,6 +453,7 @@ foreach {name fet rc vdd temp} $corners {
     write_file [file join $out settle_$name.sp] [settle_deck $name $vdd $temp $steps]
     write_file [file join $out dc_$name.sp] [dc_deck $name $vdd $temp $dc_codes]
     write_file [file join $out leak_$name.sp] [leak_deck $name $vdd $temp]
+    write_file [file join $out ron_$name.sp] [ron_deck $name $vdd $temp]
 }
 write_file [file join $out powerup_tt.sp] [powerup_deck tt 1.80 27]
 write_file [file join $out powerup_ff_1v98_85c.sp] [powerup_deck ff_1v98_85c 1.98 85]

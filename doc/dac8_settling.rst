@@ -1,0 +1,219 @@
+dac8 settle bench
+=================
+
+The settle bench steps dac8's code and reads how long REF0 and REF1 take to come within
+0.5 LSB of their final values, both outputs loaded with 0.5 pF. It runs on the C extraction
+of dac8 in two forms. The full form (``make settle``) holds the decoder study's eleven steps
+and each corner's slowest target, with long holds, at the five locked corners and five
+crossings. The short form runs in CI on ``signoff/dac8.toml`` and judges the settling row at
+the five locked corners.
+
+On the layout as built (unit length 2 um) the settling row is not met: the full form reads
+291.6 ns at ss_lv against the specification's 250 ns, and the short form in CI reads the
+same step. The other locked corners hold, ss_hv with 2.7 ns to spare.
+
+Bench
+-----
+
+``benches/settle/gen_settle.tcl`` writes each deck and its schedule. The deck drives D0..D7
+of dac8 from PWL sources at VDD level with 0.2 ns edges, so that the code passes through the
+project's own predecoder. Each code is held for its hold time, and its edge starts 1 ns into
+the hold. VREFH is 1.6 V and VREFL 0.2 V. The transient keeps at most 2 ns between time
+points, so a 0.5 LSB crossing read between two points moves by under 1 % of 250 ns.
+
+Each measured step runs park, from, to. The park is the far code 255 - to, so that the
+target's stale row lines and tree nodes share their charge; "from" is then held until it has
+settled. A park equal to "from" is left out, and a code already at the end of the chain is
+not held twice, so that a step's target serves as the next step's park where it can.
+
+``measure/dac8_settle.py`` reads ``settle.raw`` against the schedule. It checks that each
+changed data bit crosses half VDD at the code edge, and measures settling from that edge to
+the last time an output leaves 0.5 LSB around its final value. The final value is the limit
+of a decaying exponential through the samples 40 ns, 20 ns and 0 ns before the hold ends; a
+tail flatter than 1/32 of the band is its own final value. Judged on its last sample
+instead, a step that settles 50 ns before a 300 ns hold ends reads about 12 ns early
+(tests/test_dac8_settle.py). A step whose output ends its hold outside its band, or whose
+tail does not decay, prints the hold length as a lower bound of ``settle_ns``. The row then
+fails and the run stands.
+
+The post prints each step's settling for REF0 and REF1, ``settle_ns``, the slowest of them,
+and the step it came from, and writes ``steps.csv`` beside the run.
+
+Slowest targets
+---------------
+
+A target is slow where its path from the tap to REF has the most resistance. For every code
+and output, ``measure/settle_targets.py`` adds the string's Thevenin resistance at the tap,
+the two switches of the array stage, the three of the 3-bit tree and the two of the 2-bit
+tree, each switch at the tap's voltage. The switch and unit resistances come from the
+decoder study's ``ron`` decks, one switch of each stage with both terminals swept over the
+string's voltages. ``make settle-decks`` writes the targets to ``benches/settle/targets.csv``
+and a full-form deck for each corner.
+
+=============  ======  ======  ============
+corner         code    output  path (kohm)
+=============  ======  ======  ============
+tt             192     REF0    20.5
+ss_lv          127     REF0    50.1
+ss_hv          194     REF1    21.8
+ff_lv          152     REF1    19.0
+ff_hv          197     REF0    14.1
+ss_1v62_85c    138     REF1    28.8
+tt_1v62_85c    145     REF0    23.2
+ff_1v98_85c    206     REF1    14.2
+ss_lv_reslow   127     REF0    46.9
+ff_lv_reshigh  151     REF0    22.2
+=============  ======  ======  ============
+
+At four of the five locked corners the step from 0 to this target is the slowest of the full
+form, and at ss_lv it is too. The cold slow corners put the target at mid-string, where the
+transmission gates are weakest. The other corners put it in the top group, whose p-devices
+are 1 um long.
+
+Full form
+---------
+
+``make settle`` of 2026-12-23, on commit 64e211c's layout, gives each step's settling in ns,
+the slower of REF0 and REF1 (``benches/settle/full_report.csv``, which make settle writes):
+
+=============  =====  =====  =====  =====  =====
+step           tt     ss_lv  ss_hv  ff_lv  ff_hv
+=============  =====  =====  =====  =====  =====
+0 to 255       43.5   46.3   53.1   42.3   30.9
+255 to 0       9.0    11.8   10.5   10.1   6.1
+0 to 128       202.6  281.6  235.7  186.8  157.9
+128 to 0       7.5    9.1    8.5    8.0    5.1
+127 to 128     105.0  166.8  122.4  129.4  94.9
+63 to 64       70.2   70.4   75.8   41.7   59.5
+191 to 192     158.8  166.9  182.1  25.9   115.8
+255 to 112     202.0  277.2  230.6  189.6  160.6
+255 to 116     203.9  286.9  232.7  191.8  161.9
+0 to 140       204.9  270.2  234.2  185.4  161.9
+0 to 200       205.3  237.5  236.1  180.7  159.4
+0 to target    218.6  291.6  247.3  194.6  163.2
+255 to target  178.2  277.8  192.1  189.1  127.5
+slowest        218.6  291.6  247.3  194.6  163.2
+=============  =====  =====  =====  =====  =====
+
+The target is the corner's code in the table above. Every step was read inside its hold, so
+no figure is a lower bound.
+
+CROSSINGS
+
+Each crossing ran its own deck with its own target:
+
+==============  ==========  =============
+crossing        slowest     step
+==============  ==========  =============
+ss_1v62_85c     272.6       255 to 138
+tt_1v62_85c     234.3       0 to 145
+ff_1v98_85c     180.1       0 to 128
+ss_lv_reslow    241.2       0 to 127
+ff_lv_reshigh   259.6       0 to 151
+==============  ==========  =============
+
+ss at 1.62 V and 85 C and ff at 1.62 V and 85 C with high resistors miss the 250 ns as well. The specification's row is judged at the
+locked corners, so the crossings are printed here and are not in CI's short form.
+
+Short form
+----------
+
+``benches/dac8_settle.sp`` holds the steps through the most tree branches (127 to 128, 63 to
+64, 191 to 192, 0 to 255 and 255 to 0) and each locked corner's slowest step in the
+committed report (0 to 192, 0 to 127, 0 to 194, 0 to 152 and 0 to 197), 26 codes of 300 ns,
+7.8 us in all. ``make settle-short`` writes it from the report, and a test fails when it
+lacks a locked corner's slowest step of the committed report.
+
+SHORT_FORM_RESULTS
+
+Checks against a second simulation
+----------------------------------
+
+- The step 0 to 128 at ss_lv reads 246.7 ns on the decoder study's schematic model with its
+  estimated wiring (``make study-ci``) and 281.6 ns on the extracted dac8. The extraction
+  adds 14 %, which is in keeping with its wiring capacitance beyond the study's estimates.
+- The hand sum of the path resistances above is checked on a table of round values in the
+  tests, and the slowest target by path resistance is the slowest measured step at every
+  locked corner.
+- The string current at ff_hv from the kit's unit resistance (157.10 ohm at l = 2 um, from
+  the ron deck) is 1.4 V / (256 x 157.10 ohm) = 34.81 uA, against 34.8 uA of the dc bench's
+  full run (doc/dac8_dc.rst).
+
+rc and c extraction
+-------------------
+
+The slowest step at ss_lv, 0 to 127 after a park at 128, ran once on each extraction
+(``benches/settle/rc_ss_lv.sp``; bench ``settle_rc`` of ``signoff/dac8_rc.toml`` and
+``settle_c`` of ``signoff/dac8_settle.toml``):
+
+===============  ==========  ==========  ==========  ==========
+step             c, REF0     c, REF1     rc, REF0    rc, REF1
+===============  ==========  ==========  ==========  ==========
+0 to 127         294.98      295.47      306.13      306.09
+255 to 116       277.78      279.46      283.35      285.14
+===============  ==========  ==========  ==========  ==========
+
+The 255 to 116 pair ran first, with 139 as its park, from the study's slowest step, before
+the full form named 0 to 127. The wire resistance adds 10.7 ns to the slowest step at
+ss_lv, 3.6 %, so the settling row needs more than 11 ns of margin on the C extraction. It has
+none today, since it is not met at ss_lv. The same step alone reads 295.5 ns against 291.6 ns
+inside the full form's chain, where it follows other steps. The rc run cost 2,566 iterations
+and 1,450 s of analysis for 1.1 us, against 2,033 and 81 s on the C extraction.
+
+Planted fault
+-------------
+
+``tests/faults/tree_eighth_width.patch`` draws every switch of the 3-bit and 2-bit trees at
+one eighth of its width (n 0.625 um, p 1.25 um), in the layout and the netlist alike. On the
+full form at ss_lv, six of the thirteen steps do not settle within their 500 ns holds
+(lower bounds of 500 ns), and 0 to 200 reads 417.8 ns. At ff_hv, the fastest corner, its slowest step is 0 to 200 at 206.0 ns, so the fault
+does not fail the row there.
+
+It is entered as fault ``tree_eighth_width`` of ``signoff/dac8.toml`` on the settling row,
+which the short form's lower bound of 300 ns fails at ss_lv. Note that the design as built
+fails the same row at ss_lv, so while the row stays open the catch does not tell the fault
+from the design.
+
+Unit length
+-----------
+
+The project's own target is 225 ns at ss_lv, 10 % under the specification's 250 ns. The
+levers are short tree and row-line wiring, then the unit length. The string current at
+ff_hv must stay at or under 42.5 uA.
+
+=====  ===================================  =====================  ===================  ================
+try    lever                                settling, ss_lv (ns)   string, ff_hv (uA)   worst INL, 40 mc
+=====  ===================================  =====================  ===================  ================
+0      as built, l = 2 um                   291.6 (0 to 127)       34.8                 0.208 LSB
+1      l = 1.4 um, gap 1.37 um              253.5 (0 to 127)             42.42 (kit, hand)    not run
+=====  ===================================  =====================  ===================  ================
+
+Try 0 is ``make settle`` above and the dc bench's full run and 40 samples (doc/dac8_dc.rst).
+Try 1 was built on a copy with ``-length 1.4 -gap 1.37`` for the string and ``-length 1.4``
+for the decoder. It is LVS clean, but DRC finds 192 met4 spacing errors where the rows' E and
+O lines meet the tree column, which the assembly does not yet place for this pitch. Its
+settling comes from the full form at ss_lv on that copy, and its string current from the
+kit's unit resistance at ff_hv (128.91 ohm). The dc bench and the mismatch samples were not
+run on it.
+
+The shorter unit takes 38 ns off the slowest step at ss_lv, 13 %, close to the study's
+ratio of 213 ns to 247 ns between the two lengths. It still misses the specification's
+250 ns by 3.5 ns, and 1.4 um is the shortest unit that keeps the string at ff_hv under
+42.5 uA (1.32 um gives 43.7 uA without the wiring, which the C extraction leaves out). The
+unit therefore stays at 2 um for now: the unit alone cannot reach 225 ns, its layout is not
+DRC clean yet, and a change of unit needs new dc and mismatch runs of several hours each.
+The wiring lever, which comes first, is not tried yet. The steps at ss_lv are all slower
+than the study because of the extracted wiring capacitance (0 to 128 reads 247.3 ns at
+1.4 um against the study's 213 ns at that length), so the tree and row-line wiring is where the
+next attempt goes.
+
+Cost
+----
+
+Each run on the extracted dac8 holds 3.49 GB. The full form's thirteen steps, 13.1 us of
+chain, took 24,757 to 25,934 Newton iterations and 935 to 978 s of analysis at each corner,
+four to six runs at once. A 4.2 us chain at ss_lv with one other run beside it took 8,648
+iterations and 323 s, about 77 s a microsecond, so the 7.8 us short form costs about 600 s
+of analysis and 40 s of reading, four times the 150 CPU-s target.
+
+CI_COST

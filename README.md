@@ -55,6 +55,10 @@ While working:
     make dc-probe PROBE="codes=16 netlist=parks"
                         # one setting of the dc sweep's convergence study, after make dc
     make ladder         # the ladder model on dac8's rc and c extractions, five corners
+    make settle-decks   # each corner's slowest settle target and the full-form settle decks
+    make settle         # dac8's settle bench in full, five corners and five crossings, outside
+                        # CI, with its report benches/settle/full_report.csv (doc/dac8_settling.rst)
+    make settle-short   # CI's short settle deck from that report
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
@@ -96,6 +100,11 @@ dac8 is signed off on Magic's C extraction, which has every device and the wirin
 capacitance but no wire resistance. `signoff/dac8_rc.toml` serves `make ladder`, which CI
 runs: the ladder model reads the string from the rc and the c extraction, and the two must give
 INL and DNL within 0.05 LSB of each other.
+
+dac8's settle bench runs in CI in a short form (`benches/dac8_settle.sp`, in
+`signoff/dac8.toml`): the steps through the most tree branches and each corner's slowest step
+in the last full-form report, each held 300 ns. `signoff/dac8_settle.toml` holds the full form,
+one deck a corner, for `make settle`; CI validates it.
 
 `signoff/dac8_dc.toml` is dac8's configuration with its dc bench. CI validates it but does not
 run it: one run of the bench costs several times what CI's budget gives it, and

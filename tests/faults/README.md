@@ -6,6 +6,13 @@ Planted-fault patches, each applied by signoff to a copy of the project and rebu
 | half_length_unit.patch | the same | fault half_length_unit of signoff/dac8_dc.toml | dac8's dnl row |
 | open_select.patch | row 24's A2GB line cut in the layout | fault open_select_lvs of signoff/dac8.toml | lvs |
 | open_select.patch | the same | fault open_select_inl of signoff/dac8_dc.toml | dac8's inl row |
+| tree_eighth_width.patch | every tree switch at one eighth of its width, layout and netlist | fault tree_eighth_width of signoff/dac8.toml | dac8's settling row |
 
 The two entries of signoff/dac8_dc.toml go with the dc bench, which runs outside CI
 (doc/dac8_dc.rst). Each was read failing its row at all five corners before it was entered.
+
+tree_eighth_width draws each narrow switch in the slot of the full-width one and carries its
+pin bars on to the full switch's width, so that the tree's met2 tracks still land on them.
+The patched dac8 is LVS clean, but not DRC clean: Magic finds 572 met1 spacing errors where
+the carried bars end (checked on a patched copy, `signoff run signoff/dac8.toml --only
+lvs,drc`). The fault is judged on the settling row alone, which the spacing does not touch.
