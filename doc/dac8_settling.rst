@@ -10,7 +10,8 @@ the five locked corners.
 
 On the layout as built (unit length 2 um) the settling row is not met: the full form reads
 291.6 ns at ss_lv against the specification's 250 ns, and the short form in CI reads the
-same step. The other locked corners hold, ss_hv with 2.7 ns to spare.
+same step. The other locked corners hold on the full form, ss_hv with 2.8 ns to spare, which
+a different code history can take (section "Short form").
 
 Bench
 -----
@@ -65,16 +66,21 @@ ss_lv_reslow   127     REF0    46.9
 ff_lv_reshigh  151     REF0    22.2
 =============  ======  ======  ============
 
-At four of the five locked corners the step from 0 to this target is the slowest of the full
-form, and at ss_lv it is too. The cold slow corners put the target at mid-string, where the
-transmission gates are weakest. The other corners put it in the top group, whose p-devices
-are 1 um long.
+The cold slow corners put the target at mid-string, where the transmission gates are
+weakest. The other corners put it in the top group, whose p-devices are 1 um long. The path
+resistance names the slowest step only at ss_lv. At the other locked corners a step to
+another corner's target is slower by 3 to 10 ns (0 to 152 at tt, ss_hv and ff_hv, 0 to 127
+at ff_lv), because the load that the tap's neighbours and the tree nodes hang on the path
+does not follow the resistance. Each locked corner's full-form deck therefore holds the
+targets of all five locked corners, from 0 and from 255. A crossing's deck holds its own
+target.
 
 Full form
 ---------
 
-``make settle`` of 2026-12-23, on commit 64e211c's layout, gives each step's settling in ns,
-the slower of REF0 and REF1 (``benches/settle/full_report.csv``, which make settle writes):
+``make settle`` of 2026-12-23, on the layout of commit 4309677, gives each step's settling
+in ns, the slower of REF0 and REF1 (``benches/settle/full_report.csv``, which make settle
+writes):
 
 =============  =====  =====  =====  =====  =====
 step           tt     ss_lv  ss_hv  ff_lv  ff_hv
@@ -90,13 +96,25 @@ step           tt     ss_lv  ss_hv  ff_lv  ff_hv
 255 to 116     203.9  286.9  232.7  191.8  161.9
 0 to 140       204.9  270.2  234.2  185.4  161.9
 0 to 200       205.3  237.5  236.1  180.7  159.4
-0 to target    218.6  291.6  247.3  194.6  163.2
-255 to target  178.2  277.8  192.1  189.1  127.5
-slowest        218.6  291.6  247.3  194.6  163.2
+0 to 127       211.4  291.6  243.8  200.5  166.7
+255 to 127     201.6  277.7  228.0  183.6  159.3
+0 to 152       217.3  268.5  247.2  194.0  170.3
+255 to 152     212.3  248.1  240.8  189.0  165.8
+0 to 192       215.0  249.7  243.8  194.8  164.4
+255 to 192     179.3  201.3  209.8  167.9  142.7
+0 to 194       214.3  249.0  244.5  189.8  165.1
+255 to 194     167.2  187.8  194.9  159.3  132.6
+0 to 197       207.8  241.1  238.1  184.9  160.8
+255 to 197     162.5  181.4  190.8  157.4  129.7
+slowest        217.3  291.6  247.2  200.5  170.3
 =============  =====  =====  =====  =====  =====
 
-The target is the corner's code in the table above. Every step was read inside its hold, so
-no figure is a lower bound.
+Every step was read inside its hold, so no figure is a lower bound. The row fails at ss_lv,
+and ss_hv holds by 2.8 ns. A step's reading depends on the chain before it by a few ns: in
+the first full form, with each corner's own target only, 0 to 194 read 247.3 ns at ss_hv
+against 244.5 ns here, and 0 to 192 read 218.6 ns at tt against 215.0 ns. The park sets the
+stale nodes far from the target, but it does not make them the worst that some code history
+can leave.
 
 CROSSINGS
 
@@ -120,11 +138,28 @@ Short form
 
 ``benches/dac8_settle.sp`` holds the steps through the most tree branches (127 to 128, 63 to
 64, 191 to 192, 0 to 255 and 255 to 0) and each locked corner's slowest step in the
-committed report (0 to 192, 0 to 127, 0 to 194, 0 to 152 and 0 to 197), 26 codes of 300 ns,
-7.8 us in all. ``make settle-short`` writes it from the report, and a test fails when it
-lacks a locked corner's slowest step of the committed report.
+committed report (0 to 152 and 0 to 127), 17 codes of 300 ns, 5.1 us in all. ``make
+settle-short`` writes it from the report, and a test fails when it lacks a locked corner's
+slowest step of the committed report.
 
-SHORT_FORM_RESULTS
+The first short form came from the first full form and held 0 to 192, 0 to 127, 0 to 194,
+0 to 152 and 0 to 197 (26 codes, 7.8 us). On the clean-clone CI run of commit 4309677 it read:
+
+======  ==========  =============
+corner  step        settling (ns)
+======  ==========  =============
+tt      0 to 192    220.8
+ss_lv   0 to 127    293.7
+ss_hv   0 to 152    250.5
+ff_lv   0 to 127    201.2
+ff_hv   0 to 152    171.4
+======  ==========  =============
+
+That run found 0 to 152 slower than the full form's slowest step at ss_hv, and 0 to 127 at
+ff_lv, which led to the second full form above. At ss_hv it read 0 to 152 at 250.5 ns,
+3.3 ns slower than the full form, after a different history of codes.
+
+SHORT_FORM_CI2
 
 Checks against a second simulation
 ----------------------------------
@@ -165,7 +200,7 @@ Planted fault
 
 ``tests/faults/tree_eighth_width.patch`` draws every switch of the 3-bit and 2-bit trees at
 one eighth of its width (n 0.625 um, p 1.25 um), in the layout and the netlist alike. On the
-full form at ss_lv, six of the thirteen steps do not settle within their 500 ns holds
+first full form's deck at ss_lv, six of the thirteen steps do not settle within their 500 ns holds
 (lower bounds of 500 ns), and 0 to 200 reads 417.8 ns. At ff_hv, the fastest corner, its slowest step is 0 to 200 at 206.0 ns, so the fault
 does not fail the row there.
 
@@ -210,10 +245,15 @@ next attempt goes.
 Cost
 ----
 
-Each run on the extracted dac8 holds 3.49 GB. The full form's thirteen steps, 13.1 us of
-chain, took 24,757 to 25,934 Newton iterations and 935 to 978 s of analysis at each corner,
-four to six runs at once. A 4.2 us chain at ss_lv with one other run beside it took 8,648
-iterations and 323 s, about 77 s a microsecond, so the 7.8 us short form costs about 600 s
-of analysis and 40 s of reading, four times the 150 CPU-s target.
+Each run on the extracted dac8 holds 3.49 GB. The first full form's thirteen steps, 13.1 us
+of chain, took 24,757 to 25,934 Newton iterations and 935 to 978 s of analysis at each
+corner, four to six runs at once. The second, with 21 steps and 21.9 us, took 41,751 to
+43,514 iterations and 1,737 to 1,828 s, two to five runs at once. That is 72 to 83 s a
+microsecond of chain, about 2,000 iterations a microsecond.
+
+The short form of 5.1 us at ss_lv, alone on the machine (``signoff sim signoff/dac8.toml
+settle --corner ss_lv``, extraction included), took 10,439 iterations, 428 s of analysis, 470
+CPU-s and 7 min 53 s, at 3.49 GB. That is three times the 150 CPU-s target; the 2 ns largest
+step and the 300 ns holds set the floor, about 84 s a microsecond here.
 
 CI_COST

@@ -1,4 +1,5 @@
 import math
+import shlex
 import subprocess
 from pathlib import Path
 
@@ -271,19 +272,23 @@ def test_full_form_holds_each_corner_target_from_0_and_255():
                for line in (ROOT / "benches/settle/targets.csv").read_text().splitlines()
                if line.startswith("slowest,")}
     assert set(dac8_settle.LOCKED) <= set(targets)
+    locked = [targets[corner] for corner in dac8_settle.LOCKED]
     for corner, target in targets.items():
         held = schedule_steps(ROOT / f"benches/settle/full_{corner}.schedule")
-        assert (0, target) in held and (255, target) in held
+        wanted = locked if corner in dac8_settle.LOCKED else [target]
+        for each in wanted:
+            assert (0, each) in held and (255, each) in held
         assert (255, 116) in held and (0, 200) in held
 
 
 @pytest.mark.parametrize("deck, args", [
     ("benches/dac8_settle.sp", ["short", "REPORT"]),
     ("benches/settle/full_ss_lv.sp", None),
-], ids=["short", "full_ss_lv"])
+    ("benches/settle/full_tt_1v62_85c.sp", None),
+], ids=["short", "full_ss_lv", "full_crossing"])
 def test_committed_decks_are_what_the_generator_writes(tmp_path, deck, args):
     committed = (ROOT / deck).read_text()
-    command = committed.splitlines()[2][2:].split()
+    command = shlex.split(committed.splitlines()[2][2:])
     assert command[:2] == ["tclsh", "benches/settle/gen_settle.tcl"]
     command[3] = str(tmp_path / "deck.sp")
     subprocess.run(command, cwd=ROOT, check=True)
