@@ -159,7 +159,21 @@ That run found 0 to 152 slower than the full form's slowest step at ss_hv, and 0
 ff_lv, which led to the second full form above. At ss_hv it read 0 to 152 at 250.5 ns,
 3.3 ns slower than the full form, after a different history of codes.
 
-SHORT_FORM_CI2
+The short form of 17 codes, on the clean-clone CI run of commit ebb9324:
+
+======  ==========  =============  =============
+corner  step        settling (ns)  full form (ns)
+======  ==========  =============  =============
+tt      0 to 152    219.7          217.3
+ss_lv   0 to 127    293.0          291.6
+ss_hv   0 to 152    249.8          247.2
+ff_lv   0 to 127    201.9          200.5
+ff_hv   0 to 152    170.9          170.3
+======  ==========  =============  =============
+
+The row fails at ss_lv. At ss_hv it holds by 0.2 ns, and the same step read 250.5 ns in the
+first short form, so ss_hv has no margin either. The short form reads 0.6 to 2.6 ns slower
+than the full form, since in its chain 0 to 152 and 0 to 127 follow the branch steps.
 
 Checks against a second simulation
 ----------------------------------
@@ -200,14 +214,17 @@ Planted fault
 
 ``tests/faults/tree_eighth_width.patch`` draws every switch of the 3-bit and 2-bit trees at
 one eighth of its width (n 0.625 um, p 1.25 um), in the layout and the netlist alike. On the
-first full form's deck at ss_lv, six of the thirteen steps do not settle within their 500 ns holds
-(lower bounds of 500 ns), and 0 to 200 reads 417.8 ns. At ff_hv, the fastest corner, its slowest step is 0 to 200 at 206.0 ns, so the fault
-does not fail the row there.
+first full form's deck at ss_lv, six of the thirteen steps do not settle within their 500 ns
+holds (lower bounds of 500 ns), and 0 to 200 reads 417.8 ns. At ff_hv, the fastest corner,
+its slowest step is 0 to 200 at 206.0 ns, so the fault does not fail the row there. The
+patched layout is LVS clean but has met1 spacing errors where the switches' pin bars are
+carried on to the full width (tests/faults/README.md).
 
 It is entered as fault ``tree_eighth_width`` of ``signoff/dac8.toml`` on the settling row,
-which the short form's lower bound of 300 ns fails at ss_lv. Note that the design as built
-fails the same row at ss_lv, so while the row stays open the catch does not tell the fault
-from the design.
+which the short form's lower bound of 300 ns fails at ss_lv. The design as built fails the
+same row at ss_lv, so signoff judges no catch: its faults check reports that the row fails
+without the fault, and the fault stands in ``signoff/pending`` until the row is met. It
+still runs at the five corners in every CI pass.
 
 Unit length
 -----------
@@ -220,7 +237,7 @@ ff_hv must stay at or under 42.5 uA.
 try    lever                                settling, ss_lv (ns)   string, ff_hv (uA)   worst INL, 40 mc
 =====  ===================================  =====================  ===================  ================
 0      as built, l = 2 um                   291.6 (0 to 127)       34.8                 0.208 LSB
-1      l = 1.4 um, gap 1.37 um              253.5 (0 to 127)             42.42 (kit, hand)    not run
+1      l = 1.4 um, gap 1.37 um              253.5 (0 to 127)       42.42 (kit, hand)    not run
 =====  ===================================  =====================  ===================  ================
 
 Try 0 is ``make settle`` above and the dc bench's full run and 40 samples (doc/dac8_dc.rst).
@@ -256,4 +273,27 @@ settle --corner ss_lv``, extraction included), took 10,439 iterations, 428 s of 
 CPU-s and 7 min 53 s, at 3.49 GB. That is three times the 150 CPU-s target; the 2 ns largest
 step and the 300 ns holds set the floor, about 84 s a microsecond here.
 
-CI_COST
+CI on a clean clone of commit ebb9324 (8 cores, 23,604 MB available, ``signoff run -j 6``)
+took 1,893 s in all:
+
+=========  =======
+stage      seconds
+=========  =======
+install    4
+tools      0
+build      7
+test       214
+study      90
+edges      17
+ladder     170
+pending    0
+signoff    1,391
+total      1,893
+=========  =======
+
+In the signoff stage, dac8 took its layout checks (LEF 4 s, LVS, DRC and extraction 23 to
+24 s each), spec 502 s for the five short-form runs at once (427 to 452 s of analysis each),
+and faults 847 s, of which tree_eighth_width is the rebuild, the extraction and its five runs
+in two waves. The earlier run of commit 4309677, with the 7.8 us short form and three
+full-form runs of ``make settle`` beside it, took 2,405 s, with spec 659 s and faults
+1,292 s.

@@ -275,7 +275,8 @@ and set a budget for CI on signoff's three stages. A review of that change found
      - tests/test_dac8_settle.py: a step that never enters its band, a tail that moves away
        and a window just outside its band each give the lower bound, and a missing or
        garbled waveform fails. The tree_eighth_width fault is entered on the settling row
-       and reads lower bounds of 500 ns at ss_lv on the full form.
+       and reads lower bounds of 500 ns at ss_lv on the full form. signoff judges no catch
+       while the row fails without the fault at ss_lv, so the fault stays pending.
    * - C4
      - The target of 10 Newton iterations a code sat below the measured floor of 27.
      - medium
