@@ -37,6 +37,10 @@ instead, a step that settles 50 ns before a 300 ns hold ends reads about 12 ns e
 tail does not decay, prints the hold length as a lower bound of ``settle_ns``. The row then
 fails and the run stands.
 
+A final value more than 2 LSB from the output's tap voids the run, since an output cut off
+from its tap would otherwise read as settled at once. The worst INL of the dc bench is
+0.233 LSB (doc/dac8_dc.rst), and every run above reads well inside this.
+
 The post prints each step's settling for REF0 and REF1, ``settle_ns``, the slowest of them,
 and the step it came from, and writes ``steps.csv`` beside the run.
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.dac import code_taps
 from measure.rawfile import RawError, read
 from measure.settling import SettleError, edge_times, settle_window
 from measure.study import StudyError, read_schedule
@@ -12,6 +13,7 @@ from measure.study import StudyError, read_schedule
 LSB = 1.4 / 256
 BAND = LSB / 2
 TAIL_NS = 20
+TAP_LSB = 2
 EDGE_DELAY_NS = 1.0
 EDGE_NS = 0.2
 LOCKED = ["tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv"]
@@ -43,9 +45,14 @@ def steps(raw_path, schedule, vdd):
             _check_edge(vectors, times, edge, previous, code, vdd)
         if measured:
             row = {"from": previous, "to": code, "hold_ns": length}
-            for output in ("ref0", "ref1"):
+            for output, tap in zip(("ref0", "ref1"), code_taps(code)):
                 seconds, final = settle_window(times, vectors[f"v({output})"], edge,
                                                min(stop, times[-1]), BAND, TAIL_NS * 1e-9)
+                # an output that settles away from its tap is not connected to it
+                off = (final - (0.2 + tap * LSB)) / LSB
+                if seconds is not None and abs(off) > TAP_LSB:
+                    raise Dac8SettleError(f"{output.upper()} settles {off:+.2f} LSB from tap {tap} "
+                                          f"at code {code}, over {TAP_LSB:g} LSB")
                 row[f"{output}_ns"] = None if seconds is None else seconds * 1e9
                 row[f"{output}_final"] = final
             rows.append(row)

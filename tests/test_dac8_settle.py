@@ -93,8 +93,9 @@ def write_schedule(path, schedule=SCHEDULE):
     return path
 
 
-def chain_raw(path, taus, schedule=SCHEDULE, dt=0.1 * NS, bits_late_ns=0.0):
-    """REF0 and REF1 as one pole a code toward the code's tap, bits edged as the deck does."""
+def chain_raw(path, taus, schedule=SCHEDULE, dt=0.1 * NS, bits_late_ns=0.0, off_lsb=(0.0, 0.0)):
+    """REF0 and REF1 as one pole a code toward the code's taps, off_lsb away from them, bits
+    edged as the deck does."""
     stop = sum(hold for _, hold, _ in schedule) * NS
     times = np.arange(round(stop / dt) + 1) * dt
     level = {code: 0.2 + (code + (code & 1)) * LSB for code, _, _ in schedule}
@@ -115,7 +116,14 @@ def chain_raw(path, taus, schedule=SCHEDULE, dt=0.1 * NS, bits_late_ns=0.0):
                 bits[bit][late] = (VDD - on) + (2 * on - VDD) * ramp[late]
         previous = code
         start += hold
-    vectors = {"time": times, "v(ref0)": ref, "v(ref1)": ref + LSB}
+    # REF1 sits one LSB above REF0 on even codes and one below on odd ones
+    odd = np.zeros(times.shape)
+    start = 0.0
+    for code, hold, _ in schedule:
+        odd[times >= (start + 1.1) * NS] = code & 1
+        start += hold
+    vectors = {"time": times, "v(ref0)": ref + off_lsb[0] * LSB,
+               "v(ref1)": ref + (1 - 2 * odd) * LSB + off_lsb[1] * LSB}
     vectors.update({f"v(d{bit})": bits[bit] for bit in range(8)})
     return write_raw(path, "Transient Analysis", vectors, binary=True, title="* dac8 settle")
 
@@ -148,6 +156,19 @@ def test_post_lower_bound_fails_the_row(tmp_path, monkeypatch, capsys):
     figures, out = run_post(tmp_path, monkeypatch, capsys, [20 * NS, 40 * NS, 20 * NS, 150 * NS])
     assert figures["settle_ns"] == 300
     assert "lower bound" in out
+
+
+@pytest.mark.parametrize("off_lsb, fails", [
+    ((1.9, 0.0), False), ((2.1, 0.0), True), ((0.0, -1.9), False), ((0.0, -2.1), True),
+], ids=["ref0_inside", "ref0_past", "ref1_inside", "ref1_past"])
+def test_post_output_off_its_tap(tmp_path, monkeypatch, capsys, off_lsb, fails):
+    # an output that settles over 2 LSB from its tap is cut off from it, and voids the run
+    if fails:
+        with pytest.raises(SystemExit, match="from tap"):
+            run_post(tmp_path, monkeypatch, capsys, [20 * NS] * 4, off_lsb=off_lsb)
+    else:
+        figures, _ = run_post(tmp_path, monkeypatch, capsys, [20 * NS] * 4, off_lsb=off_lsb)
+        assert figures["settle_ns"] > 0
 
 
 def test_post_late_bit_edge_fails(tmp_path, monkeypatch, capsys):
