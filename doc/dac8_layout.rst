@@ -51,6 +51,42 @@ taps through a met1 head, a met2 jumper over the unit and a met3 track to the we
 its array row, where the row's tap pins meet them. The end taps of a row are reached by both
 rows that share them.
 
+Guard ring
+----------
+
+A p-tap ring tied to VSS surrounds the string's 256 units and 152 dummies, so that the
+substrate under the resistors sits at VSS and the switches' substrate current does not reach
+the string. Neither LVS nor the RC extraction sees the ring, so ``make check-guardring`` judges
+it on the built layout of rstring256 and dac8 (checks/guardring.tcl, run in Magic). The check:
+
+- counts the resistor bodies of the flattened layout and fails unless they equal the units
+  and dummies of the schematic netlist;
+- takes the p-tap diffusion and contacts within 5 um of the resistors, and fails where any
+  of the four sides leaves part of the string's span uncovered;
+- floods the space from the edge of that window, with a move across a corner allowed, and
+  fails if the flood reaches a resistor, so two segments that meet only at a point leak;
+- erases the contacts of every p-tap that the ring's own diffusion does not reach, because
+  the substrate joins all p-taps, then extracts the flat cell with a label on the ring and
+  fails unless the ring's node is VSS.
+
+On the built dac8 the check reads 408 resistors (256 units, 152 dummies) inside a closed
+ring of four sides, tied to VSS, in 4.5 s (``make check-guardring`` on 2026-12-24). The row strips of the decoder run on from the
+ring's east side and belong to its diffusion. The tcltest cases in
+tests/tcl/check_guardring.test cut a segment, cut across one side, cut a corner down to a
+point, remove the ring's contacts (with and without a far tap that ties the substrate), move
+the ring just in and out of the window, and give a wrong count, an empty cell, a missing
+cell, layout or netlist. Each must fail.
+
+The planted fault missing_guard_ring (tests/faults/missing_guard_ring.patch) builds dac8
+with ``-ring none``. It is entered in ``signoff/dac8.toml`` as a fault whose command is
+``make check-guardring``, which must print "no closed ptap ring around the resistors". Run
+alone on a copy, the check found no p-tap on any side of the string.
+
+A cell that a recipe makes is created in memory and not loaded from disk. A load read the
+.mag files of an earlier build, whose uses name the folders of the build that wrote them, so
+a rebuild in a copy of the project, as signoff's fault runs make, could pick up the ring
+cells of the original. The first fault run of missing_guard_ring passed for this reason.
+
 Array rows
 ----------
 

@@ -15,8 +15,13 @@ proc aca::label_rect {text layer x0 y0 x1 y1} {
 
 # A new, empty cell in the edit window. An existing cell of that name is cleared first.
 # Magic refuses a load while the top cell is selected, so the selection is cleared first.
+# A cell not yet in memory is created there, since a load would read a .mag of an earlier
+# build, and that file's uses name the folders of the build that wrote it.
 proc aca::new_cell {name} {
     select clear
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+    }
     load $name -silent
     if {[cellname list self] ne $name} {
         error "could not open cell $name (editing [cellname list self])"

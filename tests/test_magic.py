@@ -72,3 +72,17 @@ def test_block_target_builds_string(tmp_path):
     netlist = (tmp_path / "netlist/rstring256.spice").read_text()
     assert len(re.findall(r"^XR\d+ T\d+ T\d+ VSS sky130_fd_pr__res_high_po_5p73 l=2$", netlist, re.M)) == 256
     assert (tmp_path / "gds/rstring256.gds").stat().st_size > 0
+
+
+def test_guardring_check_passes_on_built_blocks(tmp_path):
+    result = make("check-guardring", tmp_path)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    for block in ("rstring256", "dac8"):
+        assert (f"guardring: {block}: 408 resistors (256 units, 152 dummies) inside a closed ptap "
+                "ring of four sides, tied to VSS") in result.stdout
+
+
+def test_guardring_check_without_a_block_fails(tmp_path):
+    result = run(magic_command() + ["acatap.tcl", "checks/run_guardring.tcl"], tmp_path)
+    assert result.returncode == 1
+    assert "ACA_BLOCK" in result.stderr

@@ -7,6 +7,7 @@ Planted-fault patches, each applied by signoff to a copy of the project and rebu
 | open_select.patch | row 24's A2GB line cut in the layout | fault open_select_lvs of signoff/dac8.toml | lvs |
 | open_select.patch | the same | fault open_select_inl of signoff/dac8_dc.toml | dac8's inl row |
 | tree_eighth_width.patch | every tree switch at one eighth of its width, layout and netlist | fault tree_eighth_width of signoff/dac8.toml | dac8's settling row |
+| missing_guard_ring.patch | dac8 built with no p-tap ring around its string | fault missing_guard_ring of signoff/dac8.toml | make check-guardring |
 
 The two entries of signoff/dac8_dc.toml go with the dc bench, which runs outside CI
 (doc/dac8_dc.rst). Each was read failing its row at all five corners before it was entered.
