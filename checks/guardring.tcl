@@ -124,12 +124,7 @@ proc aca::check_guardring {args} {
     label GUARDRING_PROBE c psubdiff
     set here [pwd]
     cd $folder
-    set failed [catch {
-        extract path $folder
-        extract no all
-        extract do local
-        extract all
-    } message]
+    set failed [catch {extract all} message]
     cd $here
     if {$failed || ![file isfile [file join $folder $flat.ext]]} {
         error "$me: could not extract $flat: $message"

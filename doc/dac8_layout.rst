@@ -70,7 +70,9 @@ it on the built layout of rstring256 and dac8 (checks/guardring.tcl, run in Magi
   fails unless the ring's node is VSS.
 
 On the built dac8 the check reads 408 resistors (256 units, 152 dummies) inside a closed
-ring of four sides, tied to VSS, in 4.5 s (``make check-guardring`` on 2026-12-24). The row strips of the decoder run on from the
+ring of four sides, tied to VSS. dac8's Magic run of ``make check-guardring`` took 12 s of
+CPU time and 16 s of wall time beside six simulations on 2026-12-24; most of it goes to the
+flat extraction. The row strips of the decoder run on from the
 ring's east side and belong to its diffusion. The tcltest cases in
 tests/tcl/check_guardring.test cut a segment, cut across one side, cut a corner down to a
 point, remove the ring's contacts (with and without a far tap that ties the substrate), move
