@@ -64,10 +64,15 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - high
      - acatap.tcl runs the library and every recipe inside one catch that exits 1; the Tcl
        test runner turns the failure count into an error; the guard-ring command fails on
-       an empty cell; counts are read as plain decimals.
+       an empty cell; counts are read as plain decimals. The guard-ring check first counts
+       the string's resistors against the schematic, and fails on an empty or missing cell
+       or layout.
      - tests/test_magic.py: a recipe that fails, a missing recipe and a recipe that builds
-       nothing each fail ``make``; a failing tcltest case fails the run. The strict hex
-       reader of rom16x8 is not built yet.
+       nothing each fail ``make``; a failing tcltest case fails the run.
+       tests/tcl/check_guardring.test: an empty cell, a missing cell, layout or netlist, a
+       count one dummy off, and cuts of the ring each fail the check, and the missing_guard_ring
+       fault fails ``make check-guardring`` in every CI run (doc/dac8_layout.rst, section
+       "Guard ring"). The strict hex reader of rom16x8 is not built yet.
    * - R5
      - With no current drawn from REF, a cut gate line of a transmission gate floats where
        the solver's fallback leaves it, and the opened-select fault is caught by chance.
@@ -92,7 +97,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - The low-supply corners are ss_lv at -40 C and ff_lv at 85 C; the other pairings are
        crossings.
      - signoff/corners.toml, used by every configuration; the crossings run in the decoder
-       study.
+       study, and ``make crossings`` runs dac8's dc, step and power-up benches on the
+       extraction at the five crossings (doc/crossings.rst).
    * - R8
      - VREFH at 1.6 V with VDD unpowered forward-biases the p+ of the switches on high taps
        into their n-well and pulls VDD to 0.67 V, drawing 69 uA.
@@ -100,8 +106,10 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - VDD must be on first and off last, with neither reference above VDD + 0.3 V; a
        power-up bench reports the VREFH current.
      - The decoder study's power-up runs (doc/decoder_study.rst): with the chosen switches
-       VREFH supplies 144 to 158 uA and VDD rises to 0.8 to 0.9 V. The rule goes into the
-       dac8 datasheet, which is not written yet.
+       VREFH supplies 144 to 158 uA and VDD rises to 0.8 to 0.9 V. The power-up bench of
+       ``make crossings`` on the extracted dac8 reads 132 to 159 uA and 0.64 to 0.89 V at
+       the five crossings (doc/crossings.rst, "Power-up"). The rule goes into the dac8
+       datasheet, which is not written yet.
    * - R9
      - s and /s drive 160 gates, about 0.8 pF with wire, not 0.3 pF, so the planned driver
        gives a 5 ns edge.

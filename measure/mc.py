@@ -10,12 +10,13 @@ class McError(ValueError):
     pass
 
 
-def read_samples(path, samples):
-    """{row: {sample: value}} of the mismatch rows in a values.csv that signoff sim wrote."""
+def read_samples(path, samples, prefix=""):
+    """{row: {sample: value}} of the mismatch rows in a values.csv that signoff sim wrote.
+    The rows may carry a prefix (taps_inl_mc); the keys are the plain names."""
     path = Path(path)
     if not path.is_file():
         raise McError(f"{path}: no such values file")
-    found = {row: {} for row in ROWS}
+    found = {prefix + row: {} for row in ROWS}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         missing = {"row", "where", "value"} - set(reader.fieldnames or ())
@@ -39,15 +40,22 @@ def read_samples(path, samples):
     for row, values in found.items():
         if len(values) != samples:
             raise McError(f"{path}: {row} has {len(values)} samples, not {samples}")
-    return found
+    return {row[len(prefix):]: values for row, values in found.items()}
 
 
 def report(found):
-    """Lines of the mismatch report: the worst INL and DNL and each non-monotonic sample."""
+    """Lines of the mismatch report: the worst INL and DNL, their mean and sigma over the
+    samples, and each non-monotonic sample."""
     lines = [f"samples = {len(found['inl_mc'])}"]
     for row, name in (("inl_mc", "inl_lsb"), ("dnl_mc", "dnl_lsb")):
         sample, value = max(found[row].items(), key=lambda item: (item[1], -item[0]))
         lines.append(f"worst {name} = {value:.6g} at sample {sample}")
+    for row, name in (("inl_mc", "inl_lsb"), ("dnl_mc", "dnl_lsb")):
+        values = list(found[row].values())
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) \
+            if len(values) > 1 else 0.0
+        lines.append(f"{name} mean = {mean:.6g}, sigma = {sigma:.6g}")
     falling = sorted(sample for sample, value in found["monotonic_mc"].items() if value != 1)
     lines.append(f"non-monotonic samples = {len(falling)}")
     lines += [f"non-monotonic at sample {sample}" for sample in falling]
@@ -55,13 +63,14 @@ def report(found):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m measure.mc VALUES.csv SAMPLES")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: python3 -m measure.mc VALUES.csv SAMPLES [ROW_PREFIX]")
     try:
         samples = int(argv[2])
     except ValueError:
         raise SystemExit(f"mc: '{argv[2]}' is not a sample count") from None
-    print("\n".join(report(read_samples(argv[1], samples))))
+    prefix = argv[3] if len(argv) == 4 else ""
+    print("\n".join(report(read_samples(argv[1], samples, prefix))))
 
 
 if __name__ == "__main__":

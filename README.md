@@ -59,6 +59,11 @@ While working:
     make settle         # dac8's settle bench in full, five corners and five crossings, outside
                         # CI, with its report benches/settle/full_report.csv (doc/dac8_settling.rst)
     make settle-short   # CI's short settle deck from that report
+    make check-guardring
+                        # the p-tap ring around the string of rstring256 and dac8, on the
+                        # built layout (doc/dac8_layout.rst, "Guard ring")
+    make crossings      # dac8's dc, step and power-up benches at the five crossings, outside CI,
+                        # with its report benches/crossings/report.csv (doc/crossings.rst)
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
@@ -81,6 +86,7 @@ error exits 1. Magic alone exits 0 after an error in a sourced script.
 | blocks/ | the recipes of the blocks |
 | benches/ | ngspice decks |
 | measure/ | Python that turns simulator output into figures |
+| checks/ | the project's own layout checks, run in Magic |
 | signoff/ | a configuration for each block, the locked limits and corners, and `pending` |
 | views/ | committed LEF and behavioural Verilog (none yet) |
 | doc/ | datasheets and design notes |
