@@ -109,7 +109,7 @@ mc: $(BUILD)/gds/dac8.gds
 	$(PYTHON) -m measure.mc $(MC)/spec/values.csv $(SEEDS) | tee $(MC)/report.txt
 
 # a stand-in for the same rows with 400 samples: each sample's 257 taps at one operating
-# point, about 40 CPU-s a sample against 800 on the dc bench (doc/dac8_mc.rst)
+# point, about 30 CPU-s a sample against 800 on the dc bench (doc/dac8_mc.rst)
 MC_TAPS ?= $(BUILD)/mc_taps
 mc-taps: $(BUILD)/gds/dac8.gds
 	rm -rf $(MC_TAPS)

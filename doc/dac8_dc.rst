@@ -318,5 +318,6 @@ What runs where
 fault. ``signoff/dac8_dc.toml`` is that configuration with the dc bench and its two faults.
 CI validates it and does not run it. ``make dc`` runs it at the five corners and ``make mc
 SEEDS=400 SEED=1`` runs its mismatch samples, each with ``signoff sim``, and ``make dc-probe``
-runs one setting of the cost study on a run deck of ``make dc``. The dc rows stay in
+runs one setting of the cost study on a run deck of ``make dc``. ``make mc-taps`` runs the
+mismatch samples' stand-in of doc/dac8_mc.rst. The dc rows stay in
 ``signoff/pending`` with the figures above.

@@ -30,7 +30,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        counts (tests/tcl/tree.test: 40 switches at l = 1 um). The dc bench on the extracted
        dac8, run outside CI at ff_lv, reads INL 0.233 LSB but stands 0.124 LSB from the
        ladder model against the 0.1 LSB of model_agreement, which stays open
-       (doc/dac8_dc.rst, section "Results").
+       (doc/dac8_dc.rst, section "Results"). At the crossing ff_lv_reshigh it reads INL
+       0.255 LSB and 0.146 LSB from the model (doc/crossings.rst).
    * - R2
      - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
        because every row's chains hang on the string.

@@ -52,6 +52,8 @@ While working:
     make dc             # dac8's dc bench at the five corners, outside CI (doc/dac8_dc.rst)
     make mc SEEDS=400 SEED=1
                         # the dc bench's mismatch samples at tt, with a report of the worst
+    make mc-taps SEEDS=400 SEED=1
+                        # the same samples' 257 taps at one operating point (doc/dac8_mc.rst)
     make dc-probe PROBE="codes=16 netlist=parks"
                         # one setting of the dc sweep's convergence study, after make dc
     make ladder         # the ladder model on dac8's rc and c extractions, five corners
