@@ -136,6 +136,10 @@ ff_lv_reshigh   259.6       0 to 151
 
 ss at 1.62 V and 85 C and ff at 1.62 V and 85 C with high resistors miss the 250 ns as well. The specification's row is judged at the
 locked corners, so the crossings are printed here and are not in CI's short form.
+``make crossings`` runs the step 0 to 127 alone at each crossing (doc/crossings.rst). It reads
+280.4 ns at ss_1v62_85c and 271.6 ns at ff_lv_reshigh, slower than those decks' own targets,
+and 243.9 ns at ss_lv_reslow, where the full form read 241.2 ns for the same step after
+another history.
 
 Short form
 ----------

@@ -57,31 +57,21 @@ def test_a_figure_without_a_row_is_reported():
     assert judge("powerup", "vrefh_ua_before", 1e6, ROWS) == ("", "reported")
 
 
+WORST_CASES = [
+    ("step", "settle_ns", [210.0, 280.4, 230.0, 190.0, 240.0], 280.4, "at most 250 (settling),missed"),
+    ("dc", "monotonic", [1, 1, 0, 1, 1], 0, "at least 1 (monotonic),missed"),
+    ("powerup", "vrefh_ua_before", [132.0, 144.1, 120.0, 100.0, 150.5], 150.5, ",reported"),
+]
+
+
+# the greatest for a max row or a figure without a row, the least for a min row
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_max_row_is_the_greatest_in_either_order(tmp_path, order):
-    values = [210.0, 280.4, 230.0, 190.0, 240.0][::order]
-    write_all(tmp_path, "step", "settle_ns", values)
-    lines = report(tmp_path, ROWS, {"step": ["settle_ns"]})
-    corner = CORNERS[values.index(280.4)]
-    assert lines[-1] == f"worst,step,settle_ns,280.4,{corner},at most 250 (settling),missed"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_min_row_is_the_least_in_either_order(tmp_path, order):
-    values = [1, 1, 0, 1, 1][::order]
-    write_all(tmp_path, "dc", "monotonic", values)
-    lines = report(tmp_path, ROWS, {"dc": ["monotonic"]})
-    corner = CORNERS[values.index(0)]
-    assert lines[-1] == f"worst,dc,monotonic,0,{corner},at least 1 (monotonic),missed"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_reported_figure_is_the_greatest_in_either_order(tmp_path, order):
-    values = [132.0, 144.1, 120.0, 100.0, 150.5][::order]
-    write_all(tmp_path, "powerup", "vrefh_ua_before", values)
-    lines = report(tmp_path, ROWS, {"powerup": ["vrefh_ua_before"]})
-    corner = CORNERS[values.index(150.5)]
-    assert lines[-1] == f"worst,powerup,vrefh_ua_before,150.5,{corner},,reported"
+@pytest.mark.parametrize("bench, name, values, worst, judged", WORST_CASES)
+def test_worst_corner_in_either_order(tmp_path, order, bench, name, values, worst, judged):
+    values = values[::order]
+    write_all(tmp_path, bench, name, values)
+    lines = report(tmp_path, ROWS, {bench: [name]})
+    assert lines[-1] == f"worst,{bench},{name},{worst:g},{CORNERS[values.index(worst)]},{judged}"
 
 
 def test_post_log_figures_are_read_beside_the_deck_ones(tmp_path):
