@@ -120,6 +120,8 @@ ss_lv_reslow   1,035 (40,271)  70          83
 ff_lv_reshigh  2,157 (83,453)  85          75
 =============  ==============  ==========  ===========
 
+Alone on the machine, the step at ss_1v62_85c took 68.7 s of analysis and 108 s of wall
+time for the whole ``signoff sim``, at 3.49 GB, and read the same 280.42 ns (2026-12-24).
 Reading and expanding the netlist adds about 25 s to each run, and ``signoff sim`` extracts
 dac8 once a run, about a minute. At four runs at once a whole ``make crossings`` should take about 45 minutes
 of wall time, set by the dc run at ff_lv_reshigh; the target was not run whole.

@@ -40,7 +40,9 @@ conduct. At tt the nominal dc run stands 0.004 LSB from the ladder model and the
 doc/dac8_dc.rst and doc/crossings.rst.
 
 A run costs about 2 s of analysis (48 iterations) and 26 s of reading and expansion, about
-30 CPU-s a sample against 800 on the dc bench.
+30 CPU-s a sample against 800 on the dc bench (the mean over the 400 runs, three at once
+beside other runs). The nominal run alone on the machine took 47 s of wall time for the
+whole ``signoff sim``, extraction included, at 3.49 GB.
 
 Both benches give the same samples
 ----------------------------------
