@@ -61,7 +61,7 @@ limit     0.5        0.25       1           0.1           50         250
 
 INL, DNL, monotonic and the string current hold at every crossing. ff_lv_reshigh misses
 the model agreement row: its readings stand 0.146 LSB from the ladder model at code 248, and
-its INL (0.255 LSB) and DNL (0.138 LSB) are the largest of any corner. It is ff_lv with the
+its INL (0.255 LSB) and DNL (0.138 LSB) are the largest of any corner run so far. It is ff_lv with the
 resistors high. The off p-switches near VREFH leak as at ff_lv, which reads 0.124 LSB from
 the model (doc/dac8_dc.rst, "Results"), and the higher string resistance turns the same
 leakage into a larger voltage error. tt at 1.62 V and 85 C, also hot at low supply, reads
@@ -70,8 +70,8 @@ leakage into a larger voltage error. tt at 1.62 V and 85 C, also hot at low supp
 
 The step misses the settling row at two crossings, both with the resistors high and the
 supply low: 280.4 ns at ss_1v62_85c and 271.6 ns at ff_lv_reshigh. ss_lv reads 291.6 ns for
-the same step on the full form. The string's resistance sets the slow corners here as much
-as the switches do: ss_lv_reslow, with slow devices but low resistance, reads 243.9 ns. The
+the same step on the full form, and ss_lv_reslow, with slow devices but the resistors low,
+reads 243.9 ns, so the resistor corner alone moves this step by 48 ns. The
 three misses stand in ``signoff/pending`` under unbuilt/dac8:crossings with their figures.
 They were not mended here: the levers left for the settling row (doc/dac8_settling.rst,
 "Unit length") serve the two steps too, and the model agreement miss is the leakage of
@@ -100,7 +100,8 @@ With VREFH up and the supply off, the p+ of the switches on the high taps forwar
 their n-wells. VDD rises to 0.88 V at 85 C and 0.64 V at -40 C, and VREFH supplies 132 to
 159 uA, four to six times the string's own current. Once VDD is up, VREFH's current falls
 to the string current of the corner. dac8 therefore needs VDD on first and off last, with
-neither reference above VDD + 0.3 V; the datasheet states this rule.
+neither reference above VDD + 0.3 V. The dac8 datasheet, not written yet, must state this
+rule.
 
 The extracted figures agree with the decoder study's schematic model at ff_1v98_85c, which
 read 0.90 V and 158 uA (doc/decoder_study.rst, "Power-up"), against 0.886 V and 159.4 uA here.

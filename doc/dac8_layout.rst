@@ -54,9 +54,8 @@ rows that share them.
 Guard ring
 ----------
 
-A p-tap ring tied to VSS surrounds the string's 256 units and 152 dummies, so that the
-substrate under the resistors sits at VSS and the switches' substrate current does not reach
-the string. Neither LVS nor the RC extraction sees the ring, so ``make check-guardring`` judges
+A p-tap ring tied to VSS surrounds the string's 256 units and 152 dummies and holds the
+substrate around them at VSS. Neither LVS nor the RC extraction sees the ring, so ``make check-guardring`` judges
 it on the built layout of rstring256 and dac8 (checks/guardring.tcl, run in Magic). The check:
 
 - counts the resistor bodies of the flattened layout and fails unless they equal the units
@@ -82,7 +81,9 @@ cell, layout or netlist. Each must fail.
 The planted fault missing_guard_ring (tests/faults/missing_guard_ring.patch) builds dac8
 with ``-ring none``. It is entered in ``signoff/dac8.toml`` as a fault whose command is
 ``make check-guardring``, which must print "no closed ptap ring around the resistors". Run
-alone on a copy, the check found no p-tap on any side of the string.
+alone on a copy, the check found no p-tap on any side of the string, and the clean-clone CI
+run of commit 23b72ac judged the fault caught (the command exited with 2 and printed the
+phrase).
 
 A cell that a recipe makes is created in memory and not loaded from disk. A load read the
 .mag files of an earlier build, whose uses name the folders of the build that wrote them, so
