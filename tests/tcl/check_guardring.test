@@ -126,6 +126,10 @@ test guardring-check-missing-layout "a missing layout file fails" -body {
     check gr8 -gds [file join $aca::build gds no_such_layout.gds]
 } -returnCodes error -match glob -result "*no layout *no_such_layout.gds"
 
+test guardring-check-garbled-layout "a layout file that is not GDS fails" -body {
+    check gr_not_read -gds [file join $here .. cases guardring_not_gds.txt]
+} -returnCodes error -match glob -result "*no cell 'gr_not_read' in the layout"
+
 test guardring-check-missing-netlist "a missing schematic netlist fails" -body {
     aca::check_guardring -cell gr8 -netlist [file join $aca::build netlist no_such.spice]
 } -returnCodes error -match glob -result "*no schematic netlist*"
