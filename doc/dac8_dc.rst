@@ -1,16 +1,17 @@
 dac8 dc bench and ladder model
 ==============================
 
-The dc bench reads REF0 and REF1 of dac8 at all 256 codes and gives the static rows of the
-specification: INL, DNL, monotonic, string current and the ladder model's agreement. It runs
-on the C extraction of dac8. A run costs several times what CI's budget gives it, so the
-bench runs outside CI (``make dc``, ``make mc``) and its rows stay pending with the figures of
-the full run below. The cost of every attempt to bring it into the budget is in "Cost".
+The dc bench reads REF0 and REF1 of dac8 and gives the static rows of the specification:
+INL, DNL, monotonic, string current and the ladder model's agreement. It runs on the C
+extraction of dac8 in two forms. The full form sweeps all 256 codes and runs outside CI
+(``make dc``, ``make mc``); its committed report names the codes that set each corner's
+figures. The short form, which CI runs at the five corners and for the 40 mismatch samples,
+sweeps 41 codes and the 257 tap nets at each, and bounds every reading that it does not sweep.
 
 Bench
 -----
 
-``benches/dac8_dc.sp`` is one ``.dc`` sweep of a code source from 0 to 255. Eight behavioural
+The full form, ``benches/dac8_dc.sp``, is one ``.dc`` sweep of a code source from 0 to 255. Eight behavioural
 sources turn the code into D0..D7 at VDD level (bit i is floor(c / 2^i) - 2 floor(c / 2^(i+1)),
 with half a code of offset), so that the kit's subcircuits are expanded once a run. VREFH is
 1.6 V, VREFL 0.2 V, and each output carries its 0.5 pF, which a dc sweep does not see.
@@ -37,42 +38,130 @@ model_error_lsb     worst difference between a reading and the ladder model, wit
 The readings are judged as ``measure/dac.py`` defines them: the terminal line runs through
 REF0 at code 0 (T0) and REF0 at code 255 (T256), and each tap is judged every time it is read.
 
+Short form
+----------
+
+``benches/dac8_dc_short.sp`` sweeps a fixed list of codes in one ``.dc`` sweep: an index
+source runs from 0 to 40, and a ``pwl()`` B source turns index n into the n-th code of the
+list. The list is code 8r of every row r (each row's row lines, its A0, A2 and first O chains
+and every tree branch, which is also where an opened select line of any row shows), codes 63,
+64, 127, 128, 191, 192 and 255 (both sides of every group boundary), and every code that the
+full-form report ``benches/dc/full_report.csv`` names at some corner: the worst INL reading,
+both codes of the worst DNL step, the worst model error and the largest string current.
+Today that is 41 codes. ``make dc-short`` writes the deck and its code list
+``benches/dac8_dc_short.codes`` from the report with ``benches/dc/gen_short.tcl``.
+
+The deck saves REF0, REF1, the VREFH current and the 257 tap nets at every swept code.
+The tap nets are labelled on the string's met3 straps in dac8's top cell, so that a probe
+reaches them by name in a layout that fails LVS too (open_select_inl). The labels are not
+ports, and the extracted netlist of the clean dac8 is the same file with and without them.
+
+``measure/dac8_dc_short.py`` judges all 512 readings of the full form:
+
+- A reading at a swept code is the simulated one.
+- Any other reading is bounded by its tap net, lowest and highest over the swept codes of its
+  row, moved by the lowest and highest decoder error of the sweep. The decoder error is REF
+  minus the tap net that it reads, at each swept code and output.
+- INL takes each reading at its worst end, against the terminal line through T0 at code 0 and
+  T256 at code 255, both swept.
+- DNL and monotonic take the three step sets of the full form. A step between two unswept
+  readings of one row is taken within the tap nets of each swept code of that row and widened
+  by the decoder error's range either way. Any other step takes each end's whole range.
+- model_error_lsb takes each reading at its worst end against the ladder model.
+
+The tap nets move together with the selected row: at ff_lv the whole string sits up to
+0.08 LSB higher at code 255 than at code 0, because the leakage into it depends on the
+selected row. A range over every swept code would count that drift at both ends of each step
+and read DNL 0.263 LSB at ff_lv, against 0.125 on the full form. Taking a row's own swept
+codes keeps the drift between rows, which the full form sees at each row boundary, and leaves
+out what the rows do not share. The rule assumes that the tap nets at an unswept code lie
+within those of its row's swept codes. A string that moves between codes of one row is not
+bounded, and a test case shows it as a listed miss.
+
+The short form can therefore read below the full form where that assumption or the error range
+fails. Two guards stand against a stale or short list:
+
+- ``make check-dc-report`` extracts dac8 and fails when the report's netlist digest differs from
+  the netlist just extracted, or when the code list lacks a code of the report. CI runs it
+  before the sign-off.
+- ``make check-dc-bound`` fails when the short form of a CI sign-off reads any figure better than
+  the full form's report at that corner. CI runs it after the sign-off.
+
+Full-form report
+----------------
+
+``make dc`` runs the full form at the five corners and writes ``benches/dc/full_report.csv``
+with ``python3 -m measure.dac8_dc --report``. Each corner's line gives inl_lsb, dnl_lsb,
+monotonic, model_error_lsb and string_ua with the codes that set them, and the SHA-256 of the
+extracted netlist that the runs simulated.
+
 Results
 -------
 
-``make dc`` on 2026-12-23 at tt, ss_lv and ss_hv, and ff_lv and ff_hv again with the longer
-limit (section "Cost"). The layout is that of commit 3aa6464, which this work leaves
-unchanged, and the options are those above:
+The full form is ``make dc`` of 2026-12-24, five runs at once, on the layout of commit
+1df93fb. The short form is ``signoff sim signoff/dac8.toml dc --corner C`` on 2026-12-24, on
+the same extracted netlist (the tap labels leave it unchanged), five to seven runs on the
+machine:
 
-======  ========  =========  =========  ==========  ===========
-corner  INL, LSB  DNL, LSB   monotonic  string, uA  model error,
-                                                    LSB
-======  ========  =========  =========  ==========  ===========
-tt      0.0041    0.00014    1          29.40       0.0042
-ss_lv   0.0049    0.00016    1          26.49       0.0051
-ss_hv   0.0048    0.00024    1          25.38       0.0051
-ff_lv   0.233     0.125      1          33.42       0.124
-ff_hv   0.0031    0.00009    1          34.81       0.0032
-======  ========  =========  =========  ==========  ===========
+======  ==========  ==========  ==========  ==========  =========  ==========  ===========  ===========
+corner  INL full    INL short   DNL full    DNL short   monotonic  string, uA  model error  model error
+        LSB         LSB         LSB         LSB         both                   full, LSB    short, LSB
+======  ==========  ==========  ==========  ==========  =========  ==========  ===========  ===========
+tt      0.0041      0.0042      0.00014     0.00058     1          29.40       0.0042       0.0044
+ss_lv   0.0049      0.0052      0.00016     0.00071     1          26.49       0.0051       0.0053
+ss_hv   0.0048      0.0051      0.00024     0.00077     1          25.38       0.0051       0.0054
+ff_lv   0.233       0.249       0.125       0.206       1          33.42       0.124        0.139
+ff_hv   0.0031      0.0032      0.00009     0.00044     1          34.81       0.0032       0.0034
+======  ==========  ==========  ==========  ==========  =========  ==========  ===========  ===========
 
-Every binding row holds at every corner but model_agreement at ff_lv, where the readings
-stand 0.124 LSB from the ladder model (0.1 LSB allowed), and the stretch row dnl_fine there
-(0.125 against 0.1). INL, DNL and monotonic hold there with margin.
+The full form reads every figure as on 2026-12-23, with the same iteration counts. Its worst
+codes are 164, 156 and 168 for INL and model error away from ff_lv, 248 at ff_lv, the step 191
+to 192 at tt and the ss corners, 247 to 248 at ff_lv and 251 to 252 at ff_hv, and the largest
+string current at codes 247 to 255. The short form sweeps every one of them.
+
+Every binding row holds at every corner on both forms but model_agreement at ff_lv: 0.124 LSB
+on the full form and 0.139 on the short form, against 0.1. The stretch row dnl_fine misses
+there too (0.125 and 0.206 against 0.1). At ff_lv the short form's decoder error runs from
+-0.113 to +0.054 LSB.
 
 At ff_lv (ff, 1.62 V, 85 C) the difference from the model grows along the string, and within
 each group of 8 rows it grows toward the group's top row: 0.06 LSB in row 15, 0.018 LSB in
 row 16. Within row 31 the readings are pulled toward the row's middle, +0.124 LSB at code 248
 and -0.113 LSB at code 255. This points at leakage through the off switches of the selected
 row and of the trees, largest near VREFH, where an off p-device's gate sits only 20 mV above
-its source. The decoder study's schematic model read at most 0.049 LSB of leakage error at
-this corner, less than half of what the extracted dac8 reads. The other four corners read
-within 0.006 LSB of the model. This row stays open in ``signoff/pending`` with its figure.
+its source. The short form's tap nets show part of it in the string itself: the tap nets stand
+up to 0.08 LSB higher at code 255 than at code 0. model_agreement stays open in
+``signoff/pending`` with both figures.
 
-``make mc SEEDS=40 SEED=1`` on 2026-12-23 ran the 40 mismatch samples at tt. The worst INL is
-0.208 LSB (sample 10001), the worst DNL 0.038 LSB (sample 10014), and every sample is
-monotonic, so inl_mc, dnl_mc and monotonic_mc hold, and the stretch row dnl_fine_mc too. The
-nominal run reads 0.004 LSB, so the samples' INL is the mismatch's. A sample took 14,600 to 15,400 iterations and 695 to 1,114 s of analysis, three at
-once beside three other runs.
+``make mc SEEDS=40 SEED=1`` on 2026-12-23 ran the 40 mismatch samples at tt on the full form.
+The worst INL is 0.208 LSB (sample 10001), the worst DNL 0.038 LSB (sample 10014), and every
+sample is monotonic. CI now runs the same 40 samples on the short form.
+
+Second reading
+~~~~~~~~~~~~~~
+
+The tap nets and the decoder error are measured by the project and not by signoff, so both were
+compared once with the full form's REF readings on the same netlist, with ``python3 -m
+measure.dc_compare benches/dac8_dc_short.codes SHORT/dc.raw FULL/dc.raw`` on the runs above:
+
+======  ==============  ==============================  ==============================
+corner  swept readings  unswept readings outside their  full-form steps outside their
+        differ by, LSB  short-form range, worst, LSB    short-form range, worst, LSB
+======  ==============  ==============================  ==============================
+tt      1.5e-9          47 of 430, 3.6e-5               11 of 767, 3.6e-5
+ss_lv   2.7e-9          35 of 430, 9.1e-5               8 of 767, 9.1e-5
+ss_hv   1.8e-9          52 of 430, 4.5e-5               10 of 767, 4.5e-5
+ff_lv   1.9e-9          0 of 430                        0 of 767
+ff_hv   0.9e-9          71 of 430, 3.6e-5               16 of 767, 3.6e-5
+======  ==============  ==============================  ==============================
+
+- The readings at the swept codes repeat between the two runs to 3e-9 LSB, so the short
+  form's decoder error is the full form's at those codes.
+- At ff_lv, where the figures are large, every reading and step of the full form lies within
+  the short form's range.
+- At the other four corners the decoder error at some unswept codes lies up to 9e-5 LSB
+  outside the swept codes' range, which there spans only 3e-4 to 6e-4 LSB. The short form's
+  figures still read above the full form's at every corner, by far more than that.
 
 Ladder model
 ------------
@@ -271,53 +360,88 @@ A mismatch sample at tt takes 14,600 to 15,400 iterations. The peak memory of a 
 (``/usr/bin/time`` on the full probe at tt), and the post's ladder model adds about 0.6 GB
 after ngspice ends.
 
-Budget
-~~~~~~
+``make dc`` of 2026-12-24 ran the five corners at once on an otherwise idle machine, with the
+same iteration counts. The analysis took 451 s at tt, 1,255 s at ss_lv, 447 s at ss_hv,
+2,488 s at ff_lv and 2,408 s at ff_hv, 32 ms an iteration at ff_lv.
 
-A CI pass needs 55 dc runs: five corners, 40 samples at tt, and five corners for each of the
-two dc faults. At tt a run costs about 800 CPU-s, eight times the target, at ss_lv 2,100 CPU-s
-and at the two ff corners over 4,000 CPU-s. The 55 runs come to about 70,000 CPU-s, over
-three hours at the six runs that memory holds, against the 40 minutes that dac8 has in CI. After the four attempts above the target
-is out of reach for this netlist, so the dc bench stays out of ``signoff/dac8.toml``, and its
-rows stay pending with the figures of the full run. The run was not repeated alone on an idle
-machine, so every time here is under load.
+Levers measured on 2026-12-24
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's start-up file for this kit sets ``ngbehavior=hsa``, and in HSPICE compatibility every
+point of the sweep is solved as a new operating point, so a run costs about its codes times
+one operating point. Two levers were measured on the full form before the short form was
+priced:
+
+- ``gminfactor=1000`` in place of 100, the whole full form at the five corners on a copy of the
+  project (four runs at once). Every reading at every corner is within 5e-9 LSB of
+  ``gminfactor=100``, but the iterations change by -7.3 % at tt, +29.9 % at ss_lv, -0.7 % at
+  ss_hv, +5.4 % at ff_lv and +39.3 % at ff_hv (12,792, 53,428, 13,293, 82,841 and 98,085). The
+  option stays at 100.
+- Spectre compatibility with parks: ``set ngbehavior=spea`` in the start-up file, and the
+  parks of "Attempts" added to the netlist, on the full form at tt (``benches/dc_cost/probe.tcl``
+  with ``codes=256 netlist=parks``). It took 14,085 iterations and 543 s of analysis, against
+  13,804 iterations for the signed-off setting, with five codes falling back to gmin stepping.
+  It gains nothing, so the parks are not drawn and the mode stays.
+
+Short form
+~~~~~~~~~~
+
+The runs of the short form in "Results", and of the two faults below, five to seven on the
+machine at once:
+
+======  ==========  ===========  =========  ============
+corner  iterations  analysis, s  wall, s    peak memory
+======  ==========  ===========  =========  ============
+tt      2,098       76           135        3.49 GB
+ss_lv   7,604       268          320        3.49 GB
+ss_hv   2,197       75           128        3.49 GB
+ff_lv   13,838      505          not timed  not timed
+ff_hv   11,183      425          478        3.49 GB
+======  ==========  ===========  =========  ============
+
+The wall time includes signoff's own extraction (about 20 s) and ngspice's 37 s of reading.
+A run with the half_length_unit fault costs the same; one with open_select_inl costs two to
+three times as much at tt and the ss corners (6,367 iterations at tt), where the floating
+p-gate shorts taps.
 
 Planted faults
 --------------
 
-Each patch was applied to a copy of the project, dac8 rebuilt, and the dc bench run at the
-five corners with ``signoff sim signoff/dac8_dc.toml dc`` on 2026-12-23 (ff_lv and ff_hv again
-with the longer limit):
+Each patch was applied to a copy of the project with the tap labels, dac8 rebuilt, and the
+short form run at the five corners with ``signoff sim signoff/dac8.toml dc`` on 2026-12-24.
+The figures are those of the rule above, from the post's own command on each run's
+``dc.raw``:
 
 ================  ======  ======  ======  ======  ======  =========================
 fault             tt      ss_lv   ss_hv   ff_lv   ff_hv   row and limit
 ================  ======  ======  ======  ======  ======  =========================
-half_length_unit  0.304   0.302   0.308   0.309   0.298   dnl, at most 0.25 LSB
+half_length_unit  0.304   0.303   0.308   0.471   0.299   dnl, at most 0.25 LSB
 open_select       4.67    4.70    4.60    4.76    4.66    inl, at most 0.5 LSB
 ================  ======  ======  ======  ======  ======  =========================
 
-half_length_unit draws unit XR100 at half the string's unit length, in layout and netlist,
-and reads INL 0.18 to 0.22 LSB beside its DNL. open_select cuts row 24's A2GB line in the
-layout only, and every corner reads it non-monotonic too. Its cut fails LVS, so the extracted
-nets do not carry the schematic's names and the ladder model cannot find the switches. The
-post then prints the readings' figures and leaves model_error_lsb unmeasured, which fails
-that row as well. The runs of open_select at tt, ss_lv and ss_hv were made before the post
-did so, and half_length_unit at ss_hv was stopped before signoff ran its post. Their figures
-come from ``python3 -m measure.dac8_dc FOLDER FOLDER/cells.spice`` on each run's ``dc.raw``,
-the post's own command.
+The full form of 2026-12-23 read half_length_unit at 0.298 to 0.309 LSB and open_select at
+4.60 to 4.76 LSB. The short form catches both at every corner, and no code was added to the
+list for either fault. At ff_lv half_length_unit reads higher on the short form because the
+unit lies in row 12, whose unswept steps carry the decoder error's range of that corner.
 
-Both faults are entered in ``signoff/dac8_dc.toml``: half_length_unit on spec:dnl and
-open_select_inl on spec:inl. They run with the dc bench, outside CI. half_length_unit stays
-entered in ``signoff/rstring256.toml`` too, where CI catches it on the string's own dnl row,
-and open_select_lvs in ``signoff/dac8.toml``.
+half_length_unit draws unit XR100 at half the string's unit length, in layout and netlist.
+open_select cuts row 24's A2GB line in the layout only, and every corner reads it
+non-monotonic too. Its cut fails LVS, so the extracted nets carry positional names except
+those labelled in dac8's top cell, which now include the taps, and the ladder model cannot
+find the switches. The post then prints the readings' figures and leaves model_error_lsb
+unmeasured, which fails that row as well.
+
+Both faults are entered in ``signoff/dac8.toml``, half_length_unit on spec:dnl and
+open_select_inl on spec:inl, and CI runs them. half_length_unit stays entered in
+``signoff/rstring256.toml`` too, where it is caught on the string's own dnl row.
 
 What runs where
 ---------------
 
-``signoff/dac8.toml`` runs in CI with the layout checks, the area and the open_select_lvs
-fault. ``signoff/dac8_dc.toml`` is that configuration with the dc bench and its two faults.
-CI validates it and does not run it. ``make dc`` runs it at the five corners and ``make mc
-SEEDS=400 SEED=1`` runs its mismatch samples, each with ``signoff sim``, and ``make dc-probe``
-runs one setting of the cost study on a run deck of ``make dc``. ``make mc-taps`` runs the
-mismatch samples' stand-in of doc/dac8_mc.rst. The dc rows stay in
-``signoff/pending`` with the figures above.
+``signoff/dac8.toml`` runs in CI with the layout checks, the area, the short forms of the dc
+and settle benches at the five corners, the 40 mismatch samples on the short dc form, and the
+planted faults. ``signoff/dac8_dc.toml`` holds the full dc form; CI validates it. ``make dc``
+runs it at the five corners and writes the report, ``make mc SEEDS=400 SEED=1`` runs its
+mismatch samples, and ``make dc-probe`` runs one setting of the cost study on a run deck of
+``make dc``. ``make mc-taps`` runs the mismatch samples' stand-in of doc/dac8_mc.rst. Both
+configurations include ``signoff/dac8_cell.toml``, the layout and solver options.

@@ -55,9 +55,8 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
        its cost was measured (doc/dac8_dc.rst): on the extracted dac8 a run does not finish
        within the CI budget, because KLU falls back to gmin stepping at every code and the
        sparse solver is slower still. On the C extraction with the chosen solver options a
-       run costs 800 to 4,100 CPU-s by corner, so the bench still runs outside CI
-       (``signoff/dac8_dc.toml``) and its rows stay pending with the figures of a full run
-       (review finding C2). The settle bench is one chained transient a corner, in a full
+       run costs 800 to 4,100 CPU-s by corner, so CI runs a short form of 41 codes and the
+       full form runs outside CI (``signoff/dac8_dc.toml``, review findings C2, D2 and D3). The settle bench is one chained transient a corner, in a full
        form outside CI and a short form in CI (doc/dac8_settling.rst).
    * - R4
      - Magic exits 0 after an error in a sourced script, and ``load`` of a missing file
@@ -260,8 +259,9 @@ and set a budget for CI on signoff's three stages. A review of that change found
      - signoff's ``-j`` counts only cores. Eight runs of the extracted dac8 at 3.8 GB each
        do not fit in 24 GB, so the out-of-memory killer would void a run in every CI pass.
      - high
-     - ``.ci/run`` computes ``-j`` from the memory available at its start and 4,000 MB a
-       run (3.49 GB measured on a full dc run at tt, and the post's ladder model), at most
+     - ``.ci/run`` computes ``-j`` from the memory available at its start and 3,700 MB a
+       run (3.49 GB measured on the dc and settle runs, the dc post's ladder model after
+       ngspice has ended), at most
        the cores, and fails when not one run fits. It passes ``-j`` to every ``signoff run``
        and prints it with the cores and the memory under the stage times.
      - The last line of the stage table in every CI log.
@@ -272,8 +272,9 @@ and set a budget for CI on signoff's three stages. A review of that change found
      - The budget is written on signoff's three stages, with targets of 100 CPU-s a dc run
        and 150 CPU-s a settle run.
      - The attempts and the full run in doc/dac8_dc.rst, section "Cost". No lever brought a
-       dc run near 100 CPU-s (about 800 CPU-s at tt and 2,100 at ss_lv), so the dc bench
-       runs outside CI and its rows stay pending with the figures of a full run. The settle
+       dc run near 100 CPU-s (about 800 CPU-s at tt and 2,100 at ss_lv), so CI runs the dc
+       bench in a short form of 41 codes (about 135 s at tt and 480 to 560 s at the ff
+       corners, finding D2 and D3 below). The settle
        bench's short form costs about 600 CPU-s a run, four times its target, and runs in
        CI with its fault (doc/dac8_settling.rst, "Cost").
    * - C3
@@ -303,3 +304,68 @@ and set a budget for CI on signoff's three stages. A review of that change found
        the count of the selected row's floating chain nodes there (two or three in every
        local code). Parks gained nothing with the chosen solver options, so they were not
        drawn and the decoder study was not run for them.
+
+Review of the second decoder design and the dc short form
+---------------------------------------------------------
+
+A review of the plan's second decoder design, the settle bench's neighbour codes, the dc short
+form and the budget found five faults. D1, D4 and D5 concern the second decoder design, which
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A chain of standard-Vt p-only switches steps REF from 0.2 V to T192 in 1,187 ns at
+       ss_lv, against 149 ns with low-Vt gates.
+     - high
+     - The top group keeps low-Vt gates with the p-device at l = 1 um, and every one-device
+       choice is judged on the large-signal step from the far code.
+     - Not covered yet: the second decoder design is not chosen or built.
+   * - D2
+     - Moving every unread tap by the single largest decoder error reads a step between two
+       unread taps as 0 LSB whatever the decoder does there, so the short form can read
+       below the full form; codes 63 and 191 were not swept; a guard against the committed
+       report alone passes a stale report.
+     - medium
+     - The short form sweeps code 8r of every row, both sides of every group boundary, 255
+       and every code of the full-form report. A reading it does not sweep is bounded by its
+       tap net over its row's swept codes and the sweep's decoder error range; a step with
+       such an end is widened by that range. The report records the extracted netlist's
+       digest.
+     - ``make check-dc-report`` in every CI run (the digest and the code list against the
+       netlist just extracted), ``make check-dc-bound`` after every CI sign-off (no figure of
+       the short form better than the full form's at any corner), and
+       tests/test_dac8_dc_short.py, tests/test_dc_report.py and tests/test_dac.py. The
+       readings and steps of the full form against the short form's ranges at the five
+       corners are in doc/dac8_dc.rst, "Second reading": all within at ff_lv, up to 9e-5 LSB
+       outside at the other corners. A string that moves between codes of one row is not
+       bounded; a test case keeps it as a listed miss.
+   * - D3
+     - The budget priced dc runs from 16-code probes two or three at once and a settle fault
+       in one wave, so the pass was put at 58 minutes on wrong figures.
+     - medium
+     - The budget table is rebuilt from the project's own runs, and ``.ci/run`` prints each
+       stage against the 60-minute limit.
+     - The stage table of every CI log, with the running total against 3,600 s.
+   * - D4
+     - At ss_hv the step 0 to 152 reads 247.2 ns on the full settle form and 249.8 to 250.5 ns
+       on CI's short forms, with about 9 ns more on the rc extraction.
+     - high
+     - 225 ns for every step at all five locked corners and 250 ns at the crossings, with the
+       rc difference recorded for each corner's slowest step.
+     - Not covered yet: the second decoder design is not chosen or built.
+   * - D5
+     - At a 1.16 um unit, which 45 uA would allow, half_length_unit reads about -0.225 LSB
+       and is no longer caught.
+     - medium
+     - The unit is shortened only as far as settling needs and never below 1.32 um, and the
+       fault is read at the chosen length at every corner.
+     - Not covered yet: the unit length is still 2 um. half_length_unit is caught at all
+       five corners on the dc short form in CI (0.299 to 0.471 LSB, doc/dac8_dc.rst).

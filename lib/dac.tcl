@@ -69,6 +69,11 @@ proc aca::dac {args} {
             aca::decoder_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
             aca::paint_rect metal3 [expr {$x - $rule(via2_m3_side)}] [expr {$track_y - $m3_half}] \
                 [expr {$pin_x + $rule(met2_track) + $rule(via2_m3_side)}] [expr {$track_y + $m3_half}]
+            set k [expr {8 * $r + $t}]
+            if {$t < 8 && $k > 0} {
+                aca::label_net T$k metal3 [expr {$x - $rule(via2_m3_side)}] [expr {$track_y - $m3_half}] \
+                    [expr {$pin_x + $rule(met2_track) + $rule(via2_m3_side)}] [expr {$track_y + $m3_half}]
+            }
         }
     }
 

@@ -13,6 +13,14 @@ proc aca::label_rect {text layer x0 y0 x1 y1} {
     port make
 }
 
+# A net's name on a shape of the top cell, not a port, so that a probe reaches the net by name
+proc aca::label_net {text layer x0 y0 x1 y1} {
+    lassign [lmap value [list $x0 $y0 $x1 $y1] {aca::snap $value}] x0 y0 x1 y1
+    box values 0 0 0 0
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $text c $layer
+}
+
 # A new, empty cell in the edit window. An existing cell of that name is cleared first.
 # Magic refuses a load while the top cell is selected, so the selection is cleared first.
 # A cell not yet in memory is created there, since a load would read a .mag of an earlier

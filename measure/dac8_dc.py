@@ -1,3 +1,6 @@
+import csv
+import hashlib
+import io
 import os
 import sys
 from pathlib import Path
@@ -5,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import ladder
-from measure.dac import CODES, dac_linearity
+from measure.dac import CODES, bound, dac_linearity, full_positions
 from measure.rawfile import read
 
 
@@ -35,7 +38,64 @@ def model_error(folder, netlist, ref0, ref1):
     return ladder.worst_error(ref0, ref1, ladder.model_readings(network, ohms))
 
 
+def digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DcError(f"{path}: no such netlist")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+REPORT_COLUMNS = ("corner", "inl_lsb", "inl_code", "dnl_lsb", "dnl_code_low", "dnl_code_high",
+                  "monotonic", "model_error_lsb", "model_code", "string_ua", "string_code",
+                  "netlist_sha256")
+
+
+def corner_report(folder, netlist_digest):
+    """One corner's line of the full-form report from its run folder of make dc."""
+    path = folder / "dc.raw"
+    ref0, ref1 = sweep_readings(path)
+    string = -read(path, ["i(vrefh)"], points=CODES)["i(vrefh)"] * 1e6
+    figures = bound(*full_positions(ref0, ref1))
+    worst = model_error(folder, folder / "cells.spice", ref0, ref1)
+    low, high = figures.dnl_at
+    return {
+        "corner": folder.name,
+        "inl_lsb": f"{figures.inl_lsb:.6g}",
+        "inl_code": figures.inl_at.code,
+        "dnl_lsb": f"{figures.dnl_lsb:.6g}",
+        "dnl_code_low": low.code,
+        "dnl_code_high": high.code,
+        "monotonic": figures.monotonic,
+        "model_error_lsb": f"{worst.error_lsb:.6g}",
+        "model_code": worst.code,
+        "string_ua": f"{float(np.max(string)):.6g}",
+        "string_code": int(np.argmax(string)),
+        "netlist_sha256": netlist_digest,
+    }
+
+
+def report(run_folder, corners):
+    """The full-form report of make dc: each corner's figures with the codes that set them,
+    and the digest of the extracted netlist that the runs simulated."""
+    run_folder = Path(run_folder)
+    netlist_digest = digest(run_folder / "netlists" / "dac8.spice")
+    out = io.StringIO()
+    writer = csv.DictWriter(out, REPORT_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for corner in corners:
+        folder = run_folder / "spec" / "dc" / corner
+        if not folder.is_dir():
+            raise DcError(f"{folder}: no run of corner {corner}")
+        writer.writerow(corner_report(folder, netlist_digest))
+    return out.getvalue()
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--report":
+        if len(argv) < 4:
+            raise SystemExit("dac8_dc --report: give the run folder of make dc and its corners")
+        sys.stdout.write(report(argv[2], argv[3:]))
+        return
     name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
     if not name:
         raise SystemExit("dac8_dc: no folder given and SIGNOFF_DIR is not set")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.dac import CODES, DacError, code_taps, dac_linearity
+from measure.dac import CODES, DacError, bound, code_taps, dac_linearity, full_positions
 
 START = 0.2
 LSB = 1.4 / 256
@@ -284,3 +284,146 @@ def test_rejects_falling_string():
     flipped = [START + 1.4 - (value - START) for value in ref0]
     with pytest.raises(DacError):
         dac_linearity(flipped, [START + 1.4 - (value - START) for value in ref1])
+
+
+# BOUND OF THE FULL FORM
+
+@pytest.mark.parametrize("errors, shifts", [
+    ({}, ()),
+    ({101: 0.26}, ()),
+    ({61: 0.17, 62: 0.34, 63: 0.51}, [("REF1", 10, 0.3)]),
+    ({}, [("REF0", 40, -0.4), ("REF1", 201, 0.3)]),
+    ({130: -0.2}, [("REF0", 0, 0.5), ("REF0", 255, -0.5)]),
+    ({}, [("REF1", 100, 0.6), ("REF0", 101, -0.5)]),
+], ids=["perfect", "one_tap", "tap_and_shift", "two_shifts", "read_ends", "falling"])
+def test_bound_of_every_code_is_dac_linearity(errors, shifts):
+    ref0, ref1 = readings(errors, shifts)
+    figures = bound(*full_positions(ref0, ref1))
+    expected = dac_linearity(ref0, ref1)
+    assert figures.inl_lsb == pytest.approx(expected["inl_lsb"], abs=1e-12)
+    assert figures.dnl_lsb == pytest.approx(expected["dnl_lsb"], abs=1e-12)
+    assert figures.monotonic == expected["monotonic"]
+    assert (figures.error_low, figures.error_high) == (0, 0)
+
+
+def test_full_positions_by_tap():
+    lower, upper = full_positions(*readings())
+    assert [position.tap for position in lower] == list(range(CODES))
+    assert [position.tap for position in upper] == list(range(1, CODES + 1))
+    assert [position.output for position in lower[:3]] == ["REF0", "REF1", "REF0"]
+    assert all(position.swept and position.low == position.high for position in lower + upper)
+
+
+@pytest.mark.parametrize("change", [put(77, math.nan), lambda volts: volts[:255]], ids=["nan", "255"])
+def test_full_positions_reject(change):
+    with pytest.raises(DacError):
+        full_positions(*garbled("REF1", change))
+
+
+@pytest.mark.parametrize("shifts, code, output, step", [
+    ([("REF0", 40, 0.3), ("REF1", 201, -0.4)], 201, "REF1", (200, 201)),
+    ([("REF0", 40, -0.4), ("REF1", 201, 0.3)], 40, "REF0", (39, 40)),
+])
+def test_bound_names_the_worst_either_order(shifts, code, output, step):
+    figures = bound(*full_positions(*readings(shifts=shifts)))
+    assert (figures.inl_at.code, figures.inl_at.output) == (code, output)
+    assert tuple(position.code for position in figures.dnl_at) == step
+
+
+# Readings in steps of 2^-8 V from 0 V, so steps and ranges of binary fractions of an LSB are exact
+EXACT = 2.0 ** -8
+EXACT_TAPS = [EXACT * j for j in range(CODES + 1)]
+
+
+def exact_positions(unswept, error_low, error_high):
+    """Full-form positions of a perfect string, with the lower output of each code of unswept
+    bounded from its tap by the decoder error's range in LSB."""
+    ref0 = [EXACT_TAPS[k + (k & 1)] for k in range(CODES)]
+    ref1 = [EXACT_TAPS[k | 1] for k in range(CODES)]
+    lower, upper = full_positions(ref0, ref1)
+    for code in unswept:
+        lower[code] = lower[code]._replace(low=lower[code].low + error_low * EXACT,
+                                           high=lower[code].high + error_high * EXACT, swept=False)
+    return lower, upper, error_low * EXACT, error_high * EXACT
+
+
+SNAPSHOTS = {"ranges": None,
+             "snapshots": {code: EXACT_TAPS for code in range(CODES) if code not in (100, 101)}}
+
+
+@pytest.mark.parametrize("snapshots", SNAPSHOTS.values(), ids=SNAPSHOTS.keys())
+@pytest.mark.parametrize("unswept, error_low, error_high, dnl", [
+    ([100], -0.125, 0.125, 0.125),
+    ([100, 101], -0.125, 0.125, 0.25),
+    ([100, 101], 0, 0.25, 0.25),
+], ids=["one_unswept", "two_unswept", "one_sided"])
+def test_range_widens_a_step_once_for_each_unswept_end(snapshots, unswept, error_low, error_high, dnl):
+    figures = bound(*exact_positions(unswept, error_low, error_high), snapshots)
+    assert figures.dnl_lsb == dnl
+    assert figures.inl_lsb == max(abs(error_low), abs(error_high))
+    assert (figures.error_low, figures.error_high) == (error_low, error_high)
+
+
+@pytest.mark.parametrize("snapshots", SNAPSHOTS.values(), ids=SNAPSHOTS.keys())
+@pytest.mark.parametrize("error_high, rising", [(0.5, 0), (0.5 - 2.0 ** -10, 1)])
+def test_step_whose_low_end_touches_zero(snapshots, error_high, rising):
+    figures = bound(*exact_positions([100, 101], -0.5, error_high), snapshots)
+    assert figures.monotonic == rising
+    assert figures.dnl_lsb == 0.5 + error_high
+
+
+def wide_positions(unswept, widths):
+    """Full-form positions of a perfect string with both readings of each code of unswept
+    bounded from its tap by widths {tap: LSB} either side."""
+    lower, upper, _, _ = exact_positions([], 0, 0)
+    for positions in (lower, upper):
+        for index, position in enumerate(positions):
+            if position.code in unswept:
+                width = widths.get(position.tap, 0) * EXACT
+                positions[index] = position._replace(low=position.low - width, high=position.high + width,
+                                                     swept=False)
+    return lower, upper
+
+
+RAISED_TAPS = [volts + 0.25 * EXACT * (j == 101) for j, volts in enumerate(EXACT_TAPS)]
+
+
+# Codes 98..103 of row 12 unswept, so that no step into T100 or T101 has a swept end; codes
+# 99..101 read those two taps a quarter LSB wide either side
+@pytest.mark.parametrize("error, snapshots, dnl", [
+    (0, None, 0.5),
+    (0, {96: EXACT_TAPS}, 0),
+    (0.125, {96: EXACT_TAPS}, 0.25),
+    (0, {96: RAISED_TAPS}, 0.25),
+    (0, {96: EXACT_TAPS, 97: RAISED_TAPS}, 0.25),
+    (0, {104: EXACT_TAPS}, 0.5),
+], ids=["ranges", "snapshot", "decoder_error", "raised_snapshot", "two_snapshots", "other_row"])
+def test_step_within_a_row_takes_its_snapshots(error, snapshots, dnl):
+    lower, upper = wide_positions(range(98, 104), {100: 0.25, 101: 0.25})
+    figures = bound(lower, upper, -error * EXACT, error * EXACT, snapshots)
+    assert figures.dnl_lsb == dnl
+    assert figures.inl_lsb == 0.25
+
+
+def test_step_across_rows_takes_the_ranges():
+    lower, upper = wide_positions(range(101, 107), {103: 0.25, 104: 0.25})
+    figures = bound(lower, upper, snapshots={96: EXACT_TAPS, 108: EXACT_TAPS})
+    assert figures.dnl_lsb == 0.5
+    assert tuple(position.code for position in figures.dnl_at) == (103, 104)
+
+
+@pytest.mark.parametrize("code, list_name", [(0, "lower"), (255, "upper")])
+def test_bound_needs_both_ends_swept(code, list_name):
+    lower, upper, _, _ = exact_positions([], 0, 0)
+    positions = {"lower": lower, "upper": upper}[list_name]
+    index = 0 if code == 0 else -1
+    positions[index] = positions[index]._replace(swept=False)
+    with pytest.raises(DacError, match="codes 0 and 255 must be swept"):
+        bound(lower, upper)
+
+
+def test_bound_rejects_equal_ends():
+    ref0, ref1 = readings()
+    ref0[255] = ref0[0]
+    with pytest.raises(DacError):
+        bound(*full_positions(ref0, ref1))

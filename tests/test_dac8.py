@@ -75,9 +75,18 @@ def test_netlist_holds_every_subcircuit_and_no_multiplier(build):
 
 def test_ports_are_labelled_in_the_top_cell(build):
     text = (build / "mag/dac8.mag").read_text()
-    labels = re.findall(r"^rlabel (\S+) .* (\S+)$", text, re.M)
-    assert sorted(name for _, name in labels) == sorted(PORTS)
-    assert {layer for layer, _ in labels} <= {"metal1", "metal2"}
+    ports = re.findall(r"^rlabel (\S+) .* (\S+)\nport ", text, re.M)
+    assert sorted(name for _, name in ports) == sorted(PORTS)
+    assert {layer for layer, _ in ports} <= {"metal1", "metal2"}
+
+
+# The dc bench probes the taps by name, also in a layout that fails LVS
+def test_taps_are_named_in_the_top_cell_and_are_no_ports(build):
+    text = (build / "mag/dac8.mag").read_text()
+    labels = re.findall(r"^rlabel (\S+) .* (\S+)\n(port )?", text, re.M)
+    taps = [(layer, name, port) for layer, name, port in labels if name.startswith("T")]
+    assert sorted(name for _, name, _ in taps) == sorted(f"T{k}" for k in range(1, 256))
+    assert {(layer, port) for layer, _, port in taps} == {("metal3", "")}
 
 
 def test_lef_has_every_pin(build):

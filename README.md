@@ -49,7 +49,13 @@ While working:
     python3 -m measure.function build/netlist/dac8.spice dac8
                         # every code's two taps on REF0 and REF1, walked on the written netlist
     make edges          # dac8's predecoder lines into their measured loads, five corners
-    make dc             # dac8's dc bench at the five corners, outside CI (doc/dac8_dc.rst)
+    make dc             # dac8's dc bench in full, every code at the five corners, outside CI,
+                        # with its report benches/dc/full_report.csv (doc/dac8_dc.rst)
+    make dc-short       # CI's short dc deck and its code list from that report
+    make check-dc-report
+                        # the report against the netlist just extracted and the short form's codes
+    make check-dc-bound # after signoff run signoff/dac8.toml: the short form reads no better
+                        # than the full form at any corner
     make mc SEEDS=400 SEED=1
                         # the dc bench's mismatch samples at tt, with a report of the worst
     make mc-taps SEEDS=400 SEED=1
@@ -114,7 +120,10 @@ dac8's settle bench runs in CI in a short form (`benches/dac8_settle.sp`, in
 in the last full-form report, each held 300 ns. `signoff/dac8_settle.toml` holds the full form,
 one deck a corner, for `make settle`; CI validates it.
 
-`signoff/dac8_dc.toml` is dac8's configuration with its dc bench. CI validates it but does not
-run it: one run of the bench costs several times what CI's budget gives it, and
-doc/dac8_dc.rst gives the measured cost of every attempt. dac8's static rows stay in
-`signoff/pending` with the figures of a full run outside CI.
+dac8's dc bench runs in CI in a short form too (`benches/dac8_dc_short.sp`, in
+`signoff/dac8.toml`): 41 codes of one sweep with the 257 tap nets saved at each, at the five
+corners and for the 40 mismatch samples. Every reading of the full form that it does not sweep
+is bounded from its tap net and the sweep's range of decoder error, and `make check-dc-bound`
+fails when the short form reads any figure better than the full form's report. `signoff/dac8_dc.toml` holds the full form, every code, for
+`make dc` and `make mc`; CI validates it. `signoff/dac8_cell.toml` holds the layout, schematic
+and solver options that both configurations include.
