@@ -75,8 +75,11 @@ selected row. A range over every swept code would count that drift at both ends 
 and read DNL 0.263 LSB at ff_lv, against 0.125 on the full form. Taking a row's own swept
 codes keeps the drift between rows, which the full form sees at each row boundary, and leaves
 out what the rows do not share. The rule assumes that the tap nets at an unswept code lie
-within those of its row's swept codes. A string that moves between codes of one row is not
-bounded, and a test case shows it as a listed miss.
+within those of its row's swept codes, and, for a step between two unswept readings, that they
+match the tap nets of one of those codes. Two kinds of string break it, and test cases keep
+both as listed misses: a string that moves between codes 8 and 9 of one row, and a bump on
+three taps that appears between two unswept codes of a row whose swept codes see it only in
+part.
 
 The short form can therefore read below the full form where that assumption or the error range
 fails. Two guards stand against a stale or short list:
@@ -403,6 +406,77 @@ The wall time includes signoff's own extraction (about 20 s) and ngspice's 37 s 
 A run with the half_length_unit fault costs the same; one with open_select_inl costs two to
 three times as much at tt and the ss corners (6,367 iterations at tt), where the floating
 p-gate shorts taps.
+
+Budget
+~~~~~~
+
+A CI pass runs 55 dc runs of the short form (five corners, 40 samples at tt, and five corners
+for each of the two dc faults) beside the settle bench's ten. The clean-clone run of commit
+b729e64 on 2026-12-24 (8 cores, 23,678 MB available, ``signoff run -j 6``) exited 0 in
+4,328 s, 728 s over the 60 minutes:
+
+=====================  =======  ====================================================
+stage                  seconds  what runs
+=====================  =======  ====================================================
+install, tools, build  11
+test                   243      857 passed, 10 listed misses
+study                  110
+edges                  16
+ladder                 168
+dc-report              21       ``make check-dc-report``
+signoff                3,759    rstring256 and dacrow about 40 s, rom16x8 and the
+                                validations a few s, dac8 the rest
+dc-bound               0        ``make check-dc-bound``
+total                  4,328    limit 3,600
+=====================  =======  ====================================================
+
+dac8's own stages in that run:
+
+- layout checks: LEF 3 s, LVS, extraction and DRC 22 s each;
+- spec: 1,515 s. The 45 dc runs took 996 s, six at once: 91 s at tt and 93 s at ss_hv,
+  259 s at ss_lv, 446 s at ff_lv and 394 s at ff_hv, and 95 to 131 s a sample. The five
+  settle runs came after them, five at once, about 490 s;
+- faults: 2,198 s. signoff gives each fault the cores of the run over the number of faults,
+  6 // 5 = 1 (``-j 1`` in each fault's ``run.log.cmd``), so each simulated fault runs its
+  five corners one after another, and the five faults run side by side. From the start of
+  the stage, half_length_unit ended after 1,377 s (36,637 iterations), open_select_inl after
+  1,933 s (52,102) and tree_eighth_width, five settle runs, after 2,197 s (50,971). Four
+  runs or fewer were on the machine for the whole stage.
+
+The spec stage is set by the CPU time of its runs, six at once. The faults stage is set by
+the longest fault, five runs in series: tree_eighth_width's settle runs. That fault cannot
+catch anything while the settling row fails without it (its pending row), but signoff runs
+it whole before it finds so. dac8's run alone is therefore at least 22 + 1,515 + 2,197 =
+3,734 s, over the 60 minutes even if every other stage ran beside it.
+
+Levers measured on 2026-12-24 after that run, each on a copy of the project with ``signoff
+sim`` at the five corners, five runs at once:
+
+- The settle bench with at most 4 ns between time points in place of 2 ns: 6,471 iterations
+  at tt against 10,076 (36 % fewer), but the readings move. At tt the step 0 to 152 reads
+  224.0 ns against 219.7 ns, and the step 255 to 0 ends its hold outside its band on REF0,
+  so tt, ff_lv and ff_hv read the 300 ns lower bound and ss_hv reads 256.65 ns against
+  249.8 ns. Rejected.
+- ``bypass=1`` (ngspice skips a device whose terminal voltages moved less than the
+  tolerances): the settle bench takes the same iterations (10,070 at tt) and about 12 % less
+  analysis time, but reads 234.75 ns at tt, 300 ns (lower bound) at ss_lv, 266.97 ns at
+  ss_hv, 209.63 ns at ff_lv and 179.3 ns at ff_hv, against 219.7, 293.0, 249.8, 201.9 and
+  170.9 ns. The dc short form at tt reads every figure as before (INL 0.00417539 against
+  0.00417538 LSB) in 2,074 iterations against 2,098. Rejected.
+- Earlier: ``gminfactor=1000`` costs up to 39 % more iterations at ff_hv and saves 7 % at tt
+  only, and Spectre compatibility with parks costs 2 % more at tt ("Levers measured on
+  2026-12-24").
+
+signoff starts the spec runs in the order of the specification's rows, so the settle runs
+cannot start beside the dc runs. Levers not taken: running the test, study, edges, ladder
+and dc-report stages side by side (``make test`` alone peaks at 1.36 GB and took 274 s on
+2026-12-24; they would save about 300 s), and running them beside dac8's sign-off, which
+needs memory that the spec stage's six runs hold. Neither brings the pass under the dac8
+run's own 3,734 s. What is left is a cheaper run: fewer devices a run, as the second decoder
+design drops the devices that cannot conduct (each run reads 3.44 GB and 32 s of netlist for
+7,144 transistors, 408 resistors and 26,499 capacitors), or fewer faults that need a
+transient. The pass does not fit with the first design, and the budget goes to review with
+these figures.
 
 Planted faults
 --------------

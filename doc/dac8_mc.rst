@@ -2,8 +2,8 @@ dac8 mismatch
 =============
 
 dac8's mismatch rows (inl_mc, dnl_mc, monotonic_mc and the stretch row dnl_fine_mc) hold the
-dc bench's figures on every sample at tt. They run outside CI with the rest of the dc bench
-(doc/dac8_dc.rst). This note gives the runs with more samples than the rows' 40.
+dc bench's figures on every sample at tt. CI runs their 40 samples on the dc bench's short
+form (doc/dac8_dc.rst). This note gives those samples and the runs with more samples.
 
 Commands
 --------
@@ -99,3 +99,11 @@ factor of two in either figure would show.
 
 The 40 samples of the dc bench on 2026-12-23 read a worst INL of 0.208 LSB and a worst DNL
 of 0.038 LSB, every sample monotonic (doc/dac8_dc.rst).
+
+CI's 40 samples on the short form, in the clean-clone run of commit b729e64 on 2026-12-24,
+read a worst INL of 0.261 LSB (sample 14) and a worst DNL of 0.037 LSB (sample 19), every
+sample monotonic. A sample took 2,291 to 2,621 iterations, 69 to 94 s of analysis and 95 to
+131 s of wall time, six runs at once. At tt the short form's decoder error spans under 0.001 LSB,
+so each sample's figures are those of its 257 tap nets. Whether signoff run's samples 1 to 40
+draw as ``make mc SEED=1``'s samples 10001 to 10040 was not checked, so the two sets of 40 are
+not compared sample by sample.

@@ -345,15 +345,22 @@ is not built yet.
        tests/test_dac8_dc_short.py, tests/test_dc_report.py and tests/test_dac.py. The
        readings and steps of the full form against the short form's ranges at the five
        corners are in doc/dac8_dc.rst, "Second reading": all within at ff_lv, up to 9e-5 LSB
-       outside at the other corners. A string that moves between codes of one row is not
-       bounded; a test case keeps it as a listed miss.
+       outside at the other corners. A string that moves between codes of one row, or a
+       bump that appears between two unswept codes, is not bounded; test cases keep both
+       as listed misses.
    * - D3
      - The budget priced dc runs from 16-code probes two or three at once and a settle fault
        in one wave, so the pass was put at 58 minutes on wrong figures.
      - medium
      - The budget table is rebuilt from the project's own runs, and ``.ci/run`` prints each
        stage against the 60-minute limit.
-     - The stage table of every CI log, with the running total against 3,600 s.
+     - The stage table of every CI log, with the running total against 3,600 s. The
+       clean-clone run of commit b729e64 took 4,328 s, with dac8's spec stage at 1,515 s and
+       its faults at 2,198 s, so the pass does not fit. signoff gives each of the five faults
+       one core, so tree_eighth_width's five settle runs go in series and dac8's run alone
+       takes at least 3,734 s. doc/dac8_dc.rst, "Budget", gives the figures and the levers
+       tried (4 ns time points and ``bypass=1`` both move the settle readings, so neither is
+       taken), and the budget goes to review. Not covered yet: the pass within 60 minutes.
    * - D4
      - At ss_hv the step 0 to 152 reads 247.2 ns on the full settle form and 249.8 to 250.5 ns
        on CI's short forms, with about 9 ns more on the rc extraction.

@@ -26,16 +26,21 @@ def sweep_readings(path):
     return vectors["v(ref0)"], vectors["v(ref1)"]
 
 
-def model_error(folder, netlist, ref0, ref1):
-    """Worst difference in LSB between the readings and the ladder of the extracted string.
+def model(folder, netlist):
+    """The ladder model's REF0 and REF1 at every code, from the extracted string's resistances.
 
     The units take the kit's nominal resistance at the run's own corner, so under mismatch the
-    figure holds the mismatch too.
+    model's error holds the mismatch too.
     """
     network = ladder.read_netlist(netlist)
     keys = {(unit.model, unit.l) for unit in network.units if not ladder.is_dummy(unit)}
     ohms = ladder.kit_ohms(folder / "run.sp", sorted(keys), folder / "ladder")
-    return ladder.worst_error(ref0, ref1, ladder.model_readings(network, ohms))
+    return ladder.model_readings(network, ohms)
+
+
+def model_error(folder, netlist, ref0, ref1):
+    """Worst difference in LSB between the readings and the ladder of the extracted string."""
+    return ladder.worst_error(ref0, ref1, model(folder, netlist))
 
 
 def digest(path):

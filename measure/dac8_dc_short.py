@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import ladder
 from measure.dac import CODES, OUTPUTS, Position, bound, reading_tap
-from measure.dac8_dc import DcError
+from measure.dac8_dc import DcError, model
 from measure.rawfile import read
 
 TAPS = CODES + 1
@@ -147,14 +147,11 @@ def main(argv):
     # A netlist that the model cannot read leaves model_error_lsb unprinted, so its row fails
     # as not measured while the readings' own rows are still judged
     try:
-        network = ladder.read_netlist(netlist)
-        keys = {(unit.model, unit.l) for unit in network.units if not ladder.is_dummy(unit)}
-        ohms = ladder.kit_ohms(folder / "run.sp", sorted(keys), folder / "ladder")
-        model = ladder.model_readings(network, ohms)
+        readings = model(folder, netlist)
     except ladder.LadderError as error:
         print(f"* model_error_lsb not measured: {error}")
         return
-    worst, at = model_bound(lower, upper, model)
+    worst, at = model_bound(lower, upper, readings)
     print(f"model_error_lsb = {worst:.6g}")
     print(f"* worst model error at {_where(at)}")
 

@@ -12,6 +12,7 @@ from measure.dac8_dc_short import TAPS, main, model_bound, positions, read_codes
 from measure.rawfile import RawError
 from raw_cases import write_raw
 from tests.test_ladder import UNIT, dac_netlist
+from tests.test_dac8_dc import figures_of
 
 ROOT = Path(__file__).resolve().parent.parent
 SHORT = sorted({8 * row for row in range(32)} | {63, 64, 127, 128, 191, 192, 255})
@@ -474,19 +475,10 @@ def short_folder(tmp_path, errors=None, decoder=None, codes=SHORT):
     return [str(codes_path), str(tmp_path), str(netlist)]
 
 
-def printed(out):
-    figures = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and not name.startswith("*"):
-            figures[name] = float(value)
-    return figures
-
-
 def test_ideal_dac(tmp_path, capsys, fixed_units):
     main(["dac8_dc_short", *short_folder(tmp_path)])
     out = capsys.readouterr().out
-    assert printed(out) == pytest.approx({"inl_lsb": 0, "dnl_lsb": 0, "monotonic": 1,
+    assert figures_of(out) == pytest.approx({"inl_lsb": 0, "dnl_lsb": 0, "monotonic": 1,
                                           "model_error_lsb": 0}, abs=1e-9)
     assert "* 36 codes swept" in out
 
@@ -502,7 +494,7 @@ def test_ideal_dac(tmp_path, capsys, fixed_units):
 def test_printed_figure_just_past_its_limit(tmp_path, capsys, fixed_units, half_range, name, value):
     decoder = {("REF0", 64): -half_range, ("REF1", 192): half_range}
     main(["dac8_dc_short", *short_folder(tmp_path, decoder=decoder)])
-    assert printed(capsys.readouterr().out)[name] == value
+    assert figures_of(capsys.readouterr().out)[name] == value
 
 
 # Tap 77 is read at unswept codes 76 and 77 only, 0.3 LSB high, and a swept code reads its tap
@@ -512,7 +504,7 @@ def test_printed_inl_just_past_its_limit(tmp_path, capsys, fixed_units, decoder_
     main(["dac8_dc_short", *short_folder(tmp_path, errors={77: 0.3},
                                          decoder={("REF1", 128): decoder_error})])
     out = capsys.readouterr().out
-    assert printed(out)["inl_lsb"] == inl
+    assert figures_of(out)["inl_lsb"] == inl
     assert "* worst INL at T77 on REF1 at code 77, bounded from its tap net" in out
 
 
@@ -522,7 +514,7 @@ def test_netlist_the_model_cannot_read(tmp_path, capsys, fixed_units):
     main(["dac8_dc_short", *argv])
     out = capsys.readouterr().out
     assert "model_error_lsb not measured" in out and "model_error_lsb =" not in out
-    assert set(printed(out)) == {"inl_lsb", "dnl_lsb", "monotonic"}
+    assert set(figures_of(out)) == {"inl_lsb", "dnl_lsb", "monotonic"}
 
 
 def test_missing_netlist(tmp_path, capsys, fixed_units):
