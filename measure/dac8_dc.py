@@ -95,19 +95,25 @@ def report(run_folder, corners):
     return out.getvalue()
 
 
+def run_paths(args, program):
+    """The run folder and the extracted netlist: the first two arguments, or else signoff's
+    SIGNOFF_DIR and SIGNOFF_NETLIST."""
+    name = args[0] if args else os.environ.get("SIGNOFF_DIR", "")
+    if not name:
+        raise SystemExit(f"{program}: no folder given and SIGNOFF_DIR is not set")
+    netlist = args[1] if len(args) > 1 else os.environ.get("SIGNOFF_NETLIST", "")
+    if not netlist:
+        raise SystemExit(f"{program}: no netlist given and SIGNOFF_NETLIST is not set")
+    return Path(name), netlist
+
+
 def main(argv):
     if len(argv) > 1 and argv[1] == "--report":
         if len(argv) < 4:
             raise SystemExit("dac8_dc --report: give the run folder of make dc and its corners")
         sys.stdout.write(report(argv[2], argv[3:]))
         return
-    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not name:
-        raise SystemExit("dac8_dc: no folder given and SIGNOFF_DIR is not set")
-    folder = Path(name)
-    netlist = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_NETLIST", "")
-    if not netlist:
-        raise SystemExit("dac8_dc: no netlist given and SIGNOFF_NETLIST is not set")
+    folder, netlist = run_paths(argv[1:], "dac8_dc")
     path = folder / "dc.raw"
     ref0, ref1 = sweep_readings(path)
     figures = dac_linearity(ref0, ref1)

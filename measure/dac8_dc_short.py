@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 
 from measure import ladder
 from measure.dac import CODES, OUTPUTS, Position, bound, reading_tap
-from measure.dac8_dc import DcError, model
+from measure.dac8_dc import DcError, model, run_paths
 from measure.rawfile import read
 
 TAPS = CODES + 1
@@ -124,13 +123,7 @@ def main(argv):
     if len(argv) < 2:
         raise SystemExit("dac8_dc_short: give the code list")
     codes = read_codes(argv[1])
-    name = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
-    if not name:
-        raise SystemExit("dac8_dc_short: no folder given and SIGNOFF_DIR is not set")
-    folder = Path(name)
-    netlist = argv[3] if len(argv) > 3 else os.environ.get("SIGNOFF_NETLIST", "")
-    if not netlist:
-        raise SystemExit("dac8_dc_short: no netlist given and SIGNOFF_NETLIST is not set")
+    folder, netlist = run_paths(argv[2:], "dac8_dc_short")
 
     ref0, ref1, taps = sweep(folder / "dc.raw", codes)
     lower, upper, error_low, error_high, snapshots = positions(codes, ref0, ref1, taps)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from measure.dac8_dc import REPORT_COLUMNS, digest
 from measure.dac8_dc_short import read_codes
+from measure.mc import values_records
 
 
 class ReportError(ValueError):
@@ -85,25 +86,17 @@ def check_codes(report, codes):
 
 def read_values(path):
     """{(row, corner): value} of the nominal runs in a values.csv that signoff wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no values file")
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value"} - set(reader.fieldnames or ())
-        if missing:
-            raise ReportError(f"{path}: no column {', '.join(sorted(missing))}")
-        for number, record in enumerate(reader, 2):
-            if " sample " in record["where"]:
-                continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{path}:{number}: '{record['value']}' is not a number") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path}:{number}: value is not finite")
-            values[(record["row"], record["where"])] = value
+    for number, record in values_records(path, ReportError):
+        if " sample " in record["where"]:
+            continue
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}:{number}: '{record['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{path}:{number}: value is not finite")
+        values[(record["row"], record["where"])] = value
     return values
 
 

@@ -10,33 +10,39 @@ class McError(ValueError):
     pass
 
 
-def read_samples(path, samples, prefix=""):
-    """{row: {sample: value}} of the mismatch rows in a values.csv that signoff sim wrote.
-    The rows may carry a prefix (taps_inl_mc); the keys are the plain names."""
+def values_records(path, error=McError):
+    """(line, record) of each row of a values.csv that signoff wrote, after checking that the
+    file and its columns row, where and value are there; error is the exception to raise."""
     path = Path(path)
     if not path.is_file():
-        raise McError(f"{path}: no such values file")
-    found = {prefix + row: {} for row in ROWS}
+        raise error(f"{path}: no such values file")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         missing = {"row", "where", "value"} - set(reader.fieldnames or ())
         if missing:
-            raise McError(f"{path}: no column {', '.join(sorted(missing))}")
-        for line, record in enumerate(reader, 2):
-            if record["row"] not in found:
-                continue
-            corner, _, sample = record["where"].partition(" sample ")
-            if not sample.isdigit():
-                raise McError(f"{path}:{line}: '{record['where']}' names no sample")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise McError(f"{path}:{line}: '{record['value']}' is not a number") from None
-            if not math.isfinite(value):
-                raise McError(f"{path}:{line}: value is not finite")
-            if int(sample) in found[record["row"]]:
-                raise McError(f"{path}:{line}: sample {sample} of {record['row']} comes twice")
-            found[record["row"]][int(sample)] = value
+            raise error(f"{path}: no column {', '.join(sorted(missing))}")
+        yield from enumerate(reader, 2)
+
+
+def read_samples(path, samples, prefix=""):
+    """{row: {sample: value}} of the mismatch rows in a values.csv that signoff sim wrote.
+    The rows may carry a prefix (taps_inl_mc); the keys are the plain names."""
+    found = {prefix + row: {} for row in ROWS}
+    for line, record in values_records(path):
+        if record["row"] not in found:
+            continue
+        corner, _, sample = record["where"].partition(" sample ")
+        if not sample.isdigit():
+            raise McError(f"{path}:{line}: '{record['where']}' names no sample")
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise McError(f"{path}:{line}: '{record['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise McError(f"{path}:{line}: value is not finite")
+        if int(sample) in found[record["row"]]:
+            raise McError(f"{path}:{line}: sample {sample} of {record['row']} comes twice")
+        found[record["row"]][int(sample)] = value
     for row, values in found.items():
         if len(values) != samples:
             raise McError(f"{path}: {row} has {len(values)} samples, not {samples}")

@@ -265,7 +265,7 @@ def test_values_refused(tmp_path, text, message):
 
 
 def test_values_missing(tmp_path):
-    with pytest.raises(ReportError, match="no values file"):
+    with pytest.raises(ReportError, match="no such values file"):
         read_values(tmp_path / "values.csv")
 
 
