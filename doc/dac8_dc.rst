@@ -447,7 +447,9 @@ The spec stage is set by the CPU time of its runs, six at once. The faults stage
 the longest fault, five runs in series: tree_eighth_width's settle runs. That fault cannot
 catch anything while the settling row fails without it (its pending row), but signoff runs
 it whole before it finds so. dac8's run alone is therefore at least 22 + 1,515 + 2,197 =
-3,734 s, over the 60 minutes even if every other stage ran beside it.
+3,734 s, over the 60 minutes even if every other stage ran beside it. With the three faults
+before this issue each fault had 6 // 3 = 2 cores, and tree_eighth_width took 847 s in two
+waves (CI of ebb9324); the two dc faults brought the count to five and the cores to one.
 
 Levers measured on 2026-12-24 after that run, each on a copy of the project with ``signoff
 sim`` at the five corners, five runs at once:

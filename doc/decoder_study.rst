@@ -6,7 +6,9 @@ DAC before any decoder layout. It judges two targets at every locked corner and 
 crossings: settling of at most 170 ns at ss_lv, which keeps a third of the specification's
 250 ns for the extracted layout, and a leakage error of at most 0.1 LSB at ff_lv.
 
-The leakage target is met: the worst error is 0.049 LSB, at code 255 at ff_lv. The settling
+The leakage target is met on the first model: the worst error is 0.049 LSB, at code 255 at
+ff_lv. On the model brought up to the layout (section "The model against the layout") the
+same design reads 0.113 LSB there and 0.124 LSB at code 248, as the extracted dac8 does. The settling
 target is not: the chosen sizes settle in 241 ns at ss_lv, 71 ns over 170 ns and 9 ns under
 the specification's 250 ns, on the schematic with estimated wiring. No sizing of the switches
 reaches 170 ns, because the string's own RC, loaded by the tap wiring and the switches'
@@ -51,6 +53,91 @@ transient start for every code.
 A test walks the model's switch graph for all 256 codes with the gate levels of the dc deck,
 and finds exactly T[k + D0] on REF0 and T[k | 1] on REF1 (tests/test_study_model.py).
 
+The model against the layout
+----------------------------
+
+Before the second decoder design is chosen, the model is brought up to dac8 as laid out, and
+it must read the layout's figures first. Two things were missing from it.
+
+- The wiring. ``make study`` first runs ``measure.extracted_caps`` on dac8's C extraction
+  (``signoff extract``; the runs below used the netlist of the full dc report, sha256
+  87f1d523...) and writes build/extracted/dac8_study_caps.txt: each tap's, chain node's, row line's, tree node's and
+  output's capacitance to ground, where nets outside the model (gate lines, supplies) count
+  as ground, and each capacitance between two of these nodes as drawn. ``STUDY_CAPS`` names
+  the file (the Makefile's default), and a node that the file lacks stops the generator.
+- The fingers. dac8 draws every switch device in four fingers (1 um n and 2 um p in the
+  array, 1.25 um and 2.5 um in the trees). The kit picks a model bin by the finger's width,
+  and at ff_lv four 2 um p-fingers at l = 0.35 um leak about twice as much as one 8 um device.
+  The model now draws four fingers too (``fingers`` setting), with the study's diffusion of
+  the whole device shared among them. ``nf=4`` on one instance is no substitute: the kit's
+  model stops with a negative mobility at ff for the 1.25 um bin. The ron decks that ``make
+  settle-decks`` reads draw four fingers as well; the committed full-form targets were picked
+  with one device a switch, before this change.
+
+The extracted wiring against the estimates (fF, coupling counted in full):
+
+=====================  =========  ============  ===========  ==========
+nodes                  estimate   mean          least        most
+=====================  =========  ============  ===========  ==========
+taps                   4          24.2          14.7 (t249)  46.8 (t240)
+chain nodes            none       4.73          4.41         4.86
+row lines              15         29.8          28.5         31.8
+tree, first level      15         8.29          7.92         9.22
+tree, second level     15         13.6          12.3         15.7
+group outputs          15         14.7          13.6         16.4
+2-bit tree, first      15         22.6          21.3         23.8
+REF0, REF1             15         49.3, 47.8
+=====================  =========  ============  ===========  ==========
+
+Only 6 to 15 % of a node's wiring goes to the supplies. Most of the rest couples to
+neighbouring taps and tree nodes, which move with it, and a fifth to a half to the gate lines.
+Counted in full to ground, the wiring reads the step 0 to 127 at ss_lv in 329.5 ns; with the
+coupling between model nodes drawn as it is extracted, in 264.3 ns; with the fingers as
+well, in 288.7 ns.
+
+The model's match, runs of 2026-12-24, against the extraction of the same layout:
+
+=========================================  ==============  ==============  =========
+figure                                     layout model    extraction      miss
+=========================================  ==============  ==============  =========
+ss_lv, step 0 to 127, slower output        288.7 ns        291.6 ns        -1.0 %
+ff_lv, REF0 at code 248 against its tap    +0.124 LSB      +0.124 LSB      < 0.001
+ff_lv, REF0 at code 255                    -0.113 LSB      -0.113 LSB      < 0.001
+ff_lv, REF0 at code 247                    -0.022 LSB      -0.022 LSB      < 0.001
+first model, ss_lv, step 0 to 127          245.3 ns        291.6 ns        -15.9 %
+first model, ff_lv, code 248               +0.060 LSB      +0.124 LSB      -0.064
+first model, ff_lv, code 255               -0.049 LSB      -0.113 LSB      +0.064
+=========================================  ==============  ==============  =========
+
+The dc figures are REF0 against the ideal tap, 0.2 V + k x 1.4 V / 256. The extraction's
+come from ``signoff sim`` of the dc bench cut to codes 247, 248 and 255 at ff_lv on the same
+netlist (2026-12-24); at code 248 the full form's model error, 0.1237 LSB, is the same
+figure. The settle figure of the extraction is the full settle bench's (``make settle`` of
+2026-12-23). Both targets hold: 5 % on the step and 0.03 LSB on the leakage error. The first
+study's 0.049 LSB at ff_lv came from one-device switches. With the layout's fingers the same
+design reads 0.113 LSB at code 255 and 0.124 LSB at code 248, so the fingers' model bin, not
+the wiring, made the difference.
+
+Each locked corner's slowest step of the full settle bench, on the layout model (one
+transient a corner with that step alone, after its park, 2026-12-24) and on the extraction
+(``make settle`` of 2026-12-23, doc/dac8_settling.rst):
+
+======  ==========  ============  ==========  ======
+corner  step        layout model  extraction  miss
+======  ==========  ============  ==========  ======
+tt      0 to 152    226.3 ns      217.3 ns    +4.1 %
+ss_lv   0 to 127    288.7 ns      291.6 ns    -1.0 %
+ss_hv   0 to 152    256.4 ns      247.2 ns    +3.7 %
+ff_lv   0 to 127    203.1 ns      200.5 ns    +1.3 %
+ff_hv   0 to 152    175.3 ns      170.3 ns    +2.9 %
+======  ==========  ============  ==========  ======
+
+At ff_lv_reshigh the layout model reads REF0 at code 248 0.146 LSB above its ideal tap, as
+the extraction did (doc/crossings.rst). The model reads high by up to 4 % at the corners
+other than ss_lv. Its coupling to the gate lines is grounded, while in the layout those
+lines finish switching early in the step. Whether that accounts for the difference was not
+checked.
+
 Corners and crossings
 ---------------------
 
@@ -67,9 +154,12 @@ tt_1v62_85c        tt     nominal   1.62 V  85 C
 ff_1v98_85c        ff     low       1.98 V  85 C
 ss_lv_reslow       ss     low       1.62 V  -40 C
 ff_lv_reshigh      ff     high      1.62 V  85 C
+ss_1v98_m40c       ss     high      1.98 V  -40 C
 =================  =====  ========  ======  ======
 
-The first five are the locked corners; the rest are the crossings.
+The first five are the locked corners; the rest are the crossings. ss_1v98_m40c came with the
+second decoder design, since a p-device passing the top of the string is weakest there, and
+the first study's tables below have no row for it.
 
 Benches
 -------
@@ -294,4 +384,8 @@ In CI
 
 ``make study-ci`` runs the reduced form of the study in about a minute of wall time on two
 cores: the dc readings at ff_lv, which fail the run when an error passes 0.1 LSB, and the
-step 0 to 128 at ss_lv, which is printed. It read 246.7 ns and 0.049 LSB when it was added.
+step 0 to 128 at ss_lv, which is printed. It read 246.7 ns and 0.049 LSB when it was added,
+and reads the same on 2026-12-24. It runs the first study's model (``STUDY_CAPS=`` and
+``fingers=1``), whose figures it guards. On the layout model the first design reads 0.113 LSB
+at ff_lv and would fail the check, which is the same fact as dac8's pending model_agreement
+row, and each dc deck costs about ten times as much.

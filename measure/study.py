@@ -13,7 +13,7 @@ LSB = 1.4 / 256
 EDGE_NS = 1.1
 STILL_NS = 20
 CORNERS = ["tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv",
-           "ss_1v62_85c", "tt_1v62_85c", "ff_1v98_85c", "ss_lv_reslow", "ff_lv_reshigh"]
+           "ss_1v62_85c", "tt_1v62_85c", "ff_1v98_85c", "ss_lv_reslow", "ff_lv_reshigh", "ss_1v98_m40c"]
 DC_CODES = [0, 1, 126, 127, 128, 129, 191, 192, 254, 255]
 
 

@@ -29,7 +29,10 @@ class ModelError(ValueError):
 def generate(*arguments, cwd, codes=None, environment=None):
     if shutil.which("tclsh") is None:
         pytest.fail("tclsh is not on PATH")
-    environment = dict(os.environ if environment is None else environment)
+    if environment is None:
+        # make exports its STUDY_CAPS, which names a build file; the model here is the estimate
+        environment = {key: value for key, value in os.environ.items() if key != "STUDY_CAPS"}
+    environment = dict(environment)
     if codes is not None:
         environment["STUDY_DC_CODES"] = " ".join(str(code) for code in codes)
     return subprocess.run(["tclsh", str(GENERATOR), *(str(argument) for argument in arguments)],
@@ -48,6 +51,15 @@ def decks(tmp_path_factory):
 @pytest.fixture(scope="module")
 def deck_tt(decks):
     return (decks / "dc_tt.sp").read_text()
+
+
+# one device a switch, so that a planted fault names a single line
+@pytest.fixture(scope="module")
+def deck_one(tmp_path_factory):
+    work = tmp_path_factory.mktemp("study_one")
+    result = generate(work / "decks", "fingers=1", cwd=work, codes=CODES)
+    assert result.returncode == 0, result.stderr
+    return (work / "decks" / "dc_tt.sp").read_text()
 
 
 # MODEL READER
@@ -275,7 +287,7 @@ def test_generator_needs_outdir(tmp_path):
 
 
 def test_generator_needs_kit(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    environment = {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "STUDY_CAPS")}
     result = generate(tmp_path / "out", cwd=tmp_path, environment=environment)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
@@ -304,35 +316,35 @@ def faulty(faults):
     return {(fault.code, fault.subject) for fault in faults}
 
 
-def test_swapped_gates_of_a_first_switch(deck_tt):
-    n_gate, p_gate = gate(deck_tt, "xn5_1a"), gate(deck_tt, "xp5_1a")
+def test_swapped_gates_of_a_first_switch(deck_one):
+    n_gate, p_gate = gate(deck_one, "xn5_1a"), gate(deck_one, "xp5_1a")
     assert (n_gate, p_gate) == ("gnna_5", "gpna_5")
-    text = set_gate(set_gate(deck_tt, "xn5_1a", p_gate), "xp5_1a", n_gate)
+    text = set_gate(set_gate(deck_one, "xn5_1a", p_gate), "xp5_1a", n_gate)
     # Still complementary, so only the walk sees it: t41 is cut off when row 5 selects it and
     # joined to REF1 when row 5 selects t45.
     assert faulty(check(read_deck(text))) == {(40, "ref1"), (41, "ref1"), (44, "ref1"), (45, "ref1")}
 
 
-def test_dropped_switch_is_an_open(deck_tt):
-    text = edit(deck_tt, r"^x[np]12_4a .*\n", "", count=2)
+def test_dropped_switch_is_an_open(deck_one):
+    text = edit(deck_one, r"^x[np]12_4a .*\n", "", count=2)
     faults = check(read_deck(text))
     assert faulty(faults) == {(99, "ref0"), (100, "ref0")}
     assert all(fault.text == "reaches nothing, not t100 alone" for fault in faults)
 
 
-def test_dropped_tree_switch_is_an_open(deck_tt):
-    text = edit(deck_tt, r"^x[np]oroot_7_0h .*\n", "", count=2)
+def test_dropped_tree_switch_is_an_open(deck_one):
+    text = edit(deck_one, r"^x[np]oroot_7_0h .*\n", "", count=2)
     faults = check(read_deck(text))
     assert faulty(faults) == {(code, "ref1") for code in range(128, 256)}
 
 
-def test_dropped_device_is_unpaired(deck_tt):
-    text = edit(deck_tt, r"^xp12_4a .*\n", "")
+def test_dropped_device_is_unpaired(deck_one):
+    text = edit(deck_one, r"^xp12_4a .*\n", "")
     assert check(read_deck(text)) == [Fault(None, "12_4a", "n device without its p device")]
 
 
-def test_gates_not_complementary(deck_tt):
-    text = set_gate(deck_tt, "xp3_0a", gate(deck_tt, "xn3_0a"))
+def test_gates_not_complementary(deck_one):
+    text = set_gate(deck_one, "xp3_0a", gate(deck_one, "xn3_0a"))
     faults = faulty(check(read_deck(text)))
     assert {code for code, subject in faults if subject == "3_0a"} == set(CODES)
     assert faults - {(code, "3_0a") for code in CODES} == {(27, "ref0"), (28, "ref0"), (31, "ref0")}
@@ -370,10 +382,10 @@ def test_missing_deck(tmp_path):
     (r"^(xn5_1a \S+ )gnna_5 ", r"\g<1>nonet "),
 ], ids=["no_control", "no_vsup", "word_vsup", "word_level", "unknown_source", "no_op",
         "code_twice", "gate_without_source"])
-def test_garbled_deck(deck_tt, pattern, replacement):
-    made = len(re.findall(pattern, deck_tt, re.M))
+def test_garbled_deck(deck_one, pattern, replacement):
+    made = len(re.findall(pattern, deck_one, re.M))
     assert made >= 1, pattern
-    text = edit(deck_tt, pattern, replacement, count=made)
+    text = edit(deck_one, pattern, replacement, count=made)
     with pytest.raises(ModelError):
         check(read_deck(text))
 
@@ -382,3 +394,58 @@ def test_no_switches(deck_tt):
     text = edit(deck_tt, r"^x[np]\S+ .*\n", "", count=len(re.findall(r"^x[np]\S+ ", deck_tt, re.M)))
     with pytest.raises(ModelError):
         read_deck(text)
+
+
+# EXTRACTED WIRING
+
+def caps_text():
+    """A wiring file with every node of the model, each with its own value, and one coupling."""
+    from measure.extracted_caps import node_names
+    nodes = sorted(node_names().values())
+    lines = ["# wiring of every node"] + [f"{node} {index + 1}.5" for index, node in enumerate(nodes)]
+    return "\n".join(lines + ["t40 t41 0.75"]) + "\n"
+
+
+def generate_with_caps(tmp_path, text):
+    path = tmp_path / "caps.txt"
+    path.write_text(text)
+    environment = dict(os.environ, STUDY_CAPS=str(path))
+    return generate(tmp_path / "decks", cwd=tmp_path, codes=[0], environment=environment)
+
+
+def test_extracted_wiring_in_the_model(tmp_path):
+    result = generate_with_caps(tmp_path, caps_text())
+    assert result.returncode == 0, result.stderr
+    deck = (tmp_path / "decks" / "settle_tt.sp").read_text()
+    ground = re.search(r"^t40 (\S+)$", caps_text(), re.M).group(1)
+    assert f"cw_t40 t40 0 {ground}f" in deck
+    coupled = re.search(r"^(\w+) (\w+) (\S+)$", caps_text(), re.M)
+    assert f"cc_{coupled[1]}_{coupled[2]} {coupled[1]} {coupled[2]} {coupled[3]}f" in deck
+    assert re.search(r"^cw_m31_8 m31_8 0 ", deck, re.M)
+
+
+def test_wiring_file_lacking_a_node_fails(tmp_path):
+    text = re.sub(r"^m7_3 \S+\n", "", caps_text(), flags=re.M)
+    result = generate_with_caps(tmp_path, text)
+    assert result.returncode != 0
+    assert "m7_3" in result.stderr
+
+
+@pytest.mark.parametrize("line", ["t40 4fF", "t40", "t40 t41 t42 1.0", "t40 -1.0"])
+def test_garbled_wiring_line_fails(tmp_path, line):
+    result = generate_with_caps(tmp_path, caps_text() + line + "\n")
+    assert result.returncode != 0
+    assert line in result.stderr
+
+
+def test_empty_wiring_file_fails(tmp_path):
+    result = generate_with_caps(tmp_path, "# nothing\n")
+    assert result.returncode != 0
+    assert "no capacitance" in result.stderr
+
+
+def test_missing_wiring_file_fails(tmp_path):
+    environment = dict(os.environ, STUDY_CAPS=str(tmp_path / "absent.txt"))
+    result = generate(tmp_path / "decks", cwd=tmp_path, codes=[0], environment=environment)
+    assert result.returncode != 0
+    assert "absent.txt" in result.stderr

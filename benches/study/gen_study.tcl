@@ -14,7 +14,7 @@ array set size {
     shared_driver_wn 4.0   shared_driver_wp 8.0
     bit_driver_wn 2.0   bit_driver_wp 4.0
     tap_ff 4   node_ff 15   shared_wire_ff 200
-    fold 1
+    fold 1   fingers 4
     segment_ns 500   park_ns 250
     unit_l 2
 }
@@ -28,12 +28,61 @@ if {$out eq ""} {
 foreach setting [lrange $argv 1 end] {
     if {![regexp {^(\w+)=([0-9]+(\.[0-9]+)?)$} $setting -> key value] || ![info exists size($key)]
             || ([regexp {_(wn|wp|lp)$} $key] && ![string match second_* $key] && $value <= 0)
-            || ($key eq "top_row" && ![regexp {^[0-9]+$} $value])} {
+            || ($key in {top_row fingers} && (![regexp {^[0-9]+$} $value] || $value < 1))} {
         puts stderr "gen_study: bad setting '$setting' (known: [lsort [array names size]])"
         exit 2
     }
     set size($key) [expr {$value + 0.0}]
 }
+# Wiring capacitance of each tap, chain node, row line, tree node and output, in fF, read
+# from the C extraction of dac8 (measure.extracted_caps): to ground, and between two of
+# these nodes as drawn. Without the file the model takes the estimates tap_ff and node_ff,
+# and no wire on the chain nodes.
+array set wire {}
+set coupling {}
+if {[info exists ::env(STUDY_CAPS)] && $::env(STUDY_CAPS) ne ""} {
+    if {[catch {open $::env(STUDY_CAPS)} channel]} {
+        puts stderr "gen_study: cannot read the capacitance file $::env(STUDY_CAPS)"
+        exit 2
+    }
+    set number 0
+    foreach line [split [read $channel] "\n"] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[regexp {^(\w+) ([0-9]+(\.[0-9]+)?)$} $line -> node value]} {
+            set wire($node) $value
+        } elseif {[regexp {^(\w+) (\w+) ([0-9]+(\.[0-9]+)?)$} $line -> node other value]} {
+            lappend coupling $node $other $value
+        } else {
+            puts stderr "gen_study: $::env(STUDY_CAPS):$number: '$line' is not 'node fF' or 'node node fF'"
+            exit 2
+        }
+    }
+    close $channel
+    if {[array size wire] == 0} {
+        puts stderr "gen_study: $::env(STUDY_CAPS) holds no capacitance"
+        exit 2
+    }
+}
+
+# the wire on a node: the extracted value where a file is read, else the estimate
+proc wire_cap {node estimate_ff} {
+    global wire
+    if {[array size wire] == 0} {
+        if {$estimate_ff > 0} {
+            return "cw_$node $node 0 ${estimate_ff}f\n"
+        }
+        return ""
+    }
+    if {![info exists wire($node)]} {
+        puts stderr "gen_study: the capacitance file has no value for $node"
+        exit 2
+    }
+    return "cw_$node $node 0 $wire($node)f\n"
+}
+
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "gen_study: PDK_ROOT is not set"
     exit 2
@@ -41,7 +90,8 @@ if {![info exists ::env(PDK_ROOT)]} {
 file mkdir $out
 
 # CORNERS
-# name fet res/cap vdd temp; the first five are the locked corners, the rest the crossings
+# name fet res/cap vdd temp; the first five are the locked corners, the rest the crossings.
+# ss at 1.98 V and -40 C is where a p-device passing the top of the string is weakest.
 set corners {
     tt           tt  nom   1.80  27
     ss_lv        ss  high  1.62 -40
@@ -53,6 +103,7 @@ set corners {
     ff_1v98_85c  ff  low   1.98  85
     ss_lv_reslow ss  low   1.62 -40
     ff_lv_reshigh ff high  1.62  85
+    ss_1v98_m40c ss  high  1.98 -40
 }
 
 proc write_file {path text} {
@@ -95,17 +146,27 @@ proc diffusion {w side} {
     format "%.4g %.4g" $area $perimeter
 }
 
+# Each device is drawn as size(fingers) parallel fingers, as the layout draws it: the kit
+# picks its model bin by the finger's width, and at ff_lv four 2 um fingers leak about twice
+# as much as one 8 um device. The diffusion of the whole device is shared among them.
 proc tgate {name a b gate gate_bar wn wp lp {fold none}} {
+    global size
+    set fingers [expr {int($size(fingers))}]
     set text ""
     foreach device {n p} w [list $wn $wp] gate_net [list $gate $gate_bar] {
         lassign [diffusion $w [expr {$fold eq "a" ? "half" : "full"}]] area_a perimeter_a
         lassign [diffusion $w [expr {$fold eq "b" ? "half" : "full"}]] area_b perimeter_b
-        if {$device eq "n"} {
-            append text "xn$name $a $gate_net $b 0 sky130_fd_pr__nfet_01v8_lvt w=$wn l=0.15"
-        } else {
-            append text "xp$name $a $gate_net $b vdd sky130_fd_pr__pfet_01v8_lvt w=$wp l=$lp"
+        set w [format %.4g [expr {$w / $fingers}]]
+        set junctions [format "ad=%.4g pd=%.4g as=%.4g ps=%.4g" [expr {$area_a / $fingers}] \
+            [expr {$perimeter_a / $fingers}] [expr {$area_b / $fingers}] [expr {$perimeter_b / $fingers}]]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set suffix [expr {$fingers > 1 ? "_f$finger" : ""}]
+            if {$device eq "n"} {
+                append text "xn$name$suffix $a $gate_net $b 0 sky130_fd_pr__nfet_01v8_lvt w=$w l=0.15 $junctions\n"
+            } else {
+                append text "xp$name$suffix $a $gate_net $b vdd sky130_fd_pr__pfet_01v8_lvt w=$w l=$lp $junctions\n"
+            }
         }
-        append text " ad=$area_a pd=$perimeter_a as=$area_b ps=$perimeter_b\n"
     }
     return $text
 }
@@ -177,8 +238,8 @@ proc dac_core {} {
     for {set k 0} {$k < 256} {incr k} {
         append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=2\n"
     }
-    for {set k 0} {$k <= 256} {incr k} {
-        append text "ct$k t$k 0 $size(tap_ff)f\n"
+    for {set k 1} {$k < 256} {incr k} {
+        append text [wire_cap t$k $size(tap_ff)]
     }
 
     # ARRAY STAGE
@@ -208,7 +269,10 @@ proc dac_core {} {
             append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp $fold_first]
             append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp $fold_second]
         }
-        append text "ce$r e$r 0 $size(node_ff)f\nco$r o$r 0 $size(node_ff)f\n"
+        for {set local 0} {$local <= 8} {incr local} {
+            append text [wire_cap m${r}_$local 0]
+        }
+        append text [wire_cap e$r $size(node_ff)][wire_cap o$r $size(node_ff)]
     }
 
     # TREES
@@ -228,6 +292,10 @@ proc dac_core {} {
         }
         set top [tree text $groups {6 7} ${kind}root [list $size(root_wn) $size(root_wp) $size(root_lp)]]
         append text "v$output $top $output 0\n"
+        append text [wire_cap $output $size(node_ff)]
+    }
+    foreach {node other value} $::coupling {
+        append text "cc_${node}_$other $node $other ${value}f\n"
     }
     return $text
 }
@@ -277,7 +345,9 @@ proc tree {textName nodes bits prefix sizes} {
             set node ${prefix}_[llength $next]_$index
             append text [tgate ${prefix}_${index}_[llength $next]l $low $node gn$index g$index $wn $wp $lp]
             append text [tgate ${prefix}_${index}_[llength $next]h $high $node g$index gn$index $wn $wp $lp]
-            append text "c$node $node 0 $size(node_ff)f\n"
+            if {$index != [lindex $bits end] || [llength $bits] != 2} {
+                append text [wire_cap $node $size(node_ff)]
+            }
             lappend next $node
         }
         set nodes $next

@@ -76,9 +76,14 @@ While working:
     make recipe RECIPE=path/to/script.tcl
     make study          # the decoder study: dac8's schematic model at every corner and crossing
 
-The decoder study (doc/decoder_study.rst) takes about an hour of CPU time; `make
-study-settle STUDY_SIZES="array_wn=4 array_wp=8" STUDY_TRANSITIONS="0 128"` runs one sizing at
-ss_lv in a few minutes.
+The decoder study (doc/decoder_study.rst) draws every switch in four fingers with the wiring
+of dac8's C extraction, as dac8 is laid out (build/extracted/dac8_study_caps.txt, which make
+writes from the built layout); `STUDY_CAPS= STUDY_SIZES=fingers=1`
+gives the first study's model with estimated wiring, which `make study-ci` runs. A settle
+deck costs about five times as much on the layout model: the step 0 to 127 at ss_lv (one
+park, 1.25 us) took 15 minutes of one core on 2026-12-24, against 3 minutes with one device a
+switch. `make study-settle STUDY_SIZES="array_wn=4 array_wp=8" STUDY_TRANSITIONS="0 128"` runs
+one sizing at ss_lv.
 
 Every Magic run is `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 acatap.tcl RECIPE.tcl`. acatap.tcl loads the library and runs the recipes inside one catch, so an
