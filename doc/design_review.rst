@@ -367,7 +367,10 @@ is not built yet.
      - high
      - 225 ns for every step at all five locked corners and 250 ns at the crossings, with the
        rc difference recorded for each corner's slowest step.
-     - Not covered yet: the second decoder design is not chosen or built.
+     - Not covered yet: the second decoder design is not chosen or built. The study's model
+       now reads each locked corner's slowest step of the extracted first design within
+       4.1 % (ss_hv 256.4 ns against 247.2 ns, doc/decoder_study.rst, "The model against
+       the layout"), so the design can be chosen on it.
    * - D5
      - At a 1.16 um unit, which 45 uA would allow, half_length_unit reads about -0.225 LSB
        and is no longer caught.
