@@ -53,7 +53,7 @@ check-guardring: $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(GUARDRING_BLOCKS))
 # decoder study: the schematic model at every corner and crossing, one thread a run
 STUDY ?= $(BUILD)/study
 STUDY_CAPS ?= $(BUILD)/extracted/dac8_study_caps.txt
-export STUDY_TRANSITIONS STUDY_DC_CODES STUDY_CAPS
+export STUDY_TRANSITIONS STUDY_DC_CODES STUDY_CAPS STUDY_DESIGN
 STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp floor_*.sp
 STUDY_CORNER ?= ss_lv
 JOBS ?= $(shell nproc)

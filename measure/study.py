@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -89,29 +90,63 @@ def _check_edge(vectors, times, edge, before, after, vdd):
         raise StudyError(f"d{index} does not cross half VDD at {edge * 1e9:.2f} ns")
 
 
-def dc_readings(log_path, codes=DC_CODES):
-    """Error of each output against the tap it selects, in LSB, by code."""
+def _dc_lines(log_path, codes):
+    """REF0, REF1 and their tap nets by code, in V, from a dc deck's echo lines."""
     log_path = Path(log_path)
     if not log_path.is_file():
         raise StudyError(f"{log_path}: no dc log")
     pattern = re.compile(r"^code (\d+) ref0 (\S+) ref1 (\S+) even (\S+) odd (\S+)$")
-    readings = {}
+    values = {}
     for line in log_path.read_text().splitlines():
         match = pattern.match(line.strip())
         if not match:
             continue
         code = int(match.group(1))
         try:
-            ref0, ref1, even, odd = (float(value) for value in match.groups()[1:])
+            reading = tuple(float(value) for value in match.groups()[1:])
         except ValueError as error:
             raise StudyError(f"{log_path}: bad reading for code {code}: {line}") from error
-        if not all(math.isfinite(value) for value in (ref0, ref1, even, odd)):
+        if not all(math.isfinite(value) for value in reading):
             raise StudyError(f"{log_path}: reading for code {code} is not finite")
-        readings[code] = {"ref0_lsb": (ref0 - even) / LSB, "ref1_lsb": (ref1 - odd) / LSB}
-    missing = [code for code in codes if code not in readings]
+        values[code] = reading
+    missing = [code for code in codes if code not in values]
     if missing:
         raise StudyError(f"{log_path}: no reading for codes {missing}")
-    return readings
+    return values
+
+
+def dc_readings(log_path, codes=DC_CODES):
+    """Error of each output against the tap it selects, in LSB, by code."""
+    return {code: {"ref0_lsb": (ref0 - even) / LSB, "ref1_lsb": (ref1 - odd) / LSB}
+            for code, (ref0, ref1, even, odd) in _dc_lines(log_path, codes).items()}
+
+
+def model_errors(log_path, codes=DC_CODES):
+    """Error of each output against the ideal voltage of the tap it selects, 0.2 V +
+    k x 1.4 V / 256, in LSB, by code: the dc bench's model error on the string's ideal
+    ladder, which counts the leakage into the taps as well as into the tree."""
+    errors = {}
+    for code, (ref0, ref1, _, _) in _dc_lines(log_path, codes).items():
+        tap0, tap1 = code_taps(code)
+        errors[code] = {"ref0_lsb": (ref0 - (0.2 + tap0 * LSB)) / LSB, "ref1_lsb": (ref1 - (0.2 + tap1 * LSB)) / LSB}
+    return errors
+
+
+def dc_report(folder, corners, codes):
+    """Both errors of each code at each corner, and each corner's worst model error."""
+    folder = Path(folder)
+    lines = ["corner,code,ref0_tap_lsb,ref1_tap_lsb,ref0_model_lsb,ref1_model_lsb"]
+    summary = ["corner,model_lsb,code"]
+    for corner in corners:
+        taps = dc_readings(folder / f"dc_{corner}.log", codes)
+        models = model_errors(folder / f"dc_{corner}.log", codes)
+        for code in sorted(models):
+            lines.append(f"{corner},{code},{taps[code]['ref0_lsb']:.4f},{taps[code]['ref1_lsb']:.4f},"
+                         f"{models[code]['ref0_lsb']:.4f},{models[code]['ref1_lsb']:.4f}")
+        error, code = max(((value, code) for code, reading in models.items() for value in reading.values()),
+                          key=lambda pair: abs(pair[0]))
+        summary.append(f"{corner},{error:.4f},{code}")
+    return lines + [""] + summary
 
 
 def worst(values):
@@ -214,6 +249,21 @@ def main(argv):
         if not held:
             raise SystemExit("study: the leakage error is over its target")
         return
+    if "--dc" in arguments:
+        arguments = [argument for argument in arguments if argument != "--dc"]
+        if not arguments:
+            raise SystemExit("usage: python3 -m measure.study FOLDER --dc [CORNER ...]")
+        codes = DC_CODES
+        if os.environ.get("STUDY_DC_CODES"):
+            codes = [int(code) for code in os.environ["STUDY_DC_CODES"].split()]
+        print("\n".join(dc_report(arguments[0], arguments[1:] or CORNERS, codes)))
+        return
+    if "--halfunit" in arguments:
+        arguments = [argument for argument in arguments if argument != "--halfunit"]
+        if not arguments:
+            raise SystemExit("usage: python3 -m measure.study FOLDER --halfunit [CORNER ...]")
+        print("\n".join(halfunit_report(arguments[0], arguments[1:] or None)))
+        return
     settle_only = "--settle" in arguments
     arguments = [argument for argument in arguments if argument != "--settle"]
     if not arguments:
@@ -255,6 +305,8 @@ def extras(folder):
             raise StudyError(f"{path}: no settle_ns")
         lines.append(f"{figures['tap_ff']:g},{figures['switch_ohm']:g},{figures['settle_ns']:.1f}")
     lines.append("")
+    lines.extend(halfunit_report(folder))
+    lines.append("")
     lines.append("corner,vrefh_ua_before,vrefh_ua_peak,vdd_before,vrefh_ua_after")
     for path in sorted(folder.glob("powerup_*.log")):
         figures = echoed(path, "powerup")
@@ -263,6 +315,23 @@ def extras(folder):
             raise StudyError(f"{path}: no {', '.join(sorted(missing))}")
         lines.append(f"{path.stem[len('powerup_'):]},{figures['vrefh_ua_before']:.1f},{figures['vrefh_ua_peak']:.1f},"
                      f"{figures['vdd_before']:.3f},{figures['vrefh_ua_after']:.1f}")
+    return lines
+
+
+# the string's current and half_length_unit's DNL at the unit length of the decks
+def halfunit_report(folder, corners=None):
+    folder = Path(folder)
+    lines = ["corner,unit_um,string_ua,halfunit_dnl_lsb"]
+    paths = sorted(folder.glob("halfunit_*.log"))
+    if corners is not None:
+        paths = [folder / f"halfunit_{corner}.log" for corner in corners]
+    for path in paths:
+        figures = echoed(path, "halfunit")
+        missing = {"unit_um", "string_ua", "dnl_lsb"} - set(figures)
+        if missing:
+            raise StudyError(f"{path}: no {', '.join(sorted(missing))}")
+        lines.append(f"{path.stem[len('halfunit_'):]},{figures['unit_um']:g},{figures['string_ua']:.2f},"
+                     f"{figures['dnl_lsb']:.4f}")
     return lines
 
 

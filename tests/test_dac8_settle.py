@@ -401,3 +401,40 @@ def test_garbled_ron_fails(tmp_path, case):
         path.write_text(path.read_text().replace("-1.00000000e-06", "fast", 1))
     with pytest.raises(settle_targets.TargetError):
         settle_targets.read_ron(path)
+
+
+def write_design_ron(path, ohms=None, rows=257):
+    """A design table's ron file: 1 kohm switches and 200 ohm units, or ohms[name]."""
+    ohms = ohms or {}
+    names = [column[3:-1] for column in settle_targets.DESIGN_COLUMNS[1:]]
+    lines = [" ".join(settle_targets.DESIGN_COLUMNS)]
+    for tap in range(rows):
+        values = [ohms.get(name, 200.0 if name == "unit" else 1000.0) for name in names]
+        lines.append(" ".join([f"{0.2 + 1.4 * tap / 256:.8e}"] + [f"{-1e-3 / value:.8e}" for value in values]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_design_path_takes_its_group_and_half(tmp_path):
+    ron = settle_targets.read_ron(write_design_ron(tmp_path / "ron.txt", {
+        "array_1": 5000.0, "tree5_1": 3000.0, "root6_1": 4000.0, "root7_0": 6000.0, "root7_1": 2000.0}))
+    table = settle_targets.paths(ron)
+    # code 100 (group 1, lower half): REF0 on tap 100
+    assert table[100, 0] == pytest.approx(200 * 100 * 156 / 256 + 5000 + 1000 * 3 + 3000 + 4000 + 6000, rel=1e-6)
+    # code 63 is group 0's: REF0 on tap 64 through group 0's switches
+    assert table[63, 0] == pytest.approx(200 * 64 * 192 / 256 + 6 * 1000 + 6000, rel=1e-6)
+    # code 200 (group 3, upper half)
+    assert table[200, 0] == pytest.approx(200 * 200 * 56 / 256 + 6 * 1000 + 2000, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["group_1_slower", "group_2_slower"])
+def test_design_slowest_in_both_orders(tmp_path, order):
+    bumps = dict(zip(["tree4_1", "tree4_2"], [30000.0, 20000.0][::order]))
+    table = settle_targets.paths(settle_targets.read_ron(write_design_ron(tmp_path / "ron.txt", bumps)))
+    code, _ = settle_targets.slowest(table)
+    assert code >> 6 == (1 if order == 1 else 2)
+
+
+def test_design_ron_short_fails(tmp_path):
+    with pytest.raises(settle_targets.TargetError):
+        settle_targets.read_ron(write_design_ron(tmp_path / "ron.txt", rows=200))

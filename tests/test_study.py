@@ -9,8 +9,8 @@ from measure import study
 from measure.dac import code_taps
 from measure.rawfile import RawError
 from measure.settling import SettleError
-from measure.study import (StudyError, corner_supplies, dc_readings, echoed, read_schedule, transitions,
-                           worst)
+from measure.study import (StudyError, corner_supplies, dc_readings, dc_report, echoed, model_errors,
+                           read_schedule, transitions, worst)
 from raw_cases import write_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -217,6 +217,52 @@ def test_dc_readings_missing(tmp_path):
         dc_readings(tmp_path / "dc_tt.log")
 
 
+# MODEL ERRORS: against the ideal tap, 0.2 V + k x 1.4 V / 256
+
+def test_model_errors_against_the_ideal_tap(tmp_path):
+    errors = model_errors(CASES / "study_dc.txt")
+    assert errors[127]["ref0_lsb"] == pytest.approx(0.40229, abs=1e-5)
+    # T41 is 0.42421875 V; its net 1 mV high and REF1 on it: no error against the net, 1 mV
+    # (0.18286 LSB) against the ideal tap. REF0 0.2 mV under T40 (0.41875 V): -0.03657 LSB.
+    log = write(tmp_path, "dc_tt.log", "code 40 ref0 0.41855 ref1 0.42521875 even 0.41875 odd 0.42521875\n")
+    errors = model_errors(log, codes=[40])
+    assert errors[40]["ref1_lsb"] == pytest.approx(0.18286, abs=1e-5)
+    assert errors[40]["ref0_lsb"] == pytest.approx(-0.03657, abs=1e-5)
+    assert dc_readings(log, codes=[40])[40]["ref1_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.3, -0.4, "-0.4000,41"), (-0.4, 0.3, "-0.4000,40"), (0.4, -0.3, "0.4000,40"), (-0.3, 0.4, "0.4000,41")])
+def test_dc_report_picks_the_worst_model_error(tmp_path, first, second, expected):
+    # REF0 of code 40 off T40 by first, REF1 of code 41 off T41 by second, in LSB
+    lines = []
+    for code, error in ((40, first), (41, second)):
+        tap0, tap1 = code_taps(code)
+        ideal0, ideal1 = 0.2 + tap0 * LSB, 0.2 + tap1 * LSB
+        ref0 = ideal0 + (error * LSB if code == 40 else 0)
+        ref1 = ideal1 + (error * LSB if code == 41 else 0)
+        lines.append(f"code {code} ref0 {ref0:.9f} ref1 {ref1:.9f} even {ideal0:.9f} odd {ideal1:.9f}")
+    write(tmp_path, "dc_ff_lv.log", "\n".join(lines) + "\n")
+    report = dc_report(tmp_path, ["ff_lv"], [40, 41])
+    assert report[-1] == f"ff_lv,{expected}"
+
+
+def test_dc_report_lacks_a_corner(tmp_path):
+    write(tmp_path, "dc_ff_lv.log", DC_LOG)
+    with pytest.raises(StudyError):
+        dc_report(tmp_path, ["ff_lv", "ff_lv_reshigh"], study.DC_CODES)
+
+
+@pytest.mark.parametrize("text", [
+    DC_LOG.replace("code 191 ref0 1.2497 ref1 1.24373 even 1.25 odd 1.24453\n", ""),
+    DC_LOG.replace("ref1 0.906069", "ref1 0.9O6069"),
+    DC_LOG.replace("ref1 0.906069", "ref1 inf"),
+], ids=["missing_code", "garbled_number", "infinite_output"])
+def test_model_errors_garbled(tmp_path, text):
+    with pytest.raises(StudyError):
+        model_errors(write(tmp_path, "dc_tt.log", text))
+
+
 # WORST
 
 @pytest.mark.parametrize("values, expected", [
@@ -399,3 +445,33 @@ def test_transitions_still_limit(tmp_path, fraction, moving):
             transitions(path, STEPS, VDD)
     else:
         assert len(transitions(path, STEPS, VDD)) == 2
+
+
+# HALF-LENGTH UNIT AND STRING CURRENT
+
+HALFUNIT = "\nCircuit: * dac8 study\n\n{}\nNote: Simulation executed from .control section \n"
+
+
+def test_halfunit_report(tmp_path):
+    write(tmp_path, "halfunit_ff_hv.log", HALFUNIT.format("halfunit unit_um 1.5 string_ua 40.931 dnl_lsb -0.263015"))
+    write(tmp_path, "halfunit_ss_lv.log", HALFUNIT.format("halfunit unit_um 1.5 string_ua 31.2104 dnl_lsb -0.266862"))
+    assert study.halfunit_report(tmp_path) == [
+        "corner,unit_um,string_ua,halfunit_dnl_lsb", "ff_hv,1.5,40.93,-0.2630", "ss_lv,1.5,31.21,-0.2669"]
+
+
+@pytest.mark.parametrize("line", [
+    "halfunit unit_um 1.5 string_ua 40.931",
+    "halfunit unit_um 1.5 string_ua 40.931 dnl_lsb nan",
+    "halfunit unit_um 1.5 string_ua 4O.931 dnl_lsb -0.26",
+    "",
+], ids=["no_dnl", "nan", "garbled", "no_line"])
+def test_halfunit_report_garbled(tmp_path, line):
+    write(tmp_path, "halfunit_ff_hv.log", HALFUNIT.format(line))
+    with pytest.raises(StudyError):
+        study.halfunit_report(tmp_path)
+
+
+def test_halfunit_report_missing_corner(tmp_path):
+    write(tmp_path, "halfunit_ff_hv.log", HALFUNIT.format("halfunit unit_um 2 string_ua 34.8 dnl_lsb -0.298"))
+    with pytest.raises(StudyError):
+        study.halfunit_report(tmp_path, ["ff_hv", "ss_lv"])

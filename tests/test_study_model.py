@@ -173,13 +173,16 @@ def tap_order(node):
     return int(node[1:])
 
 
-def check(model):
+def check(model, paired=True):
+    """Faults of the model's switches over its codes. paired: every switch is a transmission
+    gate; otherwise a switch may be one device, which design_faults holds to its table."""
     faults = []
     n_devices, p_devices = model.devices["n"], model.devices["p"]
-    for switch in sorted(n_devices.keys() - p_devices.keys()):
-        faults.append(Fault(None, switch, "n device without its p device"))
-    for switch in sorted(p_devices.keys() - n_devices.keys()):
-        faults.append(Fault(None, switch, "p device without its n device"))
+    if paired:
+        for switch in sorted(n_devices.keys() - p_devices.keys()):
+            faults.append(Fault(None, switch, "n device without its p device"))
+        for switch in sorted(p_devices.keys() - n_devices.keys()):
+            faults.append(Fault(None, switch, "p device without its n device"))
     pairs = sorted(n_devices.keys() & p_devices.keys())
     for switch in pairs:
         n_a, _, n_b = n_devices[switch]
@@ -449,3 +452,151 @@ def test_missing_wiring_file_fails(tmp_path):
     result = generate(tmp_path / "decks", cwd=tmp_path, codes=[0], environment=environment)
     assert result.returncode != 0
     assert "absent.txt" in result.stderr
+
+
+# DESIGN TABLES
+
+DESIGNS = ROOT / "benches/study/designs"
+ARRAY_SWITCH = re.compile(r"(\d+)_\d+([ab])")
+TREE_SWITCH = re.compile(r"[eo]g(\d)_([345])_\d+[lh]")
+ROOT_SWITCH = re.compile(r"[eo]root_([67])_(\d)([lh])")
+
+
+def read_design(path):
+    """{(stage, group): (wn, wp, lp)} of a design table."""
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            stage, group, wn, wp, lp = line.split()
+            table[stage, int(group)] = (float(wn), float(wp), float(lp))
+    return table
+
+
+def switch_place(switch):
+    """(stage, group) of a switch of the model, from its name."""
+    if match := ARRAY_SWITCH.fullmatch(switch):
+        return ("array" if match[2] == "a" else "array2"), int(match[1]) // 8
+    if match := TREE_SWITCH.fullmatch(switch):
+        return f"tree{match[2]}", int(match[1])
+    if match := ROOT_SWITCH.fullmatch(switch):
+        pair, side = int(match[2]), int(match[3] == "h")
+        return f"root{match[1]}", (2 * pair + side if match[1] == "6" else side)
+    raise ModelError(f"{switch} is no switch of the model")
+
+
+def design_faults(model, table):
+    """Switches whose devices are not those of the table: an n or p device present where
+    the table gives it no width, or missing where it does."""
+    faults = []
+    switches = model.devices["n"].keys() | model.devices["p"].keys()
+    for switch in sorted(switches):
+        wn, wp, _ = table[switch_place(switch)]
+        for kind, width in (("n", wn), ("p", wp)):
+            present = switch in model.devices[kind]
+            if present != (width > 0):
+                faults.append(Fault(None, switch, f"{kind} device {'present' if present else 'missing'}"))
+    return faults
+
+
+def generate_design(tmp_path, table_text, *settings):
+    path = tmp_path / "design.txt"
+    path.write_text(table_text)
+    environment = {key: value for key, value in os.environ.items() if key != "STUDY_CAPS"}
+    environment["STUDY_DESIGN"] = str(path)
+    return generate(tmp_path / "decks", *settings, cwd=tmp_path, codes=CODES, environment=environment)
+
+
+@pytest.fixture(scope="module")
+def deck_a(tmp_path_factory):
+    work = tmp_path_factory.mktemp("study_a")
+    result = generate_design(work, (DESIGNS / "a.txt").read_text())
+    assert result.returncode == 0, result.stderr
+    return (work / "decks" / "dc_tt.sp").read_text()
+
+
+def test_first_design_table_is_the_default(tmp_path, decks):
+    result = generate_design(tmp_path, (DESIGNS / "first.txt").read_text())
+    assert result.returncode == 0, result.stderr
+    for name in ("dc_tt.sp", "settle_ss_lv.sp", "dc_ff_lv_reshigh.sp"):
+        assert (tmp_path / "decks" / name).read_text() == (decks / name).read_text(), name
+
+
+def test_one_device_switches_select_the_function_taps(deck_a):
+    model = read_deck(deck_a)
+    assert sorted(model.blocks) == list(CODES)
+    faults = check(model, paired=False)
+    assert not faults, summary(faults)
+    assert not design_faults(model, read_design(DESIGNS / "a.txt"))
+    # group 0 has no p-device, the top group's array p-devices are 1 um long
+    assert not any(switch_place(switch)[1] == 0 and switch_place(switch)[0] != "root7"
+                   for switch in model.devices["p"])
+    assert re.search(r"^xp31_0a .* l=1\.0 ", deck_a, re.M)
+
+
+def test_dropped_device_against_the_design(deck_a):
+    text = edit(deck_a, r"^xp12_4a .*\n", "")
+    assert design_faults(read_deck(text), read_design(DESIGNS / "a.txt")) == [
+        Fault(None, "12_4a", "p device missing")]
+
+
+def test_device_the_design_leaves_out(deck_a):
+    text = edit(deck_a, r"^(xn3_0a (\S+) \S+ (\S+) .*)$", r"\1\nxp3_0a \2 gpa0_3 \3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1")
+    assert design_faults(read_deck(text), read_design(DESIGNS / "a.txt")) == [
+        Fault(None, "3_0a", "p device present")]
+
+
+def design_text(replace=None, drop=None, add=""):
+    lines = []
+    for line in (DESIGNS / "a.txt").read_text().splitlines():
+        if drop and line.startswith(drop):
+            continue
+        if replace and line.startswith(replace[0]):
+            line = replace[1]
+        lines.append(line)
+    return "\n".join(lines) + "\n" + add
+
+
+@pytest.mark.parametrize("text, message", [
+    (design_text(drop="tree4  2"), "no line for tree4 2"),
+    (design_text(add="tree4  2 5 10 0.35\n"), "gives tree4 2 twice"),
+    (design_text(add="tree6  0 5 10 1\n"), "names no switch"),
+    (design_text(replace=("root7  1", "root7  2 5 10 1")), "names no switch"),
+    (design_text(replace=("array  1", "array  1 0 0 0.35")), "has no device"),
+    (design_text(replace=("array  1", "array  1 4 8 0.15")), "shorter than 0.35 um"),
+    (design_text(replace=("array  1", "array  1 4 8")), "is not 'stage group wn wp lp'"),
+    (design_text(replace=("array  1", "array  1 4 8 0.35 um")), "is not 'stage group wn wp lp'"),
+    (design_text(replace=("array  1", "array  1 4 -8 0.35")), "is not 'stage group wn wp lp'"),
+    (design_text(replace=("array  1", "array  1 4 8e0 0.35")), "is not 'stage group wn wp lp'"),
+], ids=["missing_line", "twice", "unknown_stage", "group_out_of_range", "no_device", "short_p",
+        "four_fields", "trailing_text", "negative", "exponent"])
+def test_design_table_refused(tmp_path, text, message):
+    result = generate_design(tmp_path, text)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "decks" / "dc_tt.sp").exists()
+
+
+def test_missing_design_table_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "STUDY_CAPS"}
+    environment["STUDY_DESIGN"] = str(tmp_path / "absent.txt")
+    result = generate(tmp_path / "decks", cwd=tmp_path, codes=[0], environment=environment)
+    assert result.returncode != 0
+    assert "absent.txt" in result.stderr
+
+
+# DESIGN RUNS
+
+RUN_DESIGN = ROOT / "benches/study/run_design.sh"
+
+
+@pytest.mark.parametrize("design, steps, message", [
+    ("absent.txt", "0 127", "no design table"),
+    ("a.txt", "0 127 255", "not pairs of codes"),
+    ("a.txt", "", "not pairs of codes"),
+], ids=["missing_table", "odd_codes", "no_steps"])
+def test_run_design_refuses(tmp_path, design, steps, message):
+    result = subprocess.run(["bash", str(RUN_DESIGN), str(DESIGNS / design), str(tmp_path / "out"), "ss_lv", steps],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()

@@ -15,7 +15,7 @@ array set size {
     bit_driver_wn 2.0   bit_driver_wp 4.0
     tap_ff 4   node_ff 15   shared_wire_ff 200
     fold 1   fingers 4
-    segment_ns 500   park_ns 250
+    segment_ns 500   park_ns 250   from_ns 0
     unit_l 2
 }
 
@@ -64,6 +64,89 @@ if {[info exists ::env(STUDY_CAPS)] && $::env(STUDY_CAPS) ne ""} {
     if {[array size wire] == 0} {
         puts stderr "gen_study: $::env(STUDY_CAPS) holds no capacitance"
         exit 2
+    }
+}
+
+# The second decoder design: each switch's devices by stage and group, from a table that
+# STUDY_DESIGN names. A line is "stage group wn wp lp" in um: array (the tap-side switch of
+# each chain), array2 (its row-line switch), tree3, tree4 and tree5 (the 3-bit tree's
+# levels, bit 3 first), each for groups 0 to 3 (rows 8g to 8g + 7); root6, the 2-bit tree's
+# first level, by the group whose output it passes; root7, its last level, 0 for the lower
+# half of the string and 1 for the upper. A width of 0 leaves that device out; a switch
+# keeps at least one. Without a table every switch takes the sizes above.
+set design_stages {array 4 array2 4 tree3 4 tree4 4 tree5 4 root6 4 root7 2}
+array set design {}
+if {[info exists ::env(STUDY_DESIGN)] && $::env(STUDY_DESIGN) ne ""} {
+    if {[catch {open $::env(STUDY_DESIGN)} channel]} {
+        puts stderr "gen_study: cannot read the design table $::env(STUDY_DESIGN)"
+        exit 2
+    }
+    set number 0
+    set decimal {([0-9]+(\.[0-9]+)?)}
+    foreach line [split [read $channel] "\n"] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set where "gen_study: $::env(STUDY_DESIGN):$number: '$line'"
+        if {![regexp "^(\\w+) +(\\d) +$decimal +$decimal +$decimal\$" $line -> stage group wn - wp - lp -]} {
+            puts stderr "$where is not 'stage group wn wp lp'"
+            exit 2
+        }
+        if {![dict exists $design_stages $stage] || $group >= [dict get $design_stages $stage]} {
+            puts stderr "$where names no switch (stages: [dict keys $design_stages])"
+            exit 2
+        }
+        if {$wn == 0 && $wp == 0} {
+            puts stderr "$where has no device"
+            exit 2
+        }
+        if {$lp < 0.35 && $wp > 0} {
+            puts stderr "$where has a p-device shorter than 0.35 um"
+            exit 2
+        }
+        if {[info exists design($stage,$group)]} {
+            puts stderr "$where gives $stage $group twice"
+            exit 2
+        }
+        set design($stage,$group) [list [expr {$wn + 0.0}] [expr {$wp + 0.0}] [expr {$lp + 0.0}]]
+    }
+    close $channel
+    dict for {stage count} $design_stages {
+        for {set group 0} {$group < $count} {incr group} {
+            if {![info exists design($stage,$group)]} {
+                puts stderr "gen_study: $::env(STUDY_DESIGN) has no line for $stage $group"
+                exit 2
+            }
+        }
+    }
+}
+
+# wn wp lp of a switch: the design table's, else the sizes' (a row at or above top_row takes
+# top_array, a tree that holds it top_tree)
+proc switch_size {stage group {row -1}} {
+    global design size
+    if {[array size design] > 0} {
+        return $design($stage,$group)
+    }
+    switch -glob $stage {
+        array* {
+            set kind [expr {$row >= $size(top_row) ? "top_array" : "array"}]
+            set wn $size(${kind}_wn)
+            set wp $size(${kind}_wp)
+            if {$stage eq "array2"} {
+                if {$size(second_wn) > 0} {set wn $size(second_wn)}
+                if {$size(second_wp) > 0} {set wp $size(second_wp)}
+            }
+            return [list $wn $wp $size(${kind}_lp)]
+        }
+        tree* {
+            set kind [expr {8 * $group + 7 >= $size(top_row) ? "top_tree" : "tree"}]
+            return [list $size(${kind}_wn) $size(${kind}_wp) $size(${kind}_lp)]
+        }
+        default {
+            return [list $size(root_wn) $size(root_wp) $size(root_lp)]
+        }
     }
 }
 
@@ -148,24 +231,29 @@ proc diffusion {w side} {
 
 # Each device is drawn as size(fingers) parallel fingers, as the layout draws it: the kit
 # picks its model bin by the finger's width, and at ff_lv four 2 um fingers leak about twice
-# as much as one 8 um device. The diffusion of the whole device is shared among them.
+# as much as one 8 um device. The diffusion of the whole device is shared among them. The
+# fingers are one instance of the kit's device with m= their count: ngspice multiplies the
+# instance, and a p-device of four 2 um fingers read the same current on and off and the
+# same 1.243 ns edge both ways (2026-12-24), with a quarter of the devices to solve.
+# A width of 0 leaves that device out: the switch is then an n-only or a p-only switch.
 proc tgate {name a b gate gate_bar wn wp lp {fold none}} {
     global size
     set fingers [expr {int($size(fingers))}]
+    set multiplier [expr {$fingers > 1 ? " m=$fingers" : ""}]
     set text ""
     foreach device {n p} w [list $wn $wp] gate_net [list $gate $gate_bar] {
+        if {$w == 0} {
+            continue
+        }
         lassign [diffusion $w [expr {$fold eq "a" ? "half" : "full"}]] area_a perimeter_a
         lassign [diffusion $w [expr {$fold eq "b" ? "half" : "full"}]] area_b perimeter_b
         set w [format %.4g [expr {$w / $fingers}]]
         set junctions [format "ad=%.4g pd=%.4g as=%.4g ps=%.4g" [expr {$area_a / $fingers}] \
             [expr {$perimeter_a / $fingers}] [expr {$area_b / $fingers}] [expr {$perimeter_b / $fingers}]]
-        for {set finger 0} {$finger < $fingers} {incr finger} {
-            set suffix [expr {$fingers > 1 ? "_f$finger" : ""}]
-            if {$device eq "n"} {
-                append text "xn$name$suffix $a $gate_net $b 0 sky130_fd_pr__nfet_01v8_lvt w=$w l=0.15 $junctions\n"
-            } else {
-                append text "xp$name$suffix $a $gate_net $b vdd sky130_fd_pr__pfet_01v8_lvt w=$w l=$lp $junctions\n"
-            }
+        if {$device eq "n"} {
+            append text "xn$name $a $gate_net $b 0 sky130_fd_pr__nfet_01v8_lvt w=$w l=0.15 $junctions$multiplier\n"
+        } else {
+            append text "xp$name $a $gate_net $b vdd sky130_fd_pr__pfet_01v8_lvt w=$w l=$lp $junctions$multiplier\n"
         }
     }
     return $text
@@ -229,6 +317,11 @@ proc line_level {expression code} {
     expr $expression
 }
 
+# the string's unit length in um, as the kit's model takes it
+proc unit_length {} {
+    format %g $::size(unit_l)
+}
+
 # String, switches, trees and wiring. The gate lines are nets named as in gate_lines.
 proc dac_core {} {
     global size
@@ -236,7 +329,7 @@ proc dac_core {} {
 
     # string and tap wiring
     for {set k 0} {$k < 256} {incr k} {
-        append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=2\n"
+        append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=[unit_length]\n"
     }
     for {set k 1} {$k < 256} {incr k} {
         append text [wire_cap t$k $size(tap_ff)]
@@ -244,30 +337,20 @@ proc dac_core {} {
 
     # ARRAY STAGE
     for {set r 0} {$r < 32} {incr r} {
-        if {$r >= $size(top_row)} {
-            set stage top_array
-        } else {
-            set stage array
-        }
-        set wn $size(${stage}_wn)
-        set wp $size(${stage}_wp)
-        set lp $size(${stage}_lp)
-
-        # the second switch of each chain may be wider; 0 takes the first switch's width
-        set wn2 [expr {$size(second_wn) > 0 ? $size(second_wn) : $wn}]
-        set wp2 [expr {$size(second_wp) > 0 ? $size(second_wp) : $wp}]
+        lassign [switch_size array [expr {$r / 8}] $r] wn wp lp
+        lassign [switch_size array2 [expr {$r / 8}] $r] wn2 wp2 lp2
         set fold_first [expr {$size(fold) ? "a" : "none"}]
         set fold_second [expr {$size(fold) ? "b" : "none"}]
         set base [expr {8 * $r}]
         foreach {local line second} {1 na nb 3 na b 5 a nb 7 a b} {
             set second_bar [dict get {b nb nb b} $second]
             append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp $fold_first]
-            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn2 $wp2 $lp $fold_second]
+            append text [tgate ${r}_${local}b m${r}_$local o$r $second $second_bar $wn2 $wp2 $lp2 $fold_second]
         }
         foreach {local line second} {0 a0 ns 2 a0 s 4 a1 ns 6 a1 s 8 a2 ns} {
             set second_bar [dict get {s ns ns s} $second]
             append text [tgate ${r}_${local}a t[expr {$base + $local}] m${r}_$local gn${line}_$r gp${line}_$r $wn $wp $lp $fold_first]
-            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp $fold_second]
+            append text [tgate ${r}_${local}b m${r}_$local e$r $second $second_bar $wn2 $wp2 $lp2 $fold_second]
         }
         for {set local 0} {$local <= 8} {incr local} {
             append text [wire_cap m${r}_$local 0]
@@ -279,18 +362,19 @@ proc dac_core {} {
     foreach kind {e o} output {ref0 ref1} {
         set groups {}
         for {set g 0} {$g < 4} {incr g} {
-            if {8 * $g + 7 >= $size(top_row)} {
-                set sizes [list $size(top_tree_wn) $size(top_tree_wp) $size(top_tree_lp)]
-            } else {
-                set sizes [list $size(tree_wn) $size(tree_wp) $size(tree_lp)]
-            }
             set nodes {}
             for {set i 0} {$i < 8} {incr i} {
                 lappend nodes $kind[expr {8 * $g + $i}]
             }
+            set sizes {}
+            foreach index {3 4 5} inputs {8 4 2} {
+                lappend sizes [lrepeat $inputs [switch_size tree$index $g]]
+            }
             lappend groups [tree text $nodes {3 4 5} ${kind}g$g $sizes]
         }
-        set top [tree text $groups {6 7} ${kind}root [list $size(root_wn) $size(root_wp) $size(root_lp)]]
+        set sizes [list [list [switch_size root6 0] [switch_size root6 1] [switch_size root6 2] [switch_size root6 3]] \
+            [list [switch_size root7 0] [switch_size root7 1]]]
+        set top [tree text $groups {6 7} ${kind}root $sizes]
         append text "v$output $top $output 0\n"
         append text [wire_cap $output $size(node_ff)]
     }
@@ -334,17 +418,20 @@ proc drivers {mode {steps {}} {vdd 0}} {
     return $text
 }
 
-# binary tree of switches, one level a bit; returns its output node
+# binary tree of switches, one level a bit; returns its output node. sizes holds a list a
+# level with one {wn wp lp} an input of that level, in the order of the nodes.
 proc tree {textName nodes bits prefix sizes} {
     upvar $textName text
     global size
-    lassign $sizes wn wp lp
-    foreach index $bits {
+    foreach index $bits level $sizes {
         set next {}
-        foreach {low high} $nodes {
-            set node ${prefix}_[llength $next]_$index
-            append text [tgate ${prefix}_${index}_[llength $next]l $low $node gn$index g$index $wn $wp $lp]
-            append text [tgate ${prefix}_${index}_[llength $next]h $high $node g$index gn$index $wn $wp $lp]
+        foreach {low high} $nodes {low_size high_size} $level {
+            set pair [llength $next]
+            set node ${prefix}_${pair}_$index
+            lassign $low_size wn wp lp
+            append text [tgate ${prefix}_${index}_${pair}l $low $node gn$index g$index $wn $wp $lp]
+            lassign $high_size wn wp lp
+            append text [tgate ${prefix}_${index}_${pair}h $high $node g$index gn$index $wn $wp $lp]
             if {$index != [lindex $bits end] || [llength $bits] != 2} {
                 append text [wire_cap $node $size(node_ff)]
             }
@@ -379,7 +466,9 @@ proc schedule {transitions} {
         if {$park != $from} {
             lappend steps $park $size(park_ns) 0
         }
-        lappend steps $from $size(segment_ns) 0 $to $size(segment_ns) 1
+        # the start code's hold, from_ns where it is set, else a segment
+        set hold [expr {$size(from_ns) > 0 ? $size(from_ns) : $size(segment_ns)}]
+        lappend steps $from $hold 0 $to $size(segment_ns) 1
     }
     return $steps
 }
@@ -489,6 +578,26 @@ proc floor_deck {tap_ff switch_ohm} {
     return $text
 }
 
+# The string alone at unit_l, twice: once whole, for its current, and once with unit 100
+# (T100 to T101) at half the unit length, as the planted fault half_length_unit draws it, for
+# the DNL of that step against the string's mean step. The specification's DNL limit is
+# 0.25 LSB, so the fault is caught while the reading stays past it.
+proc halfunit_deck {corner vdd temp} {
+    set length [unit_length]
+    set text "* dac8 study: string current and half_length_unit at $corner, unit $length um\n.lib corners.lib $corner\n.temp $temp\n\n"
+    append text "vlow t0 0 0.2\nvhigh t256 0 1.6\nvflow f0 0 0.2\nvfhigh f256 0 1.6\n"
+    for {set k 0} {$k < 256} {incr k} {
+        append text "xr$k t$k t[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=$length\n"
+        set unit [expr {$k == 100 ? [format %g [expr {$::size(unit_l) / 2.0}]] : $length}]
+        append text "xf$k f$k f[expr {$k + 1}] 0 sky130_fd_pr__res_high_po_5p73 l=$unit\n"
+    }
+    append text "\n.control\nop\n"
+    append text "let string_ua = -i(vhigh) * 1e6\n"
+    append text "let dnl = (v(f101) - v(f100)) / ((v(f256) - v(f0)) / 256) - 1\n"
+    append text "echo \"halfunit unit_um $length string_ua \$&string_ua dnl_lsb \$&dnl\"\n.endc\n.end\n"
+    return $text
+}
+
 # On-resistance of one switch of each stage with both terminals at a voltage swept over
 # the string, 1 mV across it, gates fully on; and of one string unit. measure.settle_targets
 # sums them along each code's path to pick the slowest targets of the settle bench.
@@ -497,9 +606,23 @@ proc ron_deck {corner vdd temp} {
     set text "* dac8 study: switch and unit resistance at $corner\n.lib corners.lib $corner\n.temp $temp\n\n"
     append text "vdd vdd 0 $vdd\nvsweep a 0 0.9\nvon on 0 $vdd\nvoff off 0 0\n"
     set probes {}
-    foreach stage {array top_array tree top_tree root} {
+    set cases {}
+    if {[array size ::design] > 0} {
+        # one switch of each stage and group of the design table
+        dict for {stage count} $::design_stages {
+            for {set group 0} {$group < $count} {incr group} {
+                lappend cases ${stage}_$group $::design($stage,$group)
+            }
+        }
+    } else {
+        foreach stage {array top_array tree top_tree root} {
+            lappend cases $stage [list $size(${stage}_wn) $size(${stage}_wp) $size(${stage}_lp)]
+        }
+    }
+    foreach {stage sizes} $cases {
+        lassign $sizes wn wp lp
         append text "e$stage b$stage 0 a 0 1\nv$stage b$stage c$stage 0.001\n"
-        append text [tgate $stage a c$stage on off $size(${stage}_wn) $size(${stage}_wp) $size(${stage}_lp)]
+        append text [tgate $stage a c$stage on off $wn $wp $lp]
         lappend probes i(v$stage)
     }
     append text "eunit bunit 0 a 0 1\nvunit bunit cunit 0.001\nxunit a cunit 0 sky130_fd_pr__res_high_po_5p73 l=$size(unit_l)\n"
@@ -524,6 +647,7 @@ foreach {name fet rc vdd temp} $corners {
     write_file [file join $out dc_$name.sp] [dc_deck $name $vdd $temp $dc_codes]
     write_file [file join $out leak_$name.sp] [leak_deck $name $vdd $temp]
     write_file [file join $out ron_$name.sp] [ron_deck $name $vdd $temp]
+    write_file [file join $out halfunit_$name.sp] [halfunit_deck $name $vdd $temp]
 }
 write_file [file join $out powerup_tt.sp] [powerup_deck tt 1.80 27]
 write_file [file join $out powerup_ff_1v98_85c.sp] [powerup_deck ff_1v98_85c 1.98 85]

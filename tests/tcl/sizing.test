@@ -12,8 +12,7 @@ proc sizing_write {name text} {
 
 # One row of the array stage: odd taps through a or /a then b or /b onto O,
 # even taps through A0, A1 or A2 of the row then s or /s onto E.
-proc sizing_row_lines {r {base 0}} {
-    set tgate aca_tgate_lvt_n1p00_p2p00_l0p15_lp0p35_f1
+proc sizing_row_lines {r {base 0} {tgate aca_tgate_lvt_n1p00_p2p00_l0p15_lp0p35_f1}} {
     set lines {}
     foreach {tap first second line} {
         1 {AB A} {BB B} O  3 {AB A} {B BB} O  5 {A AB} {BB B} O  7 {A AB} {B BB} O
@@ -266,3 +265,28 @@ test sizing-netlist-hierarchy "a row cell placed 32 times counts the same in bot
     list [aca::sizing -netlist [sizing_write row_first.spice [join [concat $row $top] \n]]] \
         [aca::sizing -netlist [sizing_write top_first.spice [join [concat $top $row] \n]]]
 } -result {{resistors 256 switches 576 dummies 152} {resistors 256 switches 576 dummies 152}}
+
+# A switch of one device is still a switch: the second decoder design leaves out the device
+# that cannot conduct over a switch's range (n only in the lowest group), and the counts stay
+# those of the paper's formulas, 18 a row and 14 a 3-bit tree.
+test sizing-netlist-one-device-row "a row of n-only switches counts 18 switches" -body {
+    set lines [list ".subckt row_n T0 T1 T2 T3 T4 T5 T6 T7 T8 E0 O0 VDD VSS"]
+    lappend lines {*}[sizing_row_lines 0 0 aca_tgate_lvt_n1p00_p0p00_l0p15_lp0p35_f4] {*}[sizing_dummies 0 4] ".ends row_n"
+    aca::sizing -netlist [sizing_write row_n.spice [join $lines \n]]
+} -result {resistors 8 switches 18 dummies 4}
+
+test sizing-netlist-one-device-tree "a 3-bit tree decoder of n-only, p-only and full switches counts 14" -body {
+    set n aca_tgate_lvt_n1p25_p0p00_l0p15_lp0p35_f4
+    set p aca_tgate_lvt_n0p00_p2p50_l0p15_lp1p00_f4
+    set full aca_tgate_lvt_n1p25_p2p50_l0p15_lp1p00_f4
+    aca::sizing -netlist [sizing_write tree_one_device.spice [join [list \
+        ".subckt tree_one_device T0 T1 T2 T3 T4 T5 T6 T7 T8 REF0 REF1 D0 D0B D1 D1B D2 D2B VDD VSS" \
+        "XO0 T1 o0 D1B D1 VDD VSS $n" "XO1 T3 o0 D1 D1B VDD VSS $n" \
+        "XO2 T5 o1 D1B D1 VDD VSS $p" "XO3 T7 o1 D1 D1B VDD VSS $p" \
+        "XO4 o0 REF1 D2B D2 VDD VSS $full" "XO5 o1 REF1 D2 D2B VDD VSS $full" \
+        "XE0 T0 e0 D1B D1 VDD VSS $n" "XE1 T2 e0 D1 D1B VDD VSS $n" \
+        "XE2 T4 e1 D1B D1 VDD VSS $p" "XE3 T6 e1 D1 D1B VDD VSS $p" \
+        "XE4 e0 e2 D2B D2 VDD VSS $full" "XE5 e1 e2 D2 D2B VDD VSS $full" \
+        "XE6 e2 REF0 D0B D0 VDD VSS $full" "XE7 T8 REF0 D0 D0B VDD VSS $n" \
+        ".ends"] \n]]
+} -result {resistors 0 switches 14 dummies 0}
