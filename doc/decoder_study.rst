@@ -70,7 +70,12 @@ it must read the layout's figures first. Two things were missing from it.
   and at ff_lv four 2 um p-fingers at l = 0.35 um leak about twice as much as one 8 um device.
   The model now draws four fingers too (``fingers`` setting), with the study's diffusion of
   the whole device shared among them. ``nf=4`` on one instance is no substitute: the kit's
-  model stops with a negative mobility at ff for the 1.25 um bin. The ron decks that ``make
+  model stops with a negative mobility at ff for the 1.25 um bin. Since the second design's
+  runs, one kit instance of the finger's width with ``m=4`` stands for the four (the kit's
+  own model, so no rule of the project's cells applies): the step 0 to 127 at ss_lv reads
+  285.4 ns against 288.7 ns with four instances and 291.6 ns on the extraction (-2.1 %),
+  the dc readings at ff_lv at codes 247, 248 and 255 agree with four instances within
+  1e-5 V, and a run costs 155 CPU-s against 1,058 CPU-s (2026-12-24, one run of each). The ron decks that ``make
   settle-decks`` reads draw four fingers as well; the committed full-form targets were picked
   with one device a switch, before this change.
 

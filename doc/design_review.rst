@@ -310,7 +310,8 @@ Review of the second decoder design and the dc short form
 
 A review of the plan's second decoder design, the settle bench's neighbour codes, the dc short
 form and the budget found five faults. D1, D4 and D5 concern the second decoder design, which
-is not built yet.
+the decoder study has chosen (doc/decoder_study.rst, "Second decoder design") and which is
+not laid out yet.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +328,13 @@ is not built yet.
      - high
      - The top group keeps low-Vt gates with the p-device at l = 1 um, and every one-device
        choice is judged on the large-signal step from the far code.
-     - Not covered yet: the second decoder design is not chosen or built.
+     - The decoder study's design tables (benches/study/designs/): no standard-Vt device in
+       any attempt, the top group's p-devices at l = 1 um, and each choice judged on the
+       large steps from code 0 into each group (0 to 64, 127, 128, 152, 192, 200) at every
+       locked corner and crossing, not on Ron alone (doc/decoder_study.rst, "Second decoder
+       design", runs of 2026-12-24 and 25). ss_1v98_m40c is among the study's crossings.
+       Not covered yet: the layout of the second design and its settle runs on the
+       extraction.
    * - D2
      - Moving every unread tap by the single largest decoder error reads a step between two
        unread taps as 0 LSB whatever the decoder does there, so the short form can read
@@ -367,15 +374,23 @@ is not built yet.
      - high
      - 225 ns for every step at all five locked corners and 250 ns at the crossings, with the
        rc difference recorded for each corner's slowest step.
-     - Not covered yet: the second decoder design is not chosen or built. The study's model
-       now reads each locked corner's slowest step of the extracted first design within
-       4.1 % (ss_hv 256.4 ns against 247.2 ns, doc/decoder_study.rst, "The model against
-       the layout"), so the design can be chosen on it.
+     - The study's model reads each locked corner's slowest step of the extracted first
+       design within 4.1 % (ss_hv 256.4 ns against 247.2 ns, doc/decoder_study.rst, "The
+       model against the layout"). The chosen second design is judged against 225 ns at
+       all five locked corners, ss_hv included, and misses it (doc/decoder_study.rst,
+       "What it misses"); the rows stay in signoff/pending. Not covered yet: the rc
+       extraction's difference for each corner's slowest step, which needs the new layout.
    * - D5
      - At a 1.16 um unit, which 45 uA would allow, half_length_unit reads about -0.225 LSB
        and is no longer caught.
      - medium
      - The unit is shortened only as far as settling needs and never below 1.32 um, and the
        fault is read at the chosen length at every corner.
-     - Not covered yet: the unit length is still 2 um. half_length_unit is caught at all
-       five corners on the dc short form in CI (0.299 to 0.471 LSB, doc/dac8_dc.rst).
+     - The study chose a 1.5 um unit, since the string's own recovery sets the slowest
+       step. half_length_unit reads -0.263 to -0.273 LSB at that length on the schematic
+       string at the five locked corners and -0.263 to -0.273 LSB at the crossings, and the
+       string draws 40.93 uA at ff_hv (doc/decoder_study.rst, "The unit length", halfunit
+       decks of 2026-12-24). At 1.32 um it would read -0.247 LSB at ff_hv and draw 43.7 uA.
+       The built dac8 still has 2 um units, and half_length_unit is caught at all five
+       corners on the dc short form in CI (0.299 to 0.471 LSB, doc/dac8_dc.rst). Not covered
+       yet: the fault on the new layout.

@@ -600,3 +600,13 @@ def test_run_design_refuses(tmp_path, design, steps, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_run_design_refuses_missing_caps(tmp_path):
+    # the layout's wiring is the default; a file that is not there stops the run
+    environment = dict(os.environ, STUDY_CAPS=str(tmp_path / "absent_caps.txt"))
+    result = subprocess.run(["bash", str(RUN_DESIGN), str(DESIGNS / "a.txt"), str(tmp_path / "out"), "ss_lv", "0 127"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
+    assert result.returncode != 0
+    assert "no capacitance file" in result.stderr
+    assert not (tmp_path / "out" / "steps_0").exists()

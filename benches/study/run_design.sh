@@ -6,7 +6,10 @@
 #
 # The steps are cut into chunks of STUDY_CHUNK (default 3) so that the runs spread over the
 # cores; each chunk is its own chained transient with its own parks. Settings of
-# gen_study.tcl go in STUDY_SIZES. The reports are OUT/settle.csv and OUT/dc.csv.
+# gen_study.tcl go in STUDY_SIZES. The wiring is the layout's, from STUDY_CAPS (default
+# build/extracted/dac8_study_caps.txt, made by `make build/extracted/dac8_study_caps.txt`);
+# STUDY_CAPS= (set and empty) takes the first study's estimates. OUT/caps.txt says which.
+# The reports are OUT/settle.csv and OUT/dc.csv.
 set -euo pipefail
 
 if [ $# -lt 4 ]; then
@@ -23,6 +26,7 @@ chunk=${STUDY_CHUNK:-3}
 jobs=${JOBS:-$(nproc)}
 here=$(cd "$(dirname "$0")" && pwd)
 python=${PYTHON:-python3}
+export STUDY_CAPS=${STUDY_CAPS-$here/../../build/extracted/dac8_study_caps.txt}
 
 if [ ! -f "$design" ]; then
     echo "run_design: no design table $design" >&2
@@ -35,6 +39,15 @@ fi
 rm -rf "$out"
 mkdir -p "$out"
 cp "$design" "$out/design.txt"
+if [ -n "$STUDY_CAPS" ]; then
+    if [ ! -f "$STUDY_CAPS" ]; then
+        echo "run_design: no capacitance file $STUDY_CAPS" >&2
+        exit 2
+    fi
+    head -n 1 "$STUDY_CAPS" > "$out/caps.txt"
+else
+    echo "the first study's estimates (4 fF a tap, 15 fF a node)" > "$out/caps.txt"
+fi
 
 # decks: one folder a chunk of steps, and one for dc
 decks=()
