@@ -14,7 +14,14 @@ tt_1v62_85c    tt       1.62    85      typical
 ff_1v98_85c    ff       1.98    85      low
 ss_lv_reslow   ss       1.62    -40     low
 ff_lv_reshigh  ff       1.62    85      high
+ss_1v98_m40c   ss       1.98    -40     high
 =============  =======  ======  ======  ==========
+
+ss_1v98_m40c joined with the second decoder design (design review D1): a low-Vt p-device
+passing the top of the string is weakest there. The decoder study reads it
+(doc/decoder_study.rst, "Second decoder design"); ``make crossings`` and the figures below
+do not include it yet, since the first design's extraction is not run there, and
+``measure.crossings`` still judges the other five.
 
 Benches
 -------

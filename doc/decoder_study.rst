@@ -16,8 +16,14 @@ junctions, sets a floor of about 170 ns once the decoder's resistance is counted
 sections below give the model, the chosen sizes, the figures at every corner and crossing,
 and the recorded attempts.
 
-Every figure below comes from ``make study`` at commit bfaf8b9 (run on 2026-12-22; the
-report is doc/decoder_study.csv), unless its table names a ``make study-settle`` run.
+The section "Second decoder design" chooses the devices, widths and unit length of the
+second design on the model brought up to the layout. Its best attempt misses the settling
+targets on the step 0 to 192 (272.3 ns at ss_lv against 225 ns) and the leakage target by
+0.005 LSB; it meets the string current and area targets.
+
+Every figure of the first design's sections comes from ``make study`` at commit bfaf8b9 (run
+on 2026-12-22; the report is doc/decoder_study.csv), unless its table names a ``make
+study-settle`` run or a later run.
 
 Model
 -----
@@ -394,3 +400,353 @@ and reads the same on 2026-12-24. It runs the first study's model (``STUDY_CAPS=
 ``fingers=1``), whose figures it guards. On the layout model the first design reads 0.113 LSB
 at ff_lv and would fail the check, which is the same fact as dac8's pending model_agreement
 row, and each dc deck costs about ten times as much.
+
+Second decoder design
+---------------------
+
+The first design misses two rows on its extraction: settling at ss_lv (291.6 ns on the step 0
+to 127 against the specification's 250 ns) and the ladder model error at ff_lv (0.124 LSB
+against 0.1 LSB). The plan's section "Second decoder design" gives each switch the devices
+that suit the voltages it passes and sees, by its group on the string, and sets the targets
+below. Every figure in this section comes from the layout model of section "The model against
+the layout" (the extraction's wiring, four fingers a device as one instance with ``m=4``),
+unless its row says otherwise.
+
+===========================================  ====================  ==========
+figure                                       corners               target
+===========================================  ====================  ==========
+settling, every step run                     five locked corners   225 ns
+settling, the same steps                     every crossing        250 ns
+ladder model error (REF against ideal tap)   ff_lv, ff_lv_reshigh  0.05 LSB
+string current                               ff_hv                 42.5 uA
+area estimate                                                      80,000 um2
+===========================================  ====================  ==========
+
+How the runs were made
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt is a design table under benches/study/designs/ (one line a stage and group:
+n width, p width and p length, a width of 0 leaving the device out), read by
+``gen_study.tcl`` through ``STUDY_DESIGN``. ``benches/study/run_design.sh`` writes the decks
+of a table with the layout's wiring (build/extracted/dac8_study_caps.txt, from the extraction
+with sha256 87f1d523...), runs them one ngspice thread a deck, and writes settle.csv and
+dc.csv. The settling steps of a run are chained three or four to a transient; each starts
+after a park at the complement of its target (250 ns) and a hold of the start code (300 ns,
+``from_ns=300``), and is read over 500 ns. The dc readings are operating points at codes 0,
+1, 63, 64, 126, 127, 128, 129, 191, 192, 247, 248, 254 and 255; the error is REF against the
+ideal tap, 0.2 V + k x 1.4 V / 256. All runs are of 2026-12-24 and 2026-12-25.
+
+What the devices do
+~~~~~~~~~~~~~~~~~~~
+
+One-device probes (benches/study/probes/, each run once in a study folder on 2026-12-24):
+
+============================================================  ==========  ==========  ==========
+ss_lv, gate fully on, 1 mV across, kohm                       n 10/0.15   p 10/0.35   p 10/1
+============================================================  ==========  ==========  ==========
+at T127 (0.894 V)                                             11.94       2.62        21.47
+at T192 (1.245 V)                                             3.4e6       0.69        2.07
+============================================================  ==========  ==========  ==========
+
+==========================================================  ======  ======  ======  ======
+ff_lv, p at W/L = 10, source at T255, gate and well at VDD  l 0.35  l 0.5   l 0.75  l 1
+==========================================================  ======  ======  ======  ======
+off current, nA                                             161.7   17.1    4.6     3.3
+==========================================================  ======  ======  ======  ======
+
+- A p-device at l = 1 um is nine times weaker at mid-string than one at 0.35 um of the same
+  width (its threshold is higher), and only three times weaker at T192. Group 2's switches
+  and the lower half's last level pass mid-string, so a long p-device there costs the most.
+- At the same W/L the off current falls ten times from l = 0.35 to 0.5 um and five times
+  more to 1 um. Beyond 0.75 um a longer device buys little. The study's leakage deck reads
+  its 8 um reference at l = 1 um at 3.75 nA with the source at 1.6 V and the drain at
+  0.9 V (section "Figures at every corner and crossing" above); scaled to W/L = 8, the probe
+  reads 2.66 nA at 6 mV less of source and 0.41 V less across the device, a second
+  simulation that agrees within the 25 % that the bias accounts for.
+- The ron deck of the chosen table (four fingers of 4 um with ``m=4``) reads the lower
+  half's 16 um n-only switch at 10.1 kohm at T127, against 7.5 kohm scaled from the single
+  10 um probe: the narrow fingers' model bin has the higher threshold. The p-devices of the
+  two decks agree within 8 % (0.75 against 0.69 kohm at T192, 2.23 against 2.07 kohm).
+
+Which off devices leak into a selected path follows from the decoder's gating. Only the
+selected row's chains conduct, so the 3-bit tree of an unselected group floats; the 2-bit
+tree's first level, though, joins each half's two selected group nodes, and its last level
+has the other half's cluster, driven to a tap 128 codes away, on its off side. An off
+p-device leaks its full subthreshold current when its higher terminal is within a few tens of
+mV of VDD: at ff_lv that is the path itself at codes 248 to 255 (1.556 to 1.594 V against
+1.62 V). So near the top the leaking devices are the off p-devices of the 2-bit tree's last
+level (REF against the lower cluster, 0.7 V below), of group 2's first level (the upper
+cluster against group 2's node) and of the top group's own tree and array (a few LSB across
+them). The n-devices there see their gates 1.2 V or more below both terminals and do not leak.
+
+Attempts
+~~~~~~~~
+
+Attempt A, the plan's starting choice (benches/study/designs/a.txt): group 0 low-Vt n only;
+groups 1 and 2 transmission gates with p at l = 0.35 um, group 2's last tree level and its
+first level of the 2-bit tree at l = 1 um; group 3 p at l = 1 um in the array too; the 2-bit
+tree's last level at l = 1 um; the first design's widths (array 4/8 um, trees 5/10 um).
+
+Attempt B (b.txt): A with every p-device outside group 3 at l = 0.35 um, the last level
+6/12 um.
+
+Attempt C (c.txt): the p-devices at l = 1 um kept only where an off switch touches a path
+that reaches 1.6 V (group 3, group 2's first level of the 2-bit tree, the upper half's last
+level); group 2's last tree level back to l = 0.35 um; wide n-devices beside the long
+p-devices (group 3 6 to 8 um, the 2-bit tree 10 to 20 um) for the large step from 0.2 V; the
+lower half's last level n only at 30 um, so that no p-device leaks from REF when the top
+group is selected.
+
+Attempt D (d.txt): C's devices at A's widths, since C's wide n-devices made the steps into
+the top group slower (below): group 3 and the 2-bit tree 5/10 um, group 2's first level of
+the 2-bit tree 8/10 um, the lower half's last level n only at 16 um, the upper half's 8/10 um.
+
+Attempt E (e.txt): D with a p-device of 10 um at l = 1 um back beside the lower half's
+n-device on the last level, after D failed the falling steps from the far code at a 1.5 um
+unit (section "The unit length" and below).
+
+Attempt F (f.txt): E with the top group's long p-devices narrower, 4 um in the array and
+6 um in the 3-bit tree, to test whether their gate charge or their resistance sets the step
+0 to 192.
+
+Attempt G (g.txt): E with the lower half's p-device on the last level at 5 um, for less
+leakage at code 255.
+
+Attempts D to G were run at the chosen 1.5 um unit (section "The unit length"), except D's
+first runs, which the table below gives at 2 um.
+
+Settling at ss_lv, unit 2 um, slower output (ns):
+
+=========  =======  =======  =======  =======
+step       A        B        C        D
+=========  =======  =======  =======  =======
+0 to 64                      131.5    124.1
+0 to 127   264.7    (231.3)  260.6    255.1
+0 to 128   305.2    (229.3)  265.4    274.0
+0 to 152   284.2             281.8    273.0
+0 to 192   303.1    (277.1)  314.5    304.7
+0 to 200   278.6             294.5    285.1
+=========  =======  =======  =======  =======
+
+B's figures in brackets are on the first study's estimated wiring (4 fF a tap, 15 fF a node),
+a run made before ``run_design.sh`` took the layout's wiring by default; B was not rerun,
+since its leakage rules it out. At 1.5 um, ss_lv, slower output: D 0 to 127 221.6, 0 to 128
+243.9, 0 to 192 271.2 ns, 255 to 127 422.7 ns; E 224.9, 239.1, 272.3 and 217.0 ns; F 0 to
+192 297.0 ns; G 225.2, (not run), 271.2 and 221.8 ns. A's 0 to 128 is the run that followed 0 to 192 in one
+transient (301.9 ns after 0 to 127 in the earlier run); its other figures are of one earlier
+run of 2026-12-24. At ss_1v62_85c, C and D read 334.5 and 322.9 ns on 0 to 192 and 315.7 and
+305.7 ns on 0 to 200; at ss_hv 294.6 and 290.6 ns on 0 to 192.
+
+Ladder model error at ff_lv, worst code (ff_lv_reshigh reads the same to 0.001 LSB in every
+attempt):
+
+=========  ==============  =========================================
+attempt    error           where
+=========  ==============  =========================================
+first      +0.124 LSB      code 248 (the extraction reads the same)
+A          -0.055 LSB      code 255
+B          -1.092 LSB      code 255; -0.96 at 254, -0.56 at 248, +0.074 at 127
+C          -0.038 LSB      code 255; -0.031 at 254, -0.011 at 247
+D          -0.038 LSB      code 255, as C (2 um unit)
+E          -0.055 LSB      code 255; -0.046 at 254 (1.5 um, as all below)
+F          -0.091 LSB      code 255
+G          -0.051 LSB      code 255; -0.042 at 254
+=========  ==============  =========================================
+
+What the attempts show:
+
+- B's short p-devices near REF leak a microampere at the top: a 12 um p-device at
+  l = 0.35 um stands off between REF and the lower cluster. B is out, whatever its speed.
+- C and D meet the leakage target with 0.012 LSB to spare, because the lower half's last
+  level has no p-device standing off between REF at 1.594 V and the lower cluster at
+  0.894 V. E puts a 10 um one back, for the falling steps (below), and reads -0.055 LSB; G's
+  5 um reads -0.051 LSB. That device alone is worth 0.013 to 0.017 LSB at code 255 (D's
+  figure is at 2 um, E's and G's at 1.5 um).
+- The step into the top group, 0 to 192, is the slowest in every attempt, and no device
+  choice moves it by more than 4 %. One run with every node saved (attempt C, 0 to 192 alone,
+  ss_lv) shows why. Before the step the top group's tree and row lines float at 0.65 to
+  0.67 V. When the 2-bit tree switches, REF (0.5 pF at 0.2 V) and those nodes share their
+  charge with the string: T192 falls from 1.250 V to 0.711 V within 3 ns, T128 to 0.750 V and
+  T224 to 1.207 V. REF then follows T192 within a few mV from 100 ns after the edge, and T192
+  itself is 32 mV low at 150 ns and 6 mV low at 250 ns. The step is set by the string
+  recovering its charge through its own resistance, with 24 fF of wiring on every tap, not
+  by the switches.
+- Wider n-devices (C) add junction capacitance to REF and the tree nodes, which the string
+  must charge too: C reads 10 ns slower than D on 0 to 192 though its path resistance is
+  lower.
+- The top group's long p-devices still cost time: on D at 1.5 um, 0 to 191, which ends at
+  the same voltage through group 2's short p-devices, reads 191.9 ns at ss_lv against
+  271.2 ns for 0 to 192. Narrower ones are no cure: F reads 0 to 192 in 297.0 ns at ss_lv
+  and 311.7 ns at ss_1v62_85c (E: 272.3 and 286.3 ns), and its leakage error at ff_lv
+  reaches -0.091 LSB at code 255, since the same leakage now crosses a path of higher
+  resistance. Halving every capacitance on the taps (a probe of the wiring lever, with the
+  extraction's file edited) reads 0 to 192 on D at 1.5 um in 260.4 ns against 271.2 ns.
+- One-device switches must be judged on the falling step from the far code, as the plan
+  says. With the lower half's last level n only, D at 1.5 um reads 255 to 127 in 422.7 ns
+  at ss_lv, still 0.12 LSB off at the end of its 500 ns, and 387.0 ns at ss_lv_reslow;
+  255 to 116 reads 314.3 ns. REF's charge lifts the n-device's source, the lower cluster,
+  and turns it off. E's p-device at l = 1 um brings 255 to 127 to 217.0 ns and 255 to 116
+  to 227.8 ns at ss_lv, for 3 to 12 ns more on 0 to 127 at the other corners.
+
+The unit length
+~~~~~~~~~~~~~~~
+
+Since the string sets the slowest step, the unit is shortened. half_length_unit's reading
+and the string current on the schematic string (the study's halfunit decks, 2026-12-24):
+
+=========  ==============================  ===============================
+unit       string current at ff_hv         half_length_unit, weakest corner
+=========  ==============================  ===============================
+2 um       34.81 uA                        -0.298 LSB (ff_hv, ss_lv_reslow)
+1.5 um     40.93 uA                        -0.263 LSB (ff_hv, ss_lv_reslow)
+1.32 um    43.70 uA                        -0.247 LSB (ff_hv, ss_lv_reslow)
+=========  ==============================  ===============================
+
+At 1.32 um the string draws 43.7 uA at ff_hv, over the 42.5 uA target, and the fault reads
+inside the 0.25 LSB limit at ff_hv and ss_lv_reslow: the plan's floor of 1.32 um rests on
+an estimate of the unit's resistance that the kit's model does not bear out. The current
+target is met down to about 1.40 um. Hand check: the currents give
+R = 63.0 ohm + 47.06 ohm/um x L at ff_hv, so 1.5 um gives 133.6 ohm against 157.1 ohm
+(x 0.850, 34.81 uA / 0.850 = 40.94 uA, as simulated); the fault's unit of half length is
+then 98.3 ohm, and its step reads 98.3 / 133.6 - 1 = -0.264 LSB.
+
+Attempt D at ss_lv, slower output (runs of 2026-12-24, ``unit_l`` setting):
+
+=========  ==========  ==========
+unit       0 to 128    0 to 192
+=========  ==========  ==========
+2 um       274.0 ns    304.7 ns
+1.5 um     245.2 ns    271.2 ns
+1.4 um     239.2 ns    264.4 ns
+=========  ==========  ==========
+
+The unit is set to 1.5 um. It takes 11 % off the slowest step; 1.4 um would take 7 ns more
+off a gap of about 45 ns, with the string current 0.06 uA under its target and the fault
+0.006 LSB past its limit, margins that the layout's wiring and the kit's spread would eat.
+At 1.5 um the current keeps 1.6 uA of margin and the fault 0.013 LSB.
+
+The chosen design
+~~~~~~~~~~~~~~~~~
+
+Attempt E with a 1.5 um unit (benches/study/designs/chosen.txt; ``unit_l=1.5``). All
+devices are low Vt, n at l = 0.15 um; widths in um, a dash for a device left out:
+
+==========================================  ===========  ===========  ============  ============
+stage                                       group 0      group 1      group 2       group 3
+                                            T0 to T64    T64 to 128   T128 to 192   T192 to 256
+==========================================  ===========  ===========  ============  ============
+array, both switches of a chain: n / p      4 / -        4 / 8        4 / 8         4 / 8
+p length                                                 0.35         0.35          1
+3-bit tree, three levels: n / p             5 / -        5 / 10       5 / 10        5 / 10
+p length                                                 0.35         0.35          1
+2-bit tree, first level: n / p              5 / -        5 / 10       8 / 10        5 / 10
+p length                                                 0.35         1             1
+last level, lower and upper half: n / p     16 / 10      16 / 10      8 / 10        8 / 10
+p length                                    1            1            1             1
+==========================================  ===========  ===========  ============  ============
+
+The last level has one switch a half, shared by its two groups. Widths grow toward REF:
+4/8 um at the taps, 5/10 um in the trees, 8 to 16 um n on the last
+level, whose junctions land beside the 0.5 pF load. Each device keeps dac8's four fingers.
+A switch of one device is still a switch in the sizing report (18 a row, 14 a 3-bit tree;
+tests/tcl/sizing.test).
+
+Area estimate: dac8 is 194.05 um x 257.43 um (50,042 um2, doc/dac8_layout.rst). If every
+p-finger of every array switch at l = 1 um lengthened its row by the 0.65 um it gains, a row
+of 18 switches in four fingers would grow by 46.8 um, and the block would be 240.9 um x
+257.43 um, 62,000 um2, under the 80,000 um2 target. The group 0 rows lose their p-devices and
+the shorter unit narrows the string; neither is counted. This is an estimate, not a
+layout.
+
+Figures at every corner and crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of 2026-12-25 on the layout model, ``run_design.sh`` with ``STUDY_CHUNK=4`` and
+``STUDY_SIZES="from_ns=300 unit_l=1.5"``: attempt E at every corner and crossing with eight
+steps (0 to 64, 0 to 127, 0 to 128, 0 to 192, 255 to 63, 255 to 112, 255 to 116, 255 to
+127) and the dc readings at 14 codes. The steps whose path E shares with D (the upper half
+and group 2's and 3's trees: 0 to 140, 0 to 152, 0 to 191, 0 to 193, 0 to 200, 128 to 0, 191
+to 192, 255 to 0) are D's runs at 1.5 um: E adds one p-device beside the lower half's
+n-device on the last level, and on the steps both ran its 0 to 192 reads 0.2 to 1.1 ns
+slower than D's at every corner and crossing. D ran 0 to 140, 0 to 191, 0 to 193, 128 to 0,
+191 to 192 and 255 to 0 at the five locked corners only, and 0 to 152 and 0 to 200 at all
+eleven.
+
+Settling is the slower of REF0 and REF1; the leakage error is the worst dc reading of either
+output against its ideal tap:
+
+=================  =============  ==========  ==========  =================  ===============
+corner             slowest step   settling    target      next slowest       leakage error
+=================  =============  ==========  ==========  =================  ===============
+tt                 0 to 192       231.9 ns    225 ns      0 to 193, 217.2    -0.002 (191)
+ss_lv              0 to 192       272.3 ns    225 ns      0 to 193, 256.7    -0.002 (191)
+ss_hv              0 to 192       253.7 ns    225 ns      0 to 200, 239.8    -0.002 (191)
+ff_lv              0 to 192       203.1 ns    225 ns      0 to 200, 188.1    -0.055 (255)
+ff_hv              0 to 192       168.2 ns    225 ns      0 to 200, 160.1    -0.002 (191)
+ss_1v62_85c        0 to 192       286.3 ns    250 ns      0 to 200, 266.6    -0.004 (192)
+tt_1v62_85c        0 to 192       245.8 ns    250 ns      0 to 200, 227.0    -0.011 (255)
+ff_1v98_85c        0 to 192       176.2 ns    250 ns      0 to 200, 165.6    -0.002 (191)
+ss_lv_reslow       0 to 192       225.9 ns    250 ns      0 to 200, 206.8    -0.002 (191)
+ff_lv_reshigh      0 to 192       250.3 ns    250 ns      0 to 200, 231.0    -0.055 (255)
+ss_1v98_m40c       0 to 192       243.4 ns    250 ns      0 to 200, 225.5    -0.002 (191)
+=================  =============  ==========  ==========  =================  ===============
+
+The next slowest column is D's run (0 to 193 and 0 to 200). At ss_lv E's other steps read
+0 to 64 105.4, 0 to 127 224.9, 0 to 128 239.1, 255 to 63 156.9, 255 to 112 227.5, 255 to
+116 227.8 and 255 to 127 217.0 ns, and D's 0 to 140 239.4, 0 to 152 240.0, 0 to 191 191.9,
+0 to 200 249.6, 128 to 0 5.1, 191 to 192 180.7 and 255 to 0 8.0 ns. At the end of each of E's steps
+the outputs stand within 0.064 LSB of their ideal taps (the measure's offset column; the
+largest is 255 to 127 at ff_lv_reshigh, 500 ns after the edge, where the dc reading at code
+127 reads +0.019 LSB); D's 255 to 127 at ss_lv, 0.123 LSB, is the failure described
+above. The string
+draws 40.93 uA at ff_hv at the 1.5 um unit (section "The unit length").
+
+What it misses
+~~~~~~~~~~~~~~
+
+E is the best of the seven attempts, and it misses:
+
+- Settling, 225 ns at the locked corners: 231.9 ns at tt (6.9 ns over), 272.3 ns at ss_lv
+  (47.3 ns over, and 22.3 ns over the specification's 250 ns) and 253.7 ns at ss_hv
+  (28.7 ns over, 3.7 ns over the specification). ff_lv and ff_hv hold, with 21.9 and
+  56.8 ns to spare.
+- Settling, 250 ns at the crossings: 286.3 ns at ss_1v62_85c (36.3 ns over) and 250.3 ns at
+  ff_lv_reshigh (0.3 ns over). The other four hold.
+- Ladder model error, 0.05 LSB at ff_lv and ff_lv_reshigh: -0.0549 LSB at code 255
+  (0.0049 LSB over; 0.045 LSB inside the specification's 0.1 LSB). G reads -0.0512 LSB at a
+  5 um p-device, and settles within 5 ns of E where it ran (ss_lv and ss_lv_reslow); it is
+  the alternative if the layout's own run of the leakage confirms it, but it was not run at
+  the other corners and is not chosen here.
+- String current (40.93 uA against 42.5 uA) and the area estimate (about 62,000 um2 against
+  80,000 um2) hold.
+
+All misses are on the step 0 to 192, the step into the top group, and the analysis above
+says why no device choice reaches 225 ns: the step is set by the string recovering the
+charge that REF and the top group's floating row lines and tree draw from it, through the
+string's own resistance with 24 fF of wiring on every tap, and by the gate charge of the
+top group's long p-devices, which the leakage target needs. The levers left are the layout's:
+less wiring on the taps and row lines (halving the taps' capacitance took 10.8 ns off on D),
+and shorter row lines and tree nodes, which the next issue's floorplan can give. The
+first design, for comparison, reads 291.6 ns at ss_lv on its extraction and +0.124 LSB at
+ff_lv.
+
+Power-up
+~~~~~~~~
+
+The study's power-up deck on the chosen design (VREFH and VREFL up over 1 us with VDD
+floating behind 10 kohm, VDD ramped from 4.9 us; attempt E's decks, 2026-12-25):
+
+=============  ===================  ===========  =============  ===================
+corner         VREFH, VDD floating  peak         VDD reached    VREFH, VDD up
+=============  ===================  ===========  =============  ===================
+tt             141.6 uA             182.1 uA     0.77 V         34.7 uA
+ff_1v98_85c    157.4 uA             172.5 uA     0.88 V         39.4 uA
+=============  ===================  ===========  =============  ===================
+
+The first design read 144 and 158 uA with VDD at 0.80 and 0.90 V (section "Power-up"
+above, on the first study's model), and attempt D, without the lower half's p-device on the
+last level, 129.7 and 145.6 uA. The p+ of the switches on the upper taps still
+forward-biases into the n-wells, and VDD is pulled to about half its value.
+The rule for the datasheet stands: VDD on first and off last, neither reference above VDD + 0.3 V. With VDD
+up the current is the string's own at 1.5 um (34.67 uA at tt and 39.39 uA at ff_1v98_85c
+on the halfunit decks).

@@ -330,8 +330,9 @@ not laid out yet.
        choice is judged on the large-signal step from the far code.
      - The decoder study's design tables (benches/study/designs/): no standard-Vt device in
        any attempt, the top group's p-devices at l = 1 um, and each choice judged on the
-       large steps from code 0 into each group (0 to 64, 127, 128, 152, 192, 200) at every
-       locked corner and crossing, not on Ron alone (doc/decoder_study.rst, "Second decoder
+       large steps from the far code into each group (0 to 64, 127, 128, 192 and 255 to 63,
+       112, 116, 127) at every locked corner and crossing, not on Ron alone. That run
+       caught attempt D's n-only last level, which reads 255 to 127 in 422.7 ns at ss_lv (doc/decoder_study.rst, "Second decoder
        design", runs of 2026-12-24 and 25). ss_1v98_m40c is among the study's crossings.
        Not covered yet: the layout of the second design and its settle runs on the
        extraction.

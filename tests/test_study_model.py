@@ -610,3 +610,17 @@ def test_run_design_refuses_missing_caps(tmp_path):
     assert result.returncode != 0
     assert "no capacitance file" in result.stderr
     assert not (tmp_path / "out" / "steps_0").exists()
+
+
+def test_chosen_design_selects_the_function_taps(tmp_path):
+    # the design the study chose: the function's taps at every code, the table's devices,
+    # and the string at its 1.5 um unit
+    result = generate_design(tmp_path, (DESIGNS / "chosen.txt").read_text(), "unit_l=1.5")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "decks" / "dc_tt.sp").read_text()
+    model = read_deck(text)
+    assert sorted(model.blocks) == list(CODES)
+    faults = check(model, paired=False)
+    assert not faults, summary(faults)
+    assert not design_faults(model, read_design(DESIGNS / "chosen.txt"))
+    assert re.search(r"^xr0 t0 t1 0 sky130_fd_pr__res_high_po_5p73 l=1\.5$", text, re.M)
