@@ -460,7 +460,7 @@ off current, nA                                             161.7   17.1    4.6 
 - At the same W/L the off current falls ten times from l = 0.35 to 0.5 um and five times
   more to 1 um. Beyond 0.75 um a longer device buys little. The study's leakage deck reads
   its 8 um reference at l = 1 um at 3.75 nA with the source at 1.6 V and the drain at
-  0.9 V (section "Figures at every corner and crossing" above); scaled to W/L = 8, the probe
+  0.9 V (the first design's table of off-leakage above); scaled to W/L = 8, the probe
   reads 2.66 nA at 6 mV less of source and 0.41 V less across the device, a second
   simulation that agrees within the 25 % that the bias accounts for.
 - The ron deck of the chosen table (four fingers of 4 um with ``m=4``) reads the lower
@@ -469,9 +469,11 @@ off current, nA                                             161.7   17.1    4.6 
   two decks agree within 8 % (0.75 against 0.69 kohm at T192, 2.23 against 2.07 kohm).
 
 Which off devices leak into a selected path follows from the decoder's gating. Only the
-selected row's chains conduct, so the 3-bit tree of an unselected group floats; the 2-bit
-tree's first level, though, joins each half's two selected group nodes, and its last level
-has the other half's cluster, driven to a tap 128 codes away, on its off side. An off
+selected row's chains conduct, so the row lines and 3-bit trees of the other groups float,
+and so does the other half's cluster on the off side of the last level. The run with every
+node saved (below) shows them well away from REF: at code 192 the lower cluster stays at
+0.54 V against REF's 1.25 V, so an off device of the last level has most of a half's range
+across it. An off
 p-device leaks its full subthreshold current when its higher terminal is within a few tens of
 mV of VDD: at ff_lv that is the path itself at codes 248 to 255 (1.556 to 1.594 V against
 1.62 V). So near the top the leaking devices are the off p-devices of the 2-bit tree's last
@@ -558,19 +560,19 @@ What the attempts show:
 - B's short p-devices near REF leak a microampere at the top: a 12 um p-device at
   l = 0.35 um stands off between REF and the lower cluster. B is out, whatever its speed.
 - C and D meet the leakage target with 0.012 LSB to spare, because the lower half's last
-  level has no p-device standing off between REF at 1.594 V and the lower cluster at
-  0.894 V. E puts a 10 um one back, for the falling steps (below), and reads -0.055 LSB; G's
+  level has no p-device standing off between REF at 1.594 V and the lower cluster, which
+  floats well below it. E puts a 10 um one back, for the falling steps (below), and reads -0.055 LSB; G's
   5 um reads -0.051 LSB. That device alone is worth 0.013 to 0.017 LSB at code 255 (D's
   figure is at 2 um, E's and G's at 1.5 um).
 - The step into the top group, 0 to 192, is the slowest in every attempt, and no device
-  choice moves it by more than 4 %. One run with every node saved (attempt C, 0 to 192 alone,
+  choice at a 2 um unit brings it under 303 ns. One run with every node saved (attempt C, 0 to 192 alone,
   ss_lv) shows why. Before the step the top group's tree and row lines float at 0.65 to
   0.67 V. When the 2-bit tree switches, REF (0.5 pF at 0.2 V) and those nodes share their
   charge with the string: T192 falls from 1.250 V to 0.711 V within 3 ns, T128 to 0.750 V and
   T224 to 1.207 V. REF then follows T192 within a few mV from 100 ns after the edge, and T192
-  itself is 32 mV low at 150 ns and 6 mV low at 250 ns. The step is set by the string
-  recovering its charge through its own resistance, with 24 fF of wiring on every tap, not
-  by the switches.
+  itself is 32 mV low at 150 ns and 6 mV low at 250 ns. The step is set more by the
+  string recovering its charge through its own resistance, with 24 fF of wiring on every
+  tap, than by the switches' resistance.
 - Wider n-devices (C) add junction capacitance to REF and the tree nodes, which the string
   must charge too: C reads 10 ns slower than D on 0 to 192 though its path resistance is
   lower.
@@ -667,10 +669,12 @@ steps (0 to 64, 0 to 127, 0 to 128, 0 to 192, 255 to 63, 255 to 112, 255 to 116,
 127) and the dc readings at 14 codes. The steps whose path E shares with D (the upper half
 and group 2's and 3's trees: 0 to 140, 0 to 152, 0 to 191, 0 to 193, 0 to 200, 128 to 0, 191
 to 192, 255 to 0) are D's runs at 1.5 um: E adds one p-device beside the lower half's
-n-device on the last level, and on the steps both ran its 0 to 192 reads 0.2 to 1.1 ns
-slower than D's at every corner and crossing. D ran 0 to 140, 0 to 191, 0 to 193, 128 to 0,
-191 to 192 and 255 to 0 at the five locked corners only, and 0 to 152 and 0 to 200 at all
-eleven.
+n-device on the last level, and its 0 to 192 reads within -0.3 and +1.1 ns of D's at
+every corner and crossing. D ran 0 to 152 and 0 to 200 at all eleven,
+0 to 140 at the five locked corners, 255 to 0 at tt, ss_lv and ss_hv, and 0 to 191, 0 to
+193, 128 to 0 and 191 to 192 at tt and ss_lv only: the rest of the full settle bench's list,
+and each corner's slowest target with the codes on either side from 255, were not run on
+the chosen design.
 
 Settling is the slower of REF0 and REF1; the leakage error is the worst dc reading of either
 output against its ideal tap:
