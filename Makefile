@@ -54,7 +54,7 @@ check-guardring: $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(GUARDRING_BLOCKS))
 STUDY ?= $(BUILD)/study
 STUDY_CAPS ?= $(BUILD)/extracted/dac8_study_caps.txt
 export STUDY_TRANSITIONS STUDY_DC_CODES STUDY_CAPS STUDY_DESIGN
-STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp floor_*.sp
+STUDY_DECKS ?= settle_*.sp dc_*.sp leak_*.sp powerup_*.sp floor_*.sp halfunit_*.sp
 STUDY_CORNER ?= ss_lv
 JOBS ?= $(shell nproc)
 study: $(STUDY_CAPS)

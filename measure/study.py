@@ -255,7 +255,10 @@ def main(argv):
             raise SystemExit("usage: python3 -m measure.study FOLDER --dc [CORNER ...]")
         codes = DC_CODES
         if os.environ.get("STUDY_DC_CODES"):
-            codes = [int(code) for code in os.environ["STUDY_DC_CODES"].split()]
+            words = os.environ["STUDY_DC_CODES"].split()
+            if not all(re.fullmatch(r"[0-9]+", word) and int(word) <= 255 for word in words):
+                raise SystemExit(f"study: STUDY_DC_CODES '{os.environ['STUDY_DC_CODES']}' is not a list of codes 0 to 255")
+            codes = [int(word) for word in words]
         print("\n".join(dc_report(arguments[0], arguments[1:] or CORNERS, codes)))
         return
     if "--halfunit" in arguments:
@@ -325,6 +328,8 @@ def halfunit_report(folder, corners=None):
     paths = sorted(folder.glob("halfunit_*.log"))
     if corners is not None:
         paths = [folder / f"halfunit_{corner}.log" for corner in corners]
+    if not paths:
+        raise StudyError(f"{folder}: no halfunit log")
     for path in paths:
         figures = echoed(path, "halfunit")
         missing = {"unit_um", "string_ua", "dnl_lsb"} - set(figures)

@@ -351,6 +351,7 @@ def test_corner_supplies_no_deck(tmp_path):
 def write_extras(folder, leak, powerup):
     (folder / "leak_ff_lv.log").write_text(leak)
     (folder / "powerup_tt.log").write_text(powerup)
+    (folder / "halfunit_ff_hv.log").write_text("halfunit unit_um 2 string_ua 34.81 dnl_lsb -0.2983\n")
     return folder
 
 
@@ -475,3 +476,32 @@ def test_halfunit_report_missing_corner(tmp_path):
     write(tmp_path, "halfunit_ff_hv.log", HALFUNIT.format("halfunit unit_um 2 string_ua 34.8 dnl_lsb -0.298"))
     with pytest.raises(StudyError):
         study.halfunit_report(tmp_path, ["ff_hv", "ss_lv"])
+
+
+def test_halfunit_report_no_logs(tmp_path):
+    # a folder whose halfunit decks did not run is no report
+    with pytest.raises(StudyError, match="no halfunit log"):
+        study.halfunit_report(tmp_path)
+
+
+def test_extras_without_halfunit_fails(tmp_path):
+    write_extras(tmp_path, LEAK_LOG, POWERUP_LOG)
+    (tmp_path / "halfunit_ff_hv.log").unlink()
+    with pytest.raises(StudyError, match="no halfunit log"):
+        study.extras(tmp_path)
+
+
+@pytest.mark.parametrize("codes", ["0 1 x", "0 256", "-1 3", "0x10"], ids=["word", "past_255", "negative", "hex"])
+def test_main_dc_refuses_garbled_codes(tmp_path, monkeypatch, codes):
+    monkeypatch.setenv("STUDY_DC_CODES", codes)
+    with pytest.raises(SystemExit, match="not a list of codes"):
+        study.main(["study", str(tmp_path), "--dc", "ff_lv"])
+
+
+def test_main_dc_takes_the_last_code(tmp_path, monkeypatch, capsys):
+    # 255 is a code; the deck's log then lacks it, which fails as a missing reading
+    monkeypatch.setenv("STUDY_DC_CODES", "255")
+    (tmp_path / "dc_ff_lv.log").write_text("code 254 ref0 1.58 ref1 1.58 even 1.58 odd 1.58\n")
+    with pytest.raises(StudyError, match="no reading for codes"):
+        study.main(["study", str(tmp_path), "--dc", "ff_lv"])
+

@@ -563,12 +563,13 @@ def design_text(replace=None, drop=None, add=""):
     (design_text(replace=("root7  1", "root7  2 5 10 1")), "names no switch"),
     (design_text(replace=("array  1", "array  1 0 0 0.35")), "has no device"),
     (design_text(replace=("array  1", "array  1 4 8 0.15")), "shorter than 0.35 um"),
+    (design_text(replace=("array  1", "array  1 4 8 0.349")), "shorter than 0.35 um"),
     (design_text(replace=("array  1", "array  1 4 8")), "is not 'stage group wn wp lp'"),
     (design_text(replace=("array  1", "array  1 4 8 0.35 um")), "is not 'stage group wn wp lp'"),
     (design_text(replace=("array  1", "array  1 4 -8 0.35")), "is not 'stage group wn wp lp'"),
     (design_text(replace=("array  1", "array  1 4 8e0 0.35")), "is not 'stage group wn wp lp'"),
 ], ids=["missing_line", "twice", "unknown_stage", "group_out_of_range", "no_device", "short_p",
-        "four_fields", "trailing_text", "negative", "exponent"])
+        "just_short_p", "four_fields", "trailing_text", "negative", "exponent"])
 def test_design_table_refused(tmp_path, text, message):
     result = generate_design(tmp_path, text)
     assert result.returncode != 0
