@@ -66,7 +66,7 @@ proc aca::dac {args} {
             set y0 [expr {$t % 2 ? $row_y + $height - $head : $row_y}]
             set track_y [expr {$dy + $r * $pitch + [lindex [dict get $plan tracks] [dict get $switch_tracks T$t]]}]
             set via_y [expr {min(max($track_y, $y0 + $reach), $y0 + $head - $reach)}]
-            aca::decoder_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
+            aca::route_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
             aca::paint_rect metal3 [expr {$x - $rule(via2_m3_side)}] [expr {$track_y - $m3_half}] \
                 [expr {$pin_x + $rule(met2_track) + $rule(via2_m3_side)}] [expr {$track_y + $m3_half}]
             set k [expr {8 * $r + $t}]

@@ -99,45 +99,161 @@ proc aca::decoder_pitch {command gap {length 2}} {
         error "$command: -gap $gap um is off the $rule(grid) um grid"
     }
     variable switch_track_count
-    set tracks [expr {$switch_track_count * ($rule(via2_area) + 2 * $rule(via2_m3_side) + $rule(met3_space))}]
+    # The row lines rise to met4 on neighbouring tracks, so the track pitch holds met4 too.
+    set track_pitch [expr {max($rule(via2_area) + 2 * $rule(via2_m3_side) + $rule(met3_space),
+                               $rule(via3_area) + 2 * $rule(via3_m4_side) + $rule(met4_space))}]
+    set tracks [expr {$switch_track_count * $track_pitch}]
     aca::tgate_number [aca::snap [expr {max(2 * $rule(xpc_head) + $length - $rule(res_l_delta) + $gap, $tracks)}]]
 }
 
-# The switch cell with the fewest fingers that is at most height tall, and its finger count
-proc aca::decoder_fit {command wn wp lp vt height pitch} {
+# SWITCH CELLS
+# The switches of one column share one outline, so that their bars and pins line up: the
+# frame holds the widest n and p finger of them all. Each switch takes the fewest fingers
+# that fit the frame, and the frame is the one that costs the fewest fingers in all, the
+# lower of two frames of equal cost. specs are {wn wp lp} triples.
+proc aca::decoder_frame {command specs vt height pitch} {
     variable rule
-    for {set fingers 1} {$fingers <= 8} {incr fingers} {
-        set finger_wn [expr {double($wn) / $fingers}]
-        set finger_wp [expr {double($wp) / $fingers}]
-        # one finger goes to aca::tgate, whose own checks name what is wrong
-        if {$fingers > 1 && ($finger_wn < $rule(fet_w_min) || $finger_wp < $rule(fet_w_min))} {
-            break
+    set margin [dict get [aca::leaf::tgate_rows 0 0] height]
+    set choices [dict create]
+    set spans_n [list $rule(fet_w_min)]
+    set spans_p [list $rule(fet_w_min)]
+    foreach spec $specs {
+        lassign $spec wn wp lp
+        set options {}
+        for {set fingers 1} {$fingers <= 16} {incr fingers} {
+            set finger_wn [expr {double($wn) / $fingers}]
+            set finger_wp [expr {double($wp) / $fingers}]
+            set usable 1
+            foreach width [list $finger_wn $finger_wp] total [list $wn $wp] {
+                if {$total > 0 && (![aca::on_grid $width] || $width < $rule(fet_w_min) - 1e-6)} {
+                    set usable 0
+                }
+            }
+            if {$usable} {
+                lappend options [list $fingers $finger_wn $finger_wp]
+                lappend spans_n $finger_wn
+                lappend spans_p $finger_wp
+            }
         }
-        if {$fingers > 1 && (![aca::on_grid $finger_wn] || ![aca::on_grid $finger_wp])} {
-            continue
+        if {$options eq ""} {
+            # one finger goes to aca::tgate, whose own checks name what is wrong
+            aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp
+            error "$command: a switch of -wn $wn and -wp $wp um has no finger count on the grid"
         }
-        set layout [aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp -fingers $fingers]
-        if {[dict get $layout height] <= $height + 1e-6} {
-            return [list $layout $fingers]
+        dict set choices $spec $options
+    }
+
+    set best ""
+    foreach span_n [lsort -real -unique $spans_n] {
+        foreach span_p [lsort -real -unique $spans_p] {
+            if {$span_n < $rule(fet_w_min) - 1e-6 || $span_p < $rule(fet_w_min) - 1e-6
+                    || $margin + $span_n + $span_p > $height + 1e-6} {
+                continue
+            }
+            set cost 0
+            set picked [dict create]
+            foreach spec $specs {
+                set fit ""
+                foreach option [dict get $choices $spec] {
+                    lassign $option fingers finger_wn finger_wp
+                    if {$finger_wn <= $span_n + 1e-6 && $finger_wp <= $span_p + 1e-6} {
+                        set fit $fingers
+                        break
+                    }
+                }
+                if {$fit eq ""} {
+                    set cost ""
+                    break
+                }
+                dict set picked $spec $fit
+                incr cost $fit
+            }
+            if {$cost eq ""} {
+                continue
+            }
+            set size [expr {$span_n + $span_p}]
+            if {$best eq "" || $cost < [lindex $best 0] || ($cost == [lindex $best 0] && $size < [lindex $best 1] - 1e-6)} {
+                set best [list $cost $size [list $span_n $span_p] $picked]
+            }
         }
     }
-    error "$command: a switch of -wn $wn and -wp $wp um is too tall for the $pitch um row pitch"
+    if {$best eq ""} {
+        set sizes [join [lmap spec $specs {format "%s/%s" {*}[lrange $spec 0 1]}] ", "]
+        error "$command: switches of -wn/-wp $sizes um do not fit one outline in the $pitch um row pitch"
+    }
+    lassign $best - - frame picked
+    set frame [lmap span $frame {aca::tgate_number $span}]
+    set cells [dict create]
+    foreach spec $specs {
+        lassign $spec wn wp lp
+        dict set cells $spec [aca::tgate -vt $vt -wn $wn -wp $wp -l $rule(fet_l_min) -lp $lp \
+            -fingers [dict get $picked $spec] -frame $frame]
+    }
+    return $cells
+}
+
+# A design: for each stage, the {wn wp lp} of its switches in each group of eight rows
+# (root7: in each half). A width of 0 leaves that device out.
+proc aca::decoder_design {command design stages} {
+    set counts {array 4 array2 4 tree3 4 tree4 4 tree5 4 root6 4 root7 2}
+    if {[llength $design] % 2} {
+        error "$command: -design is not a list of stages and their switches"
+    }
+    set result [dict create]
+    foreach {stage specs} $design {
+        if {![dict exists $counts $stage] || $stage ni $stages} {
+            error "$command: -design names stage '$stage' (known: $stages)"
+        }
+        if {[dict exists $result $stage]} {
+            error "$command: -design gives stage $stage twice"
+        }
+        if {[llength $specs] != [dict get $counts $stage]} {
+            error "$command: -design gives stage $stage [llength $specs] switches, not [dict get $counts $stage]"
+        }
+        set normal {}
+        foreach spec $specs {
+            if {[llength $spec] != 3} {
+                error "$command: -design stage $stage: '$spec' is not wn wp lp"
+            }
+            foreach value $spec option {wn wp lp} {
+                aca::decoder_length $command $option $value
+            }
+            lappend normal [lmap value $spec {aca::tgate_number $value}]
+        }
+        dict set result $stage $normal
+    }
+    foreach stage $stages {
+        if {![dict exists $result $stage]} {
+            error "$command: -design has no stage $stage"
+        }
+    }
+    return $result
+}
+
+# The distinct switches of some stages of a design, in order of first use
+proc aca::decoder_specs {design stages} {
+    set specs {}
+    foreach stage $stages {
+        foreach spec [dict get $design $stage] {
+            if {$spec ni $specs} {
+                lappend specs $spec
+            }
+        }
+    }
+    return $specs
 }
 
 # PLAN
 # Everything that the rows share: the switch cell, the decoder row, the slots, tracks,
 # lanes and the x of every vertical line, in the row's um.
-proc aca::decoder_plan {command wn wp lp vt pitch} {
+proc aca::decoder_plan {command design vt pitch} {
     variable rule
     variable switch_slots
     variable switch_track_count
-    foreach {option value} [list wn $wn wp $wp lp $lp] {
-        aca::decoder_length $command $option $value
-    }
     if {$vt ni {svt lvt}} {
         error "$command: -vt '$vt' is not svt or lvt"
     }
-    set plan [dict create pitch $pitch]
+    set plan [dict create pitch $pitch design $design]
 
     # ROWS
     # The strip's p+ implant grows past its tap, so the strip stands that far inside the row.
@@ -146,10 +262,13 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     set switch_y [expr {$strip_y1 + $rule(ptap_to_fet)}]
     set top [expr {$pitch + $strip_y0 - $rule(tap_to_nwell)}]
 
-    lassign [aca::decoder_fit $command $wn $wp $lp $vt [expr {$top - $switch_y}] $pitch] tgate fingers
+    # one outline for the switches of every row; the first one's pins stand for all
+    set tgates [aca::decoder_frame $command [aca::decoder_specs $design {array array2}] $vt \
+        [expr {$top - $switch_y}] $pitch]
+    dict set plan tgates $tgates
+    set tgate [lindex [dict values $tgates] 0]
     dict set plan tgate $tgate
-    dict set plan fingers $fingers
-    set width [dict get $tgate width]
+    set width [tcl::mathfunc::max {*}[lmap tg [dict values $tgates] {dict get $tg width}]]
 
     # pads under the vias on the switch's bars: a bar grows away from its neighbour
     set via $rule(via1_area)
@@ -170,10 +289,10 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     set p_band0 [expr {max($b1, $b0 + $via) + $rule(met1_space)}]
     set p_band1 [expr {$gb1 - $via - $rule(met1_space)}]
     if {$n_band1 - $n_band0 < $via - 1e-6} {
-        error "$command: -wn $wn um leaves no room for the row line over the n devices"
+        error "$command: n fingers [lindex [dict get $tgate frame] 0] um wide leave no room for the row line over the n devices"
     }
     if {$p_band1 - $p_band0 < 2 * $via + $rule(met1_space) - 1e-6} {
-        error "$command: -wp $wp um leaves no room for the two second-switch lines over the p devices"
+        error "$command: p fingers [lindex [dict get $tgate frame] 1] um wide leave no room for the two second-switch lines over the p devices"
     }
     set n_lane [aca::snap [expr {$switch_y + ($n_band0 + $n_band1 - $via) / 2.0}]]
     dict set plan lane row [list $n_lane [expr {$n_lane + $via}]]
@@ -184,7 +303,9 @@ proc aca::decoder_plan {command wn wp lp vt pitch} {
     set track_width [expr {$rule(via2_area) + 2 * $rule(via2_m3_side)}]
     set track_pitch [expr {floor($pitch / $switch_track_count / $rule(grid) + 1e-6) * $rule(grid)}]
     set margin [expr {($pitch - ($switch_track_count - 1) * $track_pitch - $track_width) / 2.0}]
-    if {$track_pitch < $track_width + $rule(met3_space) - 1e-6 || 2 * $margin < $rule(met3_space) - 1e-6} {
+    set met4_width [expr {$rule(via3_area) + 2 * $rule(via3_m4_side)}]
+    if {$track_pitch < $track_width + $rule(met3_space) - 1e-6 || $track_pitch < $met4_width + $rule(met4_space) - 1e-6
+            || 2 * $margin < $rule(met3_space) - 1e-6} {
         error "$command: the $pitch um row pitch holds no $switch_track_count met3 tracks"
     }
     set tracks {}
@@ -252,74 +373,6 @@ proc aca::decoder_track_x {plan slot_index track} {
 
 # PRIMITIVES
 
-# via1 on a met2 track whose left edge is x, centred at y
-proc aca::decoder_via1 {x y} {
-    variable rule
-    set inset [expr {($rule(met2_track) - $rule(via1_area)) / 2.0}]
-    set half [expr {$rule(via1_area) / 2.0}]
-    aca::paint_rect via1 [expr {$x + $inset}] [expr {$y - $half}] \
-        [expr {$x + $inset + $rule(via1_area)}] [expr {$y + $half}]
-}
-
-# met1 under a via1 on a bar: the via's width and 0.03 um on each side
-proc aca::decoder_bar_pad {x y0 y1} {
-    variable rule
-    set inset [expr {($rule(met2_track) - $rule(via1_area)) / 2.0}]
-    aca::paint_rect metal1 [expr {$x + $inset - $rule(via1_surround)}] $y0 \
-        [expr {$x + $inset + $rule(via1_area) + $rule(via1_surround)}] $y1
-}
-
-# A met2 jumper on track x through its vias: each end is {via1 y} or {via2 y}
-proc aca::decoder_jumper {x ends} {
-    variable rule
-    set low ""
-    set high ""
-    foreach end $ends {
-        lassign $end kind y
-        if {$kind eq "via1"} {
-            aca::decoder_via1 $x $y
-            set reach [expr {$rule(via1_area) / 2.0 + $rule(via1_surround)}]
-        } else {
-            set half [expr {$rule(via2_area) / 2.0}]
-            aca::paint_rect via2 $x [expr {$y - $half}] [expr {$x + $rule(via2_area)}] [expr {$y + $half}]
-            set reach [expr {$half + $rule(via2_m2_end)}]
-        }
-        if {$low eq "" || $y - $reach < $low} {
-            set low [expr {$y - $reach}]
-        }
-        if {$high eq "" || $y + $reach > $high} {
-            set high [expr {$y + $reach}]
-        }
-    }
-    aca::paint_rect metal2 $x $low [expr {$x + $rule(met2_track)}] $high
-}
-
-# A met3 track k from x0 to x1, the ends reaching over the vias at those track edges
-proc aca::decoder_track {plan k x0 x1} {
-    variable rule
-    set y [lindex [dict get $plan tracks] $k]
-    set half [expr {$rule(via2_area) / 2.0 + $rule(via2_m3_side)}]
-    set from [expr {min($x0, $x1) - $rule(via2_m3_side)}]
-    set to [expr {max($x0, $x1) + $rule(met2_track) + $rule(via2_m3_side)}]
-    aca::paint_rect metal3 $from [expr {$y - $half}] $to [expr {$y + $half}]
-}
-
-# From a via2 on a met2 track whose left edge is x, at y: a met3 pad, a via3 beside the
-# via2 and a met4 line to x_end. Magic keeps one contact a point on met3, so the two vias
-# stand side by side.
-proc aca::decoder_met4 {x y x_end} {
-    variable rule
-    set via3_x [expr {$x + $rule(via3_shift)}]
-    set via3_x1 [expr {$via3_x + $rule(via3_area)}]
-    set half [expr {$rule(via3_area) / 2.0}]
-    set m3_half [expr {$rule(via2_area) / 2.0 + $rule(via2_m3_side)}]
-    aca::paint_rect metal3 [expr {$x - $rule(via2_m3_side)}] [expr {$y - $m3_half}] \
-        [expr {$via3_x1 + $rule(via3_m3_end)}] [expr {$y + $m3_half}]
-    aca::paint_rect via3 $via3_x [expr {$y - $half}] $via3_x1 [expr {$y + $half}]
-    aca::paint_rect metal4 [expr {min($x_end, $via3_x - $rule(via3_m4_side))}] [expr {$y - $half - $rule(via3_m4_side)}] \
-        [expr {max($x_end, $via3_x1 + $rule(via3_m4_side))}] [expr {$y + $half + $rule(via3_m4_side)}]
-}
-
 # ONE ROW
 # Draws the switches, the decoder row, the strip, lanes, tracks and vertical lines of
 # row r into the cell in edit, from x0. Returns the netlist lines of what it places and
@@ -331,8 +384,11 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     variable switch_tracks
     set pitch [dict get $plan pitch]
     set tgate [dict get $plan tgate]
-    set cell [dict get $tgate cell]
-    set width [dict get $tgate width]
+    set group [expr {$r / 8}]
+    foreach kind {1 2} stage {array array2} {
+        set spec [lindex [dict get $plan design $stage] $group]
+        set cell_of($kind) [dict get $plan tgates $spec]
+    }
     set slot [dict get $plan slot]
     set decrow [dict get $plan decrow]
     lassign [dict get $plan decoder] decoder_x decoder_y
@@ -349,10 +405,13 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     set pads [dict get $plan pad]
     set switch_y [dict get $plan switch_y]
     set slot_x {}
+    set slot_width {}
     set index 0
     foreach {kind tap} $switch_slots {
         set x [expr {$x0 + [dict get $plan switch_x] + $index * $slot}]
+        set cell [dict get $cell_of($kind) cell]
         lappend slot_x $x
+        lappend slot_width [dict get $cell_of($kind) width]
         aca::place $cell XT${kind}_$tap $x $switch_y
         lassign [dict get $switch_table $tap] row_line first second
         if {$kind == 1} {
@@ -373,7 +432,7 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     dict for {pin lefts} $joins {
         lassign [dict get $tgate $pin] - y0 - y1
         foreach left $lefts {
-            aca::paint_rect metal1 [expr {[lindex $slot_x $left] + $width - $rule(met1_space) / 2.0}] \
+            aca::paint_rect metal1 [expr {[lindex $slot_x $left] + [lindex $slot_width $left] - $rule(met1_space) / 2.0}] \
                 [expr {$switch_y + $y0}] [expr {[lindex $slot_x [expr {$left + 1}]] + $rule(met1_space) / 2.0}] \
                 [expr {$switch_y + $y1}]
         }
@@ -382,7 +441,7 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     # n-wells joined across the gaps
     lassign [dict get $plan nwell] well0 well1
     for {set i 0} {$i < [llength $slot_x] - 1} {incr i} {
-        aca::paint_rect nwell [expr {[lindex $slot_x $i] + $width}] [expr {$switch_y + $well0}] \
+        aca::paint_rect nwell [expr {[lindex $slot_x $i] + [lindex $slot_width $i]}] [expr {$switch_y + $well0}] \
             [lindex $slot_x [expr {$i + 1}]] [expr {$switch_y + $well1}]
     }
 
@@ -432,21 +491,21 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     foreach {index g_lane gb_lane} {0 low high 7 low high 8 low high 15 low high} {
         foreach {track pin lane} [list 0 G $g_lane 1 B row 2 GB $gb_lane] {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
-            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
-            aca::decoder_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via1 [dict get $lane_y $lane]]]
+            aca::route_bar_pad $x {*}[dict get $pads $pin]
+            aca::route_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via1 [dict get $lane_y $lane]]]
         }
     }
     # second switches under the vertical lines
     foreach {index g_lane gb_lane} {3 high low 11 high low} {
         foreach {track pin lane} [list 0 G $g_lane 2 GB $gb_lane] {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
-            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
-            aca::decoder_via1 $x [dict get $pad_y $pin]
-            aca::decoder_via1 $x [dict get $lane_y $lane]
+            aca::route_bar_pad $x {*}[dict get $pads $pin]
+            aca::route_via1 $x [dict get $pad_y $pin]
+            aca::route_via1 $x [dict get $lane_y $lane]
         }
         set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
-        aca::decoder_bar_pad $x {*}[dict get $pads B]
-        aca::decoder_jumper $x [list [list via1 [dict get $pad_y B]] [list via1 [dict get $lane_y row]]]
+        aca::route_bar_pad $x {*}[dict get $pads B]
+        aca::route_jumper $x [list [list via1 [dict get $pad_y B]] [list via1 [dict get $lane_y row]]]
     }
     # ROW LINES TO MET4
     variable row_risers
@@ -454,16 +513,16 @@ proc aca::decoder_draw_row {plan r x0 pins} {
         lassign $spec index k
         set x [expr {$x0 + [aca::decoder_track_x $plan $index 0]}]
         set y [lindex $tracks $k]
-        aca::decoder_jumper $x [list [list via1 [dict get $lane_y row]] [list via2 $y]]
-        aca::decoder_met4 $x $y [expr {$x0 + [dict get $plan width]}]
+        aca::route_jumper $x [list [list via1 [dict get $lane_y row]] [list via2 $y]]
+        aca::route_met4 $x $y [expr {$x0 + [dict get $plan width]}]
     }
 
     # supplies
     set x [expr {$x0 + [aca::decoder_track_x $plan 16 0]}]
-    aca::decoder_bar_pad $x {*}[dict get $pads VDD]
-    aca::decoder_via1 $x [dict get $pad_y VDD]
+    aca::route_bar_pad $x {*}[dict get $pads VDD]
+    aca::route_via1 $x [dict get $pad_y VDD]
     set strip_y [expr {([lindex [dict get $plan strip] 0] + [lindex [dict get $plan strip] 1]) / 2.0}]
-    aca::decoder_via1 [expr {$x0 + [aca::decoder_track_x $plan 16 2]}] $strip_y
+    aca::route_via1 [expr {$x0 + [aca::decoder_track_x $plan 16 2]}] $strip_y
 
     # first switches: taps, then the groups' gate lines
     set track_x_of [dict create]
@@ -472,8 +531,8 @@ proc aca::decoder_draw_row {plan r x0 pins} {
         if {$kind == 1} {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index 1]}]
             set k [dict get $switch_tracks T$tap]
-            aca::decoder_bar_pad $x {*}[dict get $pads B]
-            aca::decoder_jumper $x [list [list via1 [dict get $pad_y B]] [list via2 [lindex $tracks $k]]]
+            aca::route_bar_pad $x {*}[dict get $pads B]
+            aca::route_jumper $x [list [list via1 [dict get $pad_y B]] [list via2 [lindex $tracks $k]]]
             dict set track_x_of T$tap $x
         }
         incr index
@@ -482,8 +541,8 @@ proc aca::decoder_draw_row {plan r x0 pins} {
         foreach {track pin net} [list 0 G ${group}G 2 GB ${group}GB] {
             set x [expr {$x0 + [aca::decoder_track_x $plan $index $track]}]
             set k [dict get $switch_tracks $net]
-            aca::decoder_bar_pad $x {*}[dict get $pads $pin]
-            aca::decoder_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via2 [lindex $tracks $k]]]
+            aca::route_bar_pad $x {*}[dict get $pads $pin]
+            aca::route_jumper $x [list [list via1 [dict get $pad_y $pin]] [list via2 [lindex $tracks $k]]]
             dict set track_x_of $net $x
         }
     }
@@ -496,16 +555,16 @@ proc aca::decoder_draw_row {plan r x0 pins} {
     foreach k {3 4 5 6 7} {
         set line [expr {($r >> ($k - 3)) & 1 ? "D$k" : "ND$k"}]
         lappend literals $line
-        aca::decoder_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
+        aca::route_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
     }
     foreach line {A NA A0 A1 A2} {
-        aca::decoder_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
+        aca::route_via1 [expr {$x0 + [dict get $plan lines $line]}] $input_y
     }
     dict for {net x} [dict get $decrow output] {
         set x [expr {$decoder_x + $x - $rule(met2_track) / 2.0}]
         set k [dict get $switch_tracks $net]
-        aca::decoder_jumper $x [list [list via1 $output_y] [list via2 [lindex $tracks $k]]]
-        aca::decoder_track $plan $k [dict get $track_x_of $net] $x
+        aca::route_jumper $x [list [list via1 $output_y] [list via2 [lindex $tracks $k]]]
+        aca::route_track $plan $k [dict get $track_x_of $net] $x
     }
     lappend lines "XDEC [join $literals] A NA A0 A1 A2 AG AGB NAG NAGB A0G A0GB A1G A1GB A2G A2GB VDD VSS [dict get $decrow cell]"
 
@@ -525,7 +584,7 @@ proc aca::decoder_draw_row {plan r x0 pins} {
             set y1 $pitch
         }
         aca::paint_rect metal2 $pin_x $y0 [expr {$pin_x + $rule(met2_track)}] $y1
-        aca::decoder_track $plan $k $pin_x [dict get $track_x_of T$tap]
+        aca::route_track $plan $k $pin_x [dict get $track_x_of T$tap]
         if {$pins} {
             aca::label_rect T$tap metal2 $pin_x [expr {$y - $half}] [expr {$pin_x + $rule(met2_track)}] [expr {$y + $half}]
         }
@@ -545,16 +604,6 @@ proc aca::decoder_complement {line} {
         return [string range $line 1 end]
     }
     return N$line
-}
-
-proc aca::decoder_label_lines {plan x0} {
-    variable rule
-    set pitch [dict get $plan pitch]
-    set y0 [expr {$pitch / 2.0 - $rule(met2_track) / 2.0}]
-    dict for {name x} [dict get $plan lines] {
-        aca::label_rect $name metal2 [expr {$x0 + $x}] $y0 [expr {$x0 + $x + $rule(met2_track)}] \
-            [expr {$y0 + $rule(met2_track)}]
-    }
 }
 
 proc aca::decoder_row_ports {} {
@@ -583,9 +632,14 @@ proc aca::decoder {args} {
     }
     set opt [aca::options aca::decoder {
         array "" tree {} rows 32 wn 1.0 wp 2.0 lp 0.35 vt lvt gap "" length 2 name ""
-        tree_wn 5 tree_wp 10 tree_lp 0.35 top_lp 1
+        tree_wn 5 tree_wp 10 tree_lp 0.35 top_lp 1 design ""
     } $rest]
     dict with opt {}
+    foreach {key value} $rest {
+        if {$design ne "" && $key in {-wn -wp -lp -tree_wn -tree_wp -tree_lp -top_lp}} {
+            error "aca::decoder: -design gives every switch, so $key is not taken with it"
+        }
+    }
     if {$array eq ""} {
         error "aca::decoder: -array is required"
     }
@@ -607,12 +661,30 @@ proc aca::decoder {args} {
     } elseif {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "aca::decoder: -name '$name' is not a cell name of letters, digits and _"
     }
-    foreach option {length tree_wn tree_wp tree_lp top_lp} {
+    foreach option {length wn wp lp tree_wn tree_wp tree_lp top_lp} {
         aca::decoder_length aca::decoder $option [set $option]
     }
+
+    # SWITCHES
+    # Without -design, the array's switches are -wn/-wp/-lp and the trees' -tree_wn/-tree_wp,
+    # with p length -top_lp in the top group and the 2-bit tree.
+    set stages [expr {$trees eq {} ? {array array2} : {array array2 tree3 tree4 tree5 root6 root7}}]
+    if {$design eq ""} {
+        set cell [list $wn $wp $lp]
+        set inner [list $tree_wn $tree_wp $tree_lp]
+        set outer [list $tree_wn $tree_wp $top_lp]
+        set design [list array [lrepeat 4 $cell] array2 [lrepeat 4 $cell]]
+        if {$trees ne {}} {
+            foreach stage {tree3 tree4 tree5} {
+                lappend design $stage [list $inner $inner $inner $outer]
+            }
+            lappend design root6 [lrepeat 4 $outer] root7 [lrepeat 2 $outer]
+        }
+    }
+    set design [aca::decoder_design aca::decoder $design $stages]
     set pitch [aca::decoder_pitch aca::decoder $gap $length]
-    set plan [aca::decoder_plan aca::decoder $wn $wp $lp $vt $pitch]
-    set tgate [dict get [dict get $plan tgate] cell]
+    set plan [aca::decoder_plan aca::decoder $design $vt $pitch]
+    set tgates [lsort -unique [lmap tg [dict values [dict get $plan tgates]] {dict get $tg cell}]]
     set decrow [dict get [dict get $plan decrow] cell]
     set leaves [lsort -unique [lmap type {inv nand2 nand3 nor2} {dict get [aca::leaf::$type] cell}]]
 
@@ -627,7 +699,7 @@ proc aca::decoder {args} {
                 aca::label_rect $net metal1 {*}$box
             }
         }
-        aca::decoder_label_lines $plan 0
+        aca::route_label_lines $plan 0
         aca::save_cell $row
         aca::decoder_subckt $row [aca::decoder_row_ports] [dict get $drawn lines]
         lappend row_cells $row
@@ -653,16 +725,16 @@ proc aca::decoder {args} {
             set row_taps [lmap t {0 1 2 3 4 5 6 7 8} {string cat T [expr {8 * $r + $t}]}]
             aca::netlist::add "XROW$r [join $row_taps] E$r O$r B NB S NS D3 D4 D5 D6 D7 ND3 ND4 ND5 ND6 ND7 A NA A0 A1 A2 VDD VSS [lindex $row_cells $r]"
         }
-        aca::decoder_label_stack $plan $rows 1
+        aca::route_label_stack $plan $rows 1
         aca::save_cell $name
         aca::netlist::write
-        aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells]
+        aca::decoder_bundle $name [concat $tgates $leaves [list $decrow] $row_cells]
         set built($name) $layout
         return $name
     }
 
     # TREES
-    set tree [aca::tree_column aca::decoder ${name}_tree $plan $rows $tree_wn $tree_wp $tree_lp $top_lp $vt]
+    set tree [aca::tree_column aca::decoder ${name}_tree $plan $rows $design $vt]
     set tree_x [dict get $plan width]
 
     # PREDECODER
@@ -701,7 +773,7 @@ proc aca::decoder {args} {
 
     # ports on metal of the decoder cell itself
     variable rule
-    aca::decoder_label_stack $plan $rows 0
+    aca::route_label_stack $plan $rows 0
     dict for {pin box} [dict get $pre pins] {
         lassign $box x0 y0 x1 y1
         set box [list $x0 [expr {$y0 - $pre_height}] $x1 [expr {$y1 - $pre_height}]]
@@ -726,47 +798,13 @@ proc aca::decoder {args} {
     }
     aca::save_cell $name
     aca::netlist::write
-    aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow] $row_cells \
+    aca::decoder_bundle $name [concat $tgates $leaves [list $decrow] $row_cells \
         [dict get $tree cells] [list [dict get $tree cell] [dict get $pre cell]]]
     dict set layout width $width
     dict set layout y0 [expr {-$pre_height}]
     dict set layout tree $tree
     set built($name) [dict merge $layout [dict create pre $pre]]
     return $name
-}
-
-# Labels of the stack's ports on metal painted in the stack itself: the taps, and with
-# lines the row lines and the vertical lines too
-proc aca::decoder_label_stack {plan rows lines} {
-    variable rule
-    variable switch_tracks
-    set pitch [dict get $plan pitch]
-    set pin_x [dict get $plan pin_x]
-    set half [expr {$rule(via2_area) / 2.0}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set base [expr {$r * $pitch}]
-        set last [expr {$r == $rows - 1 ? 8 : 7}]
-        for {set t 0} {$t <= $last} {incr t} {
-            set y [expr {$base + [lindex [dict get $plan tracks] [dict get $switch_tracks T$t]]}]
-            set box [list $pin_x [expr {$y - $half}] [expr {$pin_x + $rule(met2_track)}] [expr {$y + $half}]]
-            aca::paint_rect metal2 {*}$box
-            aca::label_rect T[expr {8 * $r + $t}] metal2 {*}$box
-        }
-        if {!$lines} {
-            continue
-        }
-        foreach {net lane} {E row O row} {
-            lassign [dict get $plan lane $lane] y0 y1
-            set spec [expr {$net eq "O" ? {0 1} : {8 1}}]
-            set x [aca::decoder_track_x $plan {*}$spec]
-            set box [list $x [expr {$base + $y0}] [expr {$x + $rule(met2_track)}] [expr {$base + $y1}]]
-            aca::paint_rect metal1 {*}$box
-            aca::label_rect $net$r metal1 {*}$box
-        }
-    }
-    if {$lines} {
-        aca::decoder_label_lines $plan 0
-    }
 }
 
 # THE ROW CELL
@@ -791,7 +829,11 @@ proc aca::dacrow {args} {
     set model sky130_fd_pr__res_high_po_$suffix
     set unit [aca::leaf::unitres $device $length]
     set pitch [aca::decoder_pitch aca::dacrow $gap $length]
-    set plan [aca::decoder_plan aca::dacrow $wn $wp $lp $vt $pitch]
+    foreach option {wn wp lp} {
+        aca::decoder_length aca::dacrow $option [set $option]
+    }
+    set cell [lmap value [list $wn $wp $lp] {aca::tgate_number $value}]
+    set plan [aca::decoder_plan aca::dacrow [list array [lrepeat 4 $cell] array2 [lrepeat 4 $cell]] $vt $pitch]
     set tgate [dict get [dict get $plan tgate] cell]
     set decrow [dict get [dict get $plan decrow] cell]
     set leaves [lsort -unique [lmap type {inv nand2 nand3 nor2} {dict get [aca::leaf::$type] cell}]]
@@ -845,8 +887,8 @@ proc aca::dacrow {args} {
         set track_y [lindex [dict get $plan tracks] $k]
         set reach [expr {$rule(via1_area) / 2.0 + $rule(via1_surround)}]
         set via_y [expr {min(max($track_y, $y0 + $reach), $y0 + $head - $reach)}]
-        aca::decoder_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
-        aca::decoder_track $plan $k $x [expr {$stage_x + [dict get $plan pin_x]}]
+        aca::route_jumper $x [list [list via1 $via_y] [list via2 $track_y]]
+        aca::route_track $plan $k $x [expr {$stage_x + [dict get $plan pin_x]}]
     }
 
     # dummy heads and the strap under the row to the p-tap strip, all VSS
@@ -866,7 +908,7 @@ proc aca::dacrow {args} {
             aca::label_rect $net metal1 {*}$box
         }
     }
-    aca::decoder_label_lines $plan $stage_x
+    aca::route_label_lines $plan $stage_x
     aca::save_cell $name
     aca::netlist::write
     aca::decoder_bundle $name [concat [list $tgate] $leaves [list $decrow]]

@@ -241,11 +241,11 @@ proc aca::predecoder_draw_channel {plan} {
             }
             vdd {
                 set bar_y0 [lindex [dict get $plan bar VDD] 1]
-                aca::decoder_bar_pad $x $bar_y0 [expr {$bar_y0 + $rule(via1_area)}]
-                aca::decoder_via1 $x $y
+                aca::route_bar_pad $x $bar_y0 [expr {$bar_y0 + $rule(via1_area)}]
+                aca::route_via1 $x $y
             }
             default {
-                aca::decoder_via1 $x $y
+                aca::route_via1 $x $y
             }
         }
         aca::paint_rect metal2 $x $bottom [expr {$x + $rule(met2_track)}] $top

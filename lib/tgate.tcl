@@ -1,7 +1,7 @@
 proc aca::tgate {args} {
     variable rule
     set opt [aca::options aca::tgate {
-        wn "" wp "" l 0.15 lp "" vt svt fingers 1 name ""
+        wn "" wp "" l 0.15 lp "" vt svt fingers 1 name "" frame ""
     } $args]
     dict with opt {}
     lassign [aca::tgate_devices $vt] - - nmodel pmodel
@@ -25,9 +25,12 @@ proc aca::tgate {args} {
         }
     }
 
-    # widths, a finger at a time
+    # widths, a finger at a time; a width of 0 leaves that device out
     foreach {option value model} [list wn $wn $nmodel wp $wp $pmodel] {
         aca::tgate_length $option $value
+        if {$value == 0} {
+            continue
+        }
         set finger [expr {double($value) / $fingers}]
         if {$fingers == 1} {
             set what "-$option $value um"
@@ -42,9 +45,36 @@ proc aca::tgate {args} {
         }
     }
 
+    if {$wn == 0 && $wp == 0} {
+        error "aca::tgate: -wn and -wp are both 0, which leaves no device"
+    }
+
+    # outline: the finger widths it holds, at least the cell's own
+    set own [list [expr {double($wn) / $fingers}] [expr {double($wp) / $fingers}]]
+    if {$frame eq ""} {
+        set frame $own
+    }
+    if {[llength $frame] != 2} {
+        error "aca::tgate: -frame '$frame' is not an n and a p finger width"
+    }
+    foreach value $frame mine $own kind {n p} {
+        aca::tgate_length frame $value
+        if {[aca::tgate_steps $value] < [aca::tgate_steps $mine]} {
+            error "aca::tgate: -frame $kind width $value um is under the cell's own finger width [aca::tgate_number $mine] um"
+        }
+        if {[aca::tgate_steps $value] < [aca::tgate_steps $rule(fet_w_min)]} {
+            error "aca::tgate: -frame $kind width $value um is under the kit's minimum width $rule(fet_w_min) um"
+        }
+    }
+    set framed [expr {[aca::tgate_steps [lindex $frame 0]] != [aca::tgate_steps [lindex $own 0]]
+                      || [aca::tgate_steps [lindex $frame 1]] != [aca::tgate_steps [lindex $own 1]]}]
+
     if {$name eq ""} {
         set name [join [list aca_tgate_$vt n[aca::tgate_tag $wn] p[aca::tgate_tag $wp] \
             l[aca::tgate_tag $l] lp[aca::tgate_tag $lp] f$fingers] _]
+        if {$framed} {
+            append name _in[aca::tgate_tag [lindex $frame 0]]x[aca::tgate_tag [lindex $frame 1]]
+        }
     } elseif {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "aca::tgate: -name '$name' is not a cell name of letters, digits and _"
     }
@@ -52,12 +82,12 @@ proc aca::tgate {args} {
     # A cell drawn before with the same parameters is kept, so that parents placing
     # it do not see it change; Magic warns on every save after a redraw.
     variable tgate_cells
-    set parameters [list $vt {*}[lmap value [list $wn $wp $l $lp] {aca::tgate_number $value}] $fingers]
+    set parameters [list $vt {*}[lmap value [list $wn $wp $l $lp {*}$frame] {aca::tgate_number $value}] $fingers]
     if {[info exists tgate_cells($name)] && [lindex $tgate_cells($name) 0] eq $parameters
             && [lsearch -exact [cellname list allcells] $name] >= 0} {
         set layout [lindex $tgate_cells($name) 1]
     } else {
-        set layout [aca::leaf::tgate $name $vt $wn $wp $l $lp $fingers]
+        set layout [aca::leaf::tgate $name $vt $wn $wp $l $lp $fingers $frame]
         set tgate_cells($name) [list $parameters $layout]
     }
 
@@ -65,11 +95,11 @@ proc aca::tgate {args} {
     set lines {}
     set finger_wn [aca::tgate_number [expr {double($wn) / $fingers}]]
     set finger_wp [aca::tgate_number [expr {double($wp) / $fingers}]]
-    for {set k 0} {$k < $fingers} {incr k} {
+    for {set k 0} {$k < $fingers && $wn > 0} {incr k} {
         lassign [expr {$k % 2 ? {B A} : {A B}}] left right
         lappend lines "XN$k $left G $right VSS $nmodel w=$finger_wn l=[aca::tgate_number $l]"
     }
-    for {set k 0} {$k < $fingers} {incr k} {
+    for {set k 0} {$k < $fingers && $wp > 0} {incr k} {
         lassign [expr {$k % 2 ? {B A} : {A B}}] left right
         lappend lines "XP$k $left GB $right VDD $pmodel w=$finger_wp l=[aca::tgate_number $lp]"
     }

@@ -45,9 +45,10 @@ proc aca::tree_position {c net} {
 # The 3-bit tree of each group of 8 rows and the 2-bit tree over the four groups, in a
 # column east of the array rows, one row of switches at each row pitch. E[r] and O[r]
 # arrive on met4 from the west at the heights of the array's met3 tracks row_tracks.
-# Groups below top_group use switches of p length lp, the top group and the 2-bit tree
-# top_lp.
-proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
+# design gives each stage's switches by group: tree3, tree4 and tree5 for the 3-bit tree's
+# levels, root6 for the 2-bit tree's first level by the group it passes, root7 for its last
+# level by half.
+proc aca::tree_column {command name plan rows design vt} {
     variable rule
     variable row_risers
     variable tree_upper
@@ -58,20 +59,17 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
     lassign [dict get $plan strip] strip_y0 strip_y1
     set switch_y [dict get $plan switch_y]
     set top [expr {$pitch + $strip_y0 - $rule(tap_to_nwell) - $switch_y}]
-    lassign [aca::decoder_fit $command $wn $wp $lp $vt $top $pitch] narrow
-    lassign [aca::decoder_fit $command $wn $wp $top_lp $vt $top $pitch] wide
-    foreach pin {A B G GB VDD} {
-        foreach index {1 3} {
-            if {[lindex [dict get $narrow $pin] $index] != [lindex [dict get $wide $pin] $index]} {
-                error "$command: the tree switches of p length $lp and $top_lp um differ in height"
-            }
-        }
+    set tgates [aca::decoder_frame $command [aca::decoder_specs $design {tree3 tree4 tree5 root6 root7}] \
+        $vt $top $pitch]
+    set first [lindex [dict values $tgates] 0]
+    foreach stage {tree3 tree4 tree5 root6 root7} {
+        set cell_of($stage) [lmap spec [dict get $design $stage] {dict get $tgates $spec}]
     }
 
     # COLUMNS
     set via $rule(via1_area)
     set step [expr {$rule(met2_track) + $rule(met2_space)}]
-    set slot [expr {max([dict get $narrow width], [dict get $wide width]) + $rule(slot_gap)}]
+    set slot [expr {[tcl::mathfunc::max {*}[lmap tg [dict values $tgates] {dict get $tg width}]] + $rule(slot_gap)}]
     set layout [dict create]
     for {set c 0} {$c < 4} {incr c} {
         dict set layout slot_x $c [aca::snap [expr {$rule(tree_margin) + $c * $slot}]]
@@ -85,7 +83,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
     set pads [dict create]
     set bars [dict create]
     foreach pin {A B G GB VDD} {
-        lassign [dict get $narrow $pin] - y0 - y1
+        lassign [dict get $first $pin] - y0 - y1
         dict set bars $pin [list [expr {$switch_y + $y0}] [expr {$switch_y + $y1}]]
         switch -exact -- $pin {
             B - VDD { set span [list $y0 [expr {$y0 + $via}]] }
@@ -99,7 +97,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
     }
     set tracks [dict get $plan tracks]
     set jog_y [lindex $tracks end-2]
-    set nwell [aca::decoder_layer_span [dict get $narrow cell] nwell]
+    set nwell [aca::decoder_layer_span [dict get $first cell] nwell]
 
     set strip [aca::leaf::ringseg ptap $width h]
     aca::netlist::begin $name [aca::tree_ports $rows]
@@ -113,25 +111,30 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
         set g [expr {$r / 8}]
         set i [expr {$r % 8}]
         set j [expr {$i / 2}]
-        set cell [expr {$g == 3 ? $wide : $narrow}]
-        lappend switches 0 $r L1E_$r $cell [list E$r N1E_${g}_$j {*}[aca::tree_gates 3 [expr {$i & 1}]]]
-        lappend switches 2 $r L1O_$r $cell [list O$r N1O_${g}_$j {*}[aca::tree_gates 3 [expr {$i & 1}]]]
+        foreach stage {tree3 tree4 tree5 root6} {
+            set use($stage) [lindex $cell_of($stage) $g]
+        }
+        lappend switches 0 $r L1E_$r $use(tree3) [list E$r N1E_${g}_$j {*}[aca::tree_gates 3 [expr {$i & 1}]]]
+        lappend switches 2 $r L1O_$r $use(tree3) [list O$r N1O_${g}_$j {*}[aca::tree_gates 3 [expr {$i & 1}]]]
         if {$i % 2 == 0} {
-            lappend switches 1 $r L2E_$r $cell [list N2E_${g}_[expr {$j / 2}] N1E_${g}_$j {*}[aca::tree_gates 4 [expr {$j & 1}]]]
+            lappend switches 1 $r L2E_$r $use(tree4) [list N2E_${g}_[expr {$j / 2}] N1E_${g}_$j {*}[aca::tree_gates 4 [expr {$j & 1}]]]
         } else {
-            lappend switches 1 $r L2O_$r $cell [list N2O_${g}_[expr {$j / 2}] N1O_${g}_$j {*}[aca::tree_gates 4 [expr {$j & 1}]]]
+            lappend switches 1 $r L2O_$r $use(tree4) [list N2O_${g}_[expr {$j / 2}] N1O_${g}_$j {*}[aca::tree_gates 4 [expr {$j & 1}]]]
         }
         if {[dict exists $tree_upper $i]} {
             lassign [string map [list %g $g %h [expr {$g / 2}]] [dict get $tree_upper $i]] kind a b k level
+            set upper $use(tree5)
             if {$level eq "g"} {
                 set level [expr {$g & 1}]
-                set cell $wide
+                set upper $use(root6)
             }
-            lappend switches 3 $r ${kind}_$r $cell [list $a $b {*}[aca::tree_gates $k $level]]
+            lappend switches 3 $r ${kind}_$r $upper [list $a $b {*}[aca::tree_gates $k $level]]
         } elseif {$r in {8 24}} {
-            lappend switches 3 $r L5E_$r $wide [list HE_[expr {$r / 16}] REF0 {*}[aca::tree_gates 7 [expr {$r / 16}]]]
+            set half [expr {$r / 16}]
+            lappend switches 3 $r L5E_$r [lindex $cell_of(root7) $half] [list HE_$half REF0 {*}[aca::tree_gates 7 $half]]
         } elseif {$r in {9 25}} {
-            lappend switches 3 $r L5O_$r $wide [list HO_[expr {$r / 16}] REF1 {*}[aca::tree_gates 7 [expr {$r / 16}]]]
+            set half [expr {$r / 16}]
+            lappend switches 3 $r L5O_$r [lindex $cell_of(root7) $half] [list HO_$half REF1 {*}[aca::tree_gates 7 $half]]
         }
     }
 
@@ -144,6 +147,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
         set x [dict get $layout slot_x $c]
         aca::place [dict get $cell cell] X$instance $x [expr {$base + $switch_y}]
         aca::netlist::add "X$instance [join $nets] VDD VSS [dict get $cell cell]"
+
         dict lappend cells_of_row $r [list $c $x [dict get $cell width] [lindex $nets 1]]
 
         foreach pin {A B G GB} net $nets {
@@ -152,7 +156,14 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
                 continue
             }
             set x [aca::tree_x $layout $c [aca::tree_position $c $family]]
-            aca::decoder_bar_pad $x {*}[lmap y [dict get $pads $pin] {expr {$base + $y}}]
+            aca::route_bar_pad $x {*}[lmap y [dict get $pads $pin] {expr {$base + $y}}]
+            # a bar of a narrower switch drawn on to a pad past its end
+            set bar_end [expr {[dict get $layout slot_x $c] + [dict get $cell width] - $rule(met1_space) / 2.0}]
+            if {$x + $rule(met2_track) > $bar_end} {
+                lassign [dict get $bars $pin] y0 y1
+                aca::paint_rect metal1 [expr {$bar_end - $rule(met1_space)}] [expr {$base + $y0}] \
+                    [expr {$x + $rule(met2_track)}] [expr {$base + $y1}]
+            }
             dict lappend vias $net [list $x via1 [expr {$base + [dict get $pad_y $pin]}]]
         }
     }
@@ -186,7 +197,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
         aca::paint_rect metal1 [expr {$x_first + $rule(met1_space) / 2.0}] [expr {$base + $v0}] \
             [expr {$width - $rule(met1_space) / 2.0}] [expr {$base + $v1}]
         set x [aca::tree_x $layout 3 [aca::tree_position 3 VDD]]
-        aca::decoder_bar_pad $x {*}[lmap y [dict get $pads VDD] {expr {$base + $y}}]
+        aca::route_bar_pad $x {*}[lmap y [dict get $pads VDD] {expr {$base + $y}}]
         dict lappend vias VDD [list $x via1 [expr {$base + [dict get $pad_y VDD]}]]
 
         # E and O down from met4 to their first-level switches
@@ -194,7 +205,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
             set x [aca::tree_x $layout $c [aca::tree_position $c riser]]
             set y [expr {$base + [dict get $row_y $line]}]
             dict lappend vias $line$r [list $x via2 $y]
-            aca::decoder_met4 $x $y 0
+            aca::route_met4 $x $y 0
             aca::label_rect $line$r metal4 0 [expr {$y - $rule(via3_area) / 2.0}] \
                 $rule(met2_track) [expr {$y + $rule(via3_area) / 2.0}]
         }
@@ -208,7 +219,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
             set to [aca::tree_x $layout 3 [aca::tree_position 3 stub]]
             set y [expr {$base + $jog_y}]
             dict lappend vias $net [list $from via2 $y] [list $to via2 $y]
-            aca::tree_jog $from $to $y
+            aca::route_jog $from $to $y
         }
     }
 
@@ -230,7 +241,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
             dict lappend by_x [aca::snap $x] [list $kind $y]
         }
         dict for {x ends} $by_x {
-            aca::decoder_jumper $x $ends
+            aca::route_jumper $x $ends
         }
     }
     # the two copies of D3's lines joined on met3 in row 0
@@ -242,7 +253,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
             set half [expr {$rule(via2_area) / 2.0}]
             aca::paint_rect via2 $x [expr {$y - $half}] [expr {$x + $rule(via2_area)}] [expr {$y + $half}]
         }
-        aca::tree_jog $from $to $y
+        aca::route_jog $from $to $y
     }
 
     set labelled {}
@@ -267,7 +278,7 @@ proc aca::tree_column {command name plan rows wn wp lp top_lp vt} {
     aca::save_cell $name
     aca::netlist::write
     dict create cell $name width $width height $height lines $lines \
-        cells [lsort -unique [list [dict get $narrow cell] [dict get $wide cell]]] \
+        cells [lsort -unique [lmap tg [dict values $tgates] {dict get $tg cell}]] \
         ref [dict create REF0 [aca::tree_x $layout 3 [aca::tree_position 3 REF0]] \
                          REF1 [aca::tree_x $layout 3 [aca::tree_position 3 REF1]]]
 }
@@ -289,14 +300,6 @@ proc aca::tree_family {c pin net} {
         REF0 - REF1 { return $net }
     }
     error "tree: no position for net $net"
-}
-
-# met3 from the via2 on track from to the via2 on track to, at y
-proc aca::tree_jog {from to y} {
-    variable rule
-    set half [expr {$rule(via2_area) / 2.0 + $rule(via2_m3_side)}]
-    aca::paint_rect metal3 [expr {min($from, $to) - $rule(via2_m3_side)}] [expr {$y - $half}] \
-        [expr {max($from, $to) + $rule(met2_track) + $rule(via2_m3_side)}] [expr {$y + $half}]
 }
 
 proc aca::tree_ports {rows} {

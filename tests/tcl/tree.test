@@ -70,9 +70,9 @@ foreach {case call message} {
     } -returnCodes error -result $message
 }
 
-test tree-pitch "a short unit keeps the rows at the pitch of 11 met3 tracks" -body {
-    lmap length {1.78 1.77 1.765 1.4} {aca::decoder_pitch test {} $length}
-} -result {6.94 6.93 6.93 6.93}
+test tree-pitch "a short unit keeps the rows at the pitch of 11 met3 and met4 tracks" -body {
+    lmap length {1.89 1.88 1.875 1.4} {aca::decoder_pitch test {} $length}
+} -result {7.05 7.04 7.04 7.04}
 
 # THE DAC
 
