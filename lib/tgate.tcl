@@ -12,15 +12,17 @@ proc aca::tgate {args} {
         }
     }
 
-    # lengths
+    # lengths; a device left out is not held to its minimum
+    aca::tgate_length wn $wn
+    aca::tgate_length wp $wp
     aca::tgate_length l $l
     if {$lp eq ""} {
         set lp [expr {$vt eq "lvt" ? $rule(pfet_lvt_l_min) : $l}]
     }
     aca::tgate_length lp $lp
     set lp_min [expr {$vt eq "lvt" ? $rule(pfet_lvt_l_min) : $rule(fet_l_min)}]
-    foreach {option value model minimum} [list l $l $nmodel $rule(fet_l_min) lp $lp $pmodel $lp_min] {
-        if {[aca::tgate_steps $value] < [aca::tgate_steps $minimum]} {
+    foreach {option value model minimum width} [list l $l $nmodel $rule(fet_l_min) $wn lp $lp $pmodel $lp_min $wp] {
+        if {$width > 0 && [aca::tgate_steps $value] < [aca::tgate_steps $minimum]} {
             error "aca::tgate: -$option $value um is under the kit's minimum length $minimum um of $model"
         }
     }

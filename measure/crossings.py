@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 BENCHES = ("dc", "step", "powerup")
-CORNERS = ("ss_1v62_85c", "tt_1v62_85c", "ff_1v98_85c", "ss_lv_reslow", "ff_lv_reshigh")
+CORNERS = ("ss_1v62_85c", "tt_1v62_85c", "ff_1v98_85c", "ss_lv_reslow", "ff_lv_reshigh", "ss_1v98_m40c")
 # the row whose limit a bench's figure is held to: the step is the settle bench's figure
 LIMIT_BENCH = {"dc": "dc", "step": "settle"}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")

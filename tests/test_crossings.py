@@ -58,9 +58,9 @@ def test_a_figure_without_a_row_is_reported():
 
 
 WORST_CASES = [
-    ("step", "settle_ns", [210.0, 280.4, 230.0, 190.0, 240.0], 280.4, "at most 250 (settling),missed"),
-    ("dc", "monotonic", [1, 1, 0, 1, 1], 0, "at least 1 (monotonic),missed"),
-    ("powerup", "vrefh_ua_before", [132.0, 144.1, 120.0, 100.0, 150.5], 150.5, ",reported"),
+    ("step", "settle_ns", [210.0, 280.4, 230.0, 190.0, 240.0, 245.0], 280.4, "at most 250 (settling),missed"),
+    ("dc", "monotonic", [1, 1, 0, 1, 1, 1], 0, "at least 1 (monotonic),missed"),
+    ("powerup", "vrefh_ua_before", [132.0, 144.1, 120.0, 100.0, 150.5, 141.0], 150.5, ",reported"),
 ]
 
 

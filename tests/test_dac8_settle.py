@@ -331,6 +331,30 @@ def test_generator_refuses_a_bad_report(tmp_path, text, message):
     assert run.returncode != 0 and message in run.stderr
 
 
+def test_full_form_around_adds_the_neighbours_of_each_target(tmp_path):
+    deck = tmp_path / "d.sp"
+    subprocess.run(["tclsh", "benches/settle/gen_settle.tcl", "full", str(deck), "targets=127 255",
+                    "around=1"], cwd=ROOT, check=True)
+    held = schedule_steps(deck.with_suffix(".schedule"))
+    for target in (126, 127, 128, 254):
+        assert (0, target) in held and (255, target) in held
+    assert (0, 255) in held and (0, 125) not in held and (0, 129) not in held
+
+
+@pytest.mark.parametrize("setting", ["around=10", "around=x", "around=-1", "around="])
+def test_generator_refuses_a_bad_around(tmp_path, setting):
+    run = subprocess.run(["tclsh", "benches/settle/gen_settle.tcl", "full", str(tmp_path / "d.sp"),
+                          "targets=127", setting], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0 and "is not a count of codes" in run.stderr
+
+
+def test_generator_takes_around_9(tmp_path):
+    subprocess.run(["tclsh", "benches/settle/gen_settle.tcl", "full", str(tmp_path / "d.sp"),
+                    "targets=127", "around=9"], cwd=ROOT, check=True)
+    held = schedule_steps((tmp_path / "d.sp").with_suffix(".schedule"))
+    assert (255, 118) in held and (0, 136) in held and (0, 137) not in held
+
+
 def test_generator_refuses_a_missing_report(tmp_path):
     run = subprocess.run(["tclsh", "benches/settle/gen_settle.tcl", "short", str(tmp_path / "d.sp"),
                           str(tmp_path / "none.csv")], cwd=ROOT, capture_output=True, text=True)

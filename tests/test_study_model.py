@@ -625,3 +625,61 @@ def test_chosen_design_selects_the_function_taps(tmp_path):
     assert not faults, summary(faults)
     assert not design_faults(model, read_design(DESIGNS / "chosen.txt"))
     assert re.search(r"^xr0 t0 t1 0 sky130_fd_pr__res_high_po_5p73 l=1\.5$", text, re.M)
+
+
+# THE RECIPE'S TABLE
+
+def recipe_table(text):
+    """{(stage, group): (wn, wp, lp)} of the switches table in blocks/dac8.tcl."""
+    body = re.search(r"^set switches \{\n(.*?)^\}", text, re.S | re.M)
+    if not body:
+        raise ValueError("blocks/dac8.tcl has no switches table")
+    table = {}
+    for line in body.group(1).splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s+\{(.*)\}\s*", line)
+        if not match:
+            raise ValueError(f"'{line}' is not a stage and its switches")
+        for group, spec in enumerate(re.findall(r"\{([^{}]*)\}", match.group(2))):
+            table[(match.group(1), group)] = tuple(float(value) for value in spec.split())
+    return table
+
+
+def study_table(text):
+    table = {}
+    for line in text.splitlines():
+        if line.strip() and not line.startswith("#"):
+            stage, group, *values = line.split()
+            table[(stage, int(group))] = tuple(float(value) for value in values)
+    return table
+
+
+def same_switches(table):
+    """The table with the p length of every switch without a p-device left out."""
+    return {key: (wn, wp, lp if wp > 0 else None) for key, (wn, wp, lp) in table.items()}
+
+
+def test_recipe_builds_the_study_chosen_design():
+    recipe = (ROOT / "blocks/dac8.tcl").read_text()
+    study = study_table((DESIGNS / "chosen.txt").read_text())
+    assert len(study) == 26 and same_switches(recipe_table(recipe)) == same_switches(study)
+    makefile = (ROOT / "Makefile").read_text()
+    unit = re.search(r"^DAC8_SIZES := unit_l=(\S+)$", makefile, re.M).group(1)
+    lengths = re.findall(r"^aca::(?:rstring|decoder) .*-length (\S+)", recipe, re.M)
+    assert lengths and {float(length) for length in lengths} == {float(unit)}
+    assert re.search(r"^DAC8_DESIGN := benches/study/designs/chosen.txt$", makefile, re.M)
+
+
+@pytest.mark.parametrize("change", [("array2 {{4 0", "array2 {{4 8"), ("{8 10 1}}", "{8 10 0.35}}")],
+                         ids=["array2_group0", "root7_upper"])
+def test_a_recipe_table_unlike_the_study_differs(change):
+    recipe = (ROOT / "blocks/dac8.tcl").read_text()
+    assert change[0] in recipe
+    changed = recipe.replace(change[0], change[1], 1)
+    assert same_switches(recipe_table(changed)) != same_switches(study_table((DESIGNS / "chosen.txt").read_text()))
+
+
+def test_a_garbled_recipe_table_fails():
+    with pytest.raises(ValueError, match="no switches table"):
+        recipe_table("aca::decoder -array 3\n")
+    with pytest.raises(ValueError, match="not a stage"):
+        recipe_table("set switches {\n    array  {4 0 0.35\n}\n")

@@ -1,5 +1,6 @@
 array set hold {park_ns 300 from_ns 300 step_ns 300 max_step_ns 2 edge_ns 0.2 delay_ns 1.0}
 set targets {}
+set around 0
 
 # the decoder study's eleven steps, and the steps through the most tree branches
 set eleven {0 255  255 0  0 128  128 0  127 128  63 64  191 192  255 112  255 116  0 140  0 200}
@@ -130,6 +131,14 @@ if {$form eq "short"} {
             }
             continue
         }
+        # around=N adds the N codes on either side of each target
+        if {[regexp {^around=(.*)$} $setting -> value]} {
+            if {![regexp {^[0-9]$} $value]} {
+                fail "around=$value is not a count of codes from 0 to 9"
+            }
+            set around $value
+            continue
+        }
         if {![regexp {^(\w+)=([0-9]+(\.[0-9]+)?)$} $setting -> key value] || ![info exists hold($key)]
                 || $value <= 0} {
             fail "bad setting '$setting' (known: targets [lsort [array names hold]])"
@@ -137,7 +146,15 @@ if {$form eq "short"} {
         set hold($key) $value
     }
     set steps [expr {$form eq "steps" ? [lmap value $given {code $value}] : $eleven}]
-    foreach target [lsort -integer -unique $targets] {
+    set near {}
+    foreach target $targets {
+        for {set k -$around} {$k <= $around} {incr k} {
+            if {$target + $k >= 0 && $target + $k <= 255} {
+                lappend near [expr {$target + $k}]
+            }
+        }
+    }
+    foreach target [lsort -integer -unique $near] {
         foreach from {0 255} {
             if {$from != $target} {
                 lappend steps $from $target
@@ -148,6 +165,9 @@ if {$form eq "short"} {
         set title "the steps $given"
     } else {
         set title "full form: the decoder study's eleven steps and the slowest targets [lsort -integer -unique $targets]"
+        if {$around > 0} {
+            append title ", with the $around codes on either side"
+        }
     }
 }
 
