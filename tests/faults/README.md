@@ -12,8 +12,15 @@ Planted-fault patches, each applied by signoff to a copy of the project and rebu
 The two entries of signoff/dac8_dc.toml go with the dc bench, which runs outside CI
 (doc/dac8_dc.rst). Each was read failing its row at all five corners before it was entered.
 
+The patches were rebased on the second decoder design (f730f1d) and checked there by drc, lvs
+and make check-guardring only; the dc and settling rows have not been read on them since.
+
 tree_eighth_width draws each narrow switch in the slot of the full-width one and carries its
-pin bars on to the full switch's width, so that the tree's met2 tracks still land on them.
-The patched dac8 is LVS clean, but not DRC clean: Magic finds 572 met1 spacing errors where
-the carried bars end (checked on a patched copy, `signoff run signoff/dac8.toml --only
-lvs,drc`). The fault is judged on the settling row alone, which the spacing does not touch.
+pin bars on to the ends of the full switch's bars, so that the tree's met2 tracks still land on
+them. The patched dac8 is LVS and DRC clean (`signoff run signoff/dac8.toml --only drc,lvs` on
+a patched copy).
+
+missing_guard_ring leaves the string without its ring, and aca::dac then sets the decoder's
+rows against the string's east edge, so the patched dac8 is not DRC clean either: poly.9,
+poly.5 and li.3 where the decoder's rows meet the string. It is LVS clean. The fault is
+judged on make check-guardring alone.
