@@ -51,8 +51,12 @@ proc aca::tgate {args} {
         error "aca::tgate: -wn and -wp are both 0, which leaves no device"
     }
 
-    # outline: the finger widths it holds, at least the cell's own
-    set own [list [expr {double($wn) / $fingers}] [expr {double($wp) / $fingers}]]
+    # outline: the finger widths it holds, at least the cell's own; a device left out
+    # keeps room for the narrowest one
+    set own {}
+    foreach width [list $wn $wp] {
+        lappend own [expr {$width > 0 ? double($width) / $fingers : $rule(fet_w_min)}]
+    }
     if {$frame eq ""} {
         set frame $own
     }
@@ -61,11 +65,11 @@ proc aca::tgate {args} {
     }
     foreach value $frame mine $own kind {n p} {
         aca::tgate_length frame $value
-        if {[aca::tgate_steps $value] < [aca::tgate_steps $mine]} {
-            error "aca::tgate: -frame $kind width $value um is under the cell's own finger width [aca::tgate_number $mine] um"
-        }
         if {[aca::tgate_steps $value] < [aca::tgate_steps $rule(fet_w_min)]} {
             error "aca::tgate: -frame $kind width $value um is under the kit's minimum width $rule(fet_w_min) um"
+        }
+        if {[aca::tgate_steps $value] < [aca::tgate_steps $mine]} {
+            error "aca::tgate: -frame $kind width $value um is under the cell's own finger width [aca::tgate_number $mine] um"
         }
     }
     set framed [expr {[aca::tgate_steps [lindex $frame 0]] != [aca::tgate_steps [lindex $own 0]]

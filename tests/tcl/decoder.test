@@ -758,11 +758,11 @@ foreach {case call message} {
     short-p {-array 3 -rows 1 -lp 0.345} "aca::tgate: -lp 0.345 um is under the kit's minimum length 0.35 um of sky130_fd_pr__pfet_01v8_lvt"
     grid {-array 3 -rows 1 -wn 1.002} "aca::tgate: -wn 1.002 um is off the 0.005 um grid"
     garbled {-array 3 -rows 1 -wp 2um} "aca::decoder: -wp '2um' is not a length in um"
-    row-line {-array 3 -rows 1 -wn 0.445} "aca::decoder: -wn 0.445 um leaves no room for the row line over the n devices"
-    lanes {-array 3 -rows 1 -wp 0.83} "aca::decoder: -wp 0.83 um leaves no room for the two second-switch lines over the p devices"
-    tall {-array 3 -rows 1 -wn 0.45 -wp 3.58} "aca::decoder: a switch of -wn 0.45 and -wp 3.58 um is too tall for the 7.16 um row pitch"
+    row-line {-array 3 -rows 1 -wn 0.445} "aca::decoder: n fingers 0.445 um wide leave no room for the row line over the n devices"
+    lanes {-array 3 -rows 1 -wp 0.83} "aca::decoder: p fingers 0.83 um wide leave no room for the two second-switch lines over the p devices"
+    tall {-array 3 -rows 1 -wn 0.45 -wp 3.58} "aca::decoder: switches of -wn/-wp 0.45/3.58 um do not fit one outline in the 7.16 um row pitch"
     nokit {-array 3 -rows 1 -vt nokit} "aca::decoder: -vt 'nokit' is not svt or lvt"
-    option {-array 3 -width 1} "aca::decoder: unknown option -width (known: array tree rows wn wp lp vt gap length name tree_wn tree_wp tree_lp top_lp)"
+    option {-array 3 -width 1} "aca::decoder: unknown option -width (known: array tree rows wn wp lp vt gap length name tree_wn tree_wp tree_lp top_lp design)"
 } {
     test decoder-refuse-$case "aca::decoder $call is refused" -body {
         aca::decoder {*}$call

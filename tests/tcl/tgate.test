@@ -168,7 +168,7 @@ test tgate-abut-mixed "an svt and an lvt cell abutted are DRC clean in both orde
 
 # RETURNED DICT
 
-test tgate-dict "the dict holds the cell, five met1 pins inside the cell, width and height" -body {
+test tgate-dict "the dict holds the cell, five met1 pins inside the cell, the frame, width and height" -body {
     set layout [aca::tgate -vt lvt -wn 1.0 -wp 2.0]
     set width [dict get $layout width]
     set height [dict get $layout height]
@@ -179,7 +179,7 @@ test tgate-dict "the dict holds the cell, five met1 pins inside the cell, width 
             && $x0 >= 0 && $y0 >= 0 && $x1 <= $width && $y1 <= $height}]
     }
     list [lsort [dict keys $layout]] $checks
-} -result {{A B G GB VDD cell height width} {1 1 1 1 1}}
+} -result {{A B G GB VDD cell frame height width} {1 1 1 1 1}}
 
 test tgate-pins "each pin box is labelled on met1 with its own name" -body {
     set layout [aca::tgate -wn 1.0 -wp 2.0 -l 0.15]
@@ -319,6 +319,68 @@ foreach {case call message} {
         aca::tgate {*}$call
     } -returnCodes error -match glob -result $message
 }
+
+# ONE-DEVICE SWITCHES
+
+foreach {case call instances} {
+    n-only {-vt lvt -wn 4 -wp 0 -fingers 4} {XN0 XN1 XN2 XN3}
+    p-only {-vt lvt -wn 0 -wp 8 -fingers 4} {XP0 XP1 XP2 XP3}
+    n-only-framed {-vt lvt -wn 4 -wp 0 -fingers 4 -frame {1.6 2}} {XN0 XN1 XN2 XN3}
+    p-only-framed {-vt lvt -wn 0 -wp 8 -fingers 4 -frame {2 2}} {XP0 XP1 XP2 XP3}
+} {
+    test tgate-$case-drc "$case: DRC clean beside a p-tap" -body {
+        tgate_full_drc [tgate_row row_[string map {- _} $case] [list $call]]
+    } -result {}
+
+    test tgate-$case-lvs "$case: netgen matches the extraction to the written netlist" -body {
+        tgate_lvs [dict get [aca::tgate {*}$call] cell]
+    } -result "Circuits match uniquely."
+
+    test tgate-$case-netlist "$case: the netlist holds the lines of that device only" -body {
+        set cell [dict get [aca::tgate {*}$call] cell]
+        regexp -all -inline -line {^X\S+} [tgate_read [file join $aca::build netlist $cell.spice]]
+    } -result $instances
+}
+
+test tgate-refuse-no-device "-wn 0 -wp 0 is refused" -body {
+    aca::tgate -wn 0 -wp 0
+} -returnCodes error -result "aca::tgate: -wn and -wp are both 0, which leaves no device"
+
+# FRAME
+
+foreach {case call message} {
+    one {-wn 1 -wp 2 -frame 1} "aca::tgate: -frame '1' is not an n and a p finger width"
+    own {-vt lvt -wn 4 -wp 8 -fingers 4 -frame {1 1.995}}
+        "aca::tgate: -frame p width 1.995 um is under the cell's own finger width 2 um"
+    kit {-wn 0 -wp 2 -frame {0.415 2}} "aca::tgate: -frame n width 0.415 um is under the kit's minimum width 0.42 um"
+    garbled {-wn 1 -wp 2 -frame {1 2um}} "aca::tgate: -frame '2um' is not a length in um"
+} {
+    test tgate-frame-refuse-$case "aca::tgate $call is refused" -body {
+        aca::tgate {*}$call
+    } -returnCodes error -result $message
+}
+
+test tgate-frame-own "a frame just at the cell's own finger width builds the unframed cell" -body {
+    set layout [aca::tgate -vt lvt -wn 4 -wp 8 -fingers 4 -frame {1 2}]
+    list [dict get $layout cell] [dict get $layout frame]
+} -result {aca_tgate_lvt_n4p00_p8p00_l0p15_lp0p35_f4 {1 2}}
+
+test tgate-frame-pins "a 4/8 cell framed at 2/2 um has the pin bars of the 8/8 cell, not its own" -body {
+    set framed [aca::tgate -vt lvt -wn 4 -wp 8 -fingers 4 -frame {2 2}]
+    set wide [aca::tgate -vt lvt -wn 8 -wp 8 -fingers 4]
+    set own [aca::tgate -vt lvt -wn 4 -wp 8 -fingers 4]
+    set spans {}
+    foreach layout [list $framed $wide $own] {
+        lappend spans [lmap pin {G A B GB VDD} {
+            lassign [dict get $layout $pin] - y0 - y1
+            list $y0 $y1
+        }]
+    }
+    lassign $spans framed_spans wide_spans own_spans
+    list [dict get $framed cell] [dict get $framed frame] \
+        [expr {$framed_spans eq $wide_spans}] [expr {$framed_spans eq $own_spans}] \
+        [expr {[dict get $framed height] == [dict get $wide height]}]
+} -result {aca_tgate_lvt_n4p00_p8p00_l0p15_lp0p35_f4_in2p00x2p00 {2 2} 1 0 1}
 
 # NETLIST
 

@@ -9,9 +9,41 @@ if {[info commands decoder_lvs_cell] eq ""} {
     configure -skip $tree_skip
 }
 
-proc tree_build {name} {
-    set plan [aca::decoder_plan test 4 8 0.35 lvt [aca::decoder_pitch test {} 2]]
-    aca::tree_column test $name $plan 32 5 10 0.35 1 lvt
+set tree_stages {array array2 tree3 tree4 tree5 root6 root7}
+
+# the switches that aca::decoder takes without -design
+set tree_defaults {
+    array  {{4 8 0.35} {4 8 0.35} {4 8 0.35} {4 8 0.35}}
+    array2 {{4 8 0.35} {4 8 0.35} {4 8 0.35} {4 8 0.35}}
+    tree3  {{5 10 0.35} {5 10 0.35} {5 10 0.35} {5 10 1}}
+    tree4  {{5 10 0.35} {5 10 0.35} {5 10 0.35} {5 10 1}}
+    tree5  {{5 10 0.35} {5 10 0.35} {5 10 0.35} {5 10 1}}
+    root6  {{5 10 1} {5 10 1} {5 10 1} {5 10 1}}
+    root7  {{5 10 1} {5 10 1}}
+}
+
+# The switches table of blocks/dac8.tcl, read without building the DAC
+proc tree_dac8_switches {} {
+    set path [file join $aca::root blocks dac8.tcl]
+    set command ""
+    foreach line [split [decoder_read $path] \n] {
+        if {$command ne "" || [string match "set switches *" $line]} {
+            append command $line \n
+            if {[info complete $command]} {
+                return [lindex $command 2]
+            }
+        }
+    }
+    error "no switches table in $path"
+}
+
+proc tree_build {name {design ""} {length 2}} {
+    if {$design eq ""} {
+        set design $::tree_defaults
+    }
+    set design [aca::decoder_design test $design $::tree_stages]
+    set plan [aca::decoder_plan test $design lvt [aca::decoder_pitch test {} $length]]
+    aca::tree_column test $name $plan 32 $design lvt
 }
 
 proc tree_written {tree} {
@@ -48,6 +80,30 @@ test tree-width "the tree column stands beside the rows at the row pitch" -body 
     list [dict get $tree width] [dict get $tree height]
 } -result {24.640 229.120}
 
+# THE DAC8 TABLE
+
+test tree-dac8-frame "dac8's tree switches share a 1.6/2 um outline, each at its fewest fingers" -body {
+    set design [aca::decoder_design test [tree_dac8_switches] $tree_stages]
+    set plan [aca::decoder_plan test $design lvt [aca::decoder_pitch test {} 1.5]]
+    set height [expr {[dict get $plan pitch] + [lindex [dict get $plan strip] 0]
+                      - $aca::rule(tap_to_nwell) - [dict get $plan switch_y]}]
+    set cells [aca::decoder_frame test [aca::decoder_specs $design {tree3 tree4 tree5 root6 root7}] \
+        lvt $height [dict get $plan pitch]]
+    dict map {spec layout} $cells {
+        regexp {_f(\d+)(_in\w+)?$} [dict get $layout cell] -> fingers
+        list f$fingers [dict get $layout frame]
+    }
+} -result {{5 0 0.35} {f4 {1.6 2}} {5 10 0.35} {f5 {1.6 2}} {5 10 1} {f5 {1.6 2}} {8 10 1} {f5 {1.6 2}} {16 10 1} {f10 {1.6 2}}}
+
+test tree-dac8-drc "a tree column of dac8's switches is DRC clean in Magic's full rules" -body {
+    decoder_full_drc [dict get [tree_build tree_dac8_drc [tree_dac8_switches] 1.5] cell]
+} -result {}
+
+test tree-dac8-lvs "netgen matches a tree column of dac8's switches to its written netlist" -body {
+    set tree [tree_build tree_dac8_lvs [tree_dac8_switches] 1.5]
+    decoder_lvs_cell tree_dac8_lvs [tree_written $tree] tree_dac8_lvs
+} -result "Circuits match uniquely."
+
 # WHOLE DECODER
 
 test tree-decoder "the whole decoder counts 700 switches and its ports are the taps, the code, REF0, REF1 and the supplies" -body {
@@ -56,6 +112,11 @@ test tree-decoder "the whole decoder counts 700 switches and its ports are the t
     set ports [lindex [dict get [decoder_parse $path] $cell] 0]
     list [aca::sizing -netlist $path] [llength $ports] [lrange $ports 255 end]
 } -result {{resistors 0 switches 700 dummies 0} 269 {T255 T256 D0 D1 D2 D3 D4 D5 D6 D7 REF0 REF1 VDD VSS}}
+
+test tree-decoder-dac8 "the whole decoder of dac8's switches counts 700, the one-device switches among them" -body {
+    set cell [aca::decoder -array 3 -tree 3 -tree 2 -design [tree_dac8_switches] -length 1.5 -name whole_dac8]
+    aca::sizing -netlist [file join $aca::build netlist $cell.spice]
+} -result {resistors 0 switches 700 dummies 0}
 
 foreach {case call message} {
     order {-array 3 -tree 2 -tree 3} "aca::decoder: -tree 2 -tree 3 is not built; only -tree 3 -tree 2, in that order, is"
@@ -67,6 +128,24 @@ foreach {case call message} {
 } {
     test tree-refuse-$case "aca::decoder $call is refused" -body {
         aca::decoder {*}$call
+    } -returnCodes error -result $message
+}
+
+set tree_dac8 [tree_dac8_switches]
+foreach {case what design extra message} [list \
+    stage "a stage of no decoder" [concat $tree_dac8 [list nokit_stage [dict get $tree_dac8 root7]]] {} \
+        "aca::decoder: -design names stage 'nokit_stage' (known: array array2 tree3 tree4 tree5 root6 root7)" \
+    missing "no root7" [dict remove $tree_dac8 root7] {} "aca::decoder: -design has no stage root7" \
+    entries "three switches in tree4" [dict replace $tree_dac8 tree4 [lrange [dict get $tree_dac8 tree4] 0 2]] {} \
+        "aca::decoder: -design gives stage tree4 3 switches, not 4" \
+    pair "a switch of two values" [dict replace $tree_dac8 tree3 [lreplace [dict get $tree_dac8 tree3] 1 1 {5 10}]] {} \
+        "aca::decoder: -design stage tree3: '5 10' is not wn wp lp" \
+    garbled "a garbled width" [dict replace $tree_dac8 root6 [lreplace [dict get $tree_dac8 root6] 2 2 {8um 10 1}]] {} \
+        "aca::decoder: -wn '8um' is not a length in um" \
+    with-wn "-wn beside it" $tree_dac8 {-wn 4} "aca::decoder: -design gives every switch, so -wn is not taken with it" \
+] {
+    test tree-design-refuse-$case "aca::decoder -design with $what is refused" -body {
+        aca::decoder -array 3 -tree 3 -tree 2 -design $design {*}$extra
     } -returnCodes error -result $message
 }
 
