@@ -1,15 +1,55 @@
 dac8 layout
 ===========
 
-dac8 is built in one Magic run by ``blocks/dac8.tcl`` (``make dac8``) from three calls::
+dac8 is built in one Magic run by ``blocks/dac8.tcl`` (``make dac8``) from three calls and
+the table of the decoder's switches::
 
-    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 2 -dummies 2 -ring ptap
-    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -wn 4 -wp 8 -lp 0.35 -length 2
+    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 1.5 -gap 1.38 -dummies 2 -ring ptap
+    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -design $switches -length 1.5
     aca::dac -name dac8 -string dac8_string -decoder dac8_decoder
 
 The recipe writes build/gds/dac8.gds, build/mag, build/netlist/dac8.spice (every subcircuit
-that dac8 places, then dac8 itself) and build/lef/dac8.lef. The devices and sizes are those
-that the decoder study chose (doc/decoder_study.rst).
+that dac8 places, then dac8 itself) and build/lef/dac8.lef. The switches are the second
+decoder design that the decoder study chose (doc/decoder_study.rst, "Second decoder
+design"). A test holds the recipe's table to the study's copy of it
+(benches/study/designs/chosen.txt).
+
+Switches
+--------
+
+``$switches`` gives every stage's switch in each group of eight rows as n width, p width
+and p length in um. A width of 0 leaves that device out. All devices are low-Vt, n at
+l = 0.15 um.
+
+==============================  ==============  ==============  ==============  ==============
+stage                           group 0         group 1         group 2         group 3
+==============================  ==============  ==============  ==============  ==============
+array, tap side (array)         n 4             4/8, l 0.35     4/8, l 0.35     4/8, l 1
+array, row-line side (array2)   n 4             4/8, l 0.35     4/8, l 0.35     4/8, l 1
+3-bit tree, three levels        n 5             5/10, l 0.35    5/10, l 0.35    5/10, l 1
+2-bit tree, first level         n 5             5/10, l 0.35    8/10, l 1       5/10, l 1
+2-bit tree, last level          16/10, l 1 (lower half)         8/10, l 1 (upper half)
+==============================  ==============  ==============  ==============  ==============
+
+Group 0 passes T0 to T64, where an n-device alone conducts well. The p-devices of group 3
+and of the 2-bit tree's outer switches are 1 um long because they leak least there (the
+decoder study's section "What the devices do").
+
+The switches of one column share one outline, so that their bars and pins line up from row
+to row: the outline holds the widest n finger and the widest p finger of the column, and a
+narrower device lies against the cell's middle with its gate drawn on to the fixed gate bar.
+``aca::decoder_frame`` picks the outline that costs the fewest fingers:
+
+=============  ========================  =============================================
+column         outline (finger, um)      fingers
+=============  ========================  =============================================
+array rows     n 1, p 2                  4 in every switch
+tree column    n 1.6, p 2                n-only 5 um: 4; 5/10 and 8/10: 5; 16/10: 10
+=============  ========================  =============================================
+
+Every array slot is as wide as the widest switch, the group-3 switch with its 1 um p-devices
+(5.73 um), so that the vertical lines run straight through all 32 rows. In the tree column
+each slot is as wide as the 16/10 switch of the last level.
 
 Floorplan
 ---------
@@ -18,7 +58,7 @@ Floorplan
 
     +----------------+-------------------------------------------+--------------+
     | string         | 32 array rows: 18 switches and a decoder  | tree column  |  REF0, REF1
-    | 256 units,     | row each, at the string's 7.16 um pitch    | 124 switches |  at the top
+    | 256 units,     | row each, at the string's 7.04 um pitch    | 124 switches |  at the top
     | dummies, ring  |                                           |              |
     +----------------+-------------------------------------------+--------------+
                      | predecoder: 58 logic leaves and a routing channel        |
@@ -26,17 +66,47 @@ Floorplan
                        D0..D7 at the bottom edge
 
 ================================  ====================================
-bounding box                      194.05 um x 257.43 um
-area (signoff's area row)         50,042 um2 (specification: 80,000)
-string with its ring              80.89 um wide
-array row                         88.52 um wide, 7.16 um pitch
-tree column                       24.64 um wide
-predecoder                        113.16 um x 20.37 um
-devices                           7,552 after netgen's merging
+bounding box                      271.39 um x 252.645 um
+area (signoff's area row)         68,662 um2 (specification: 80,000)
+array row                         135.32 um wide, 7.04 um pitch
+tree column                       55.18 um wide
+predecoder                        19.735 um tall
+devices                           7,064 after netgen's merging
 ================================  ====================================
 
-The figures of this note come from ``signoff run signoff/dac8.toml`` and ``make edges`` on
-2026-12-23, on the commit that adds the note.
+The figures of this note come from ``signoff run signoff/dac8.toml --only drc,lvs,lef`` and
+the recipe's own layout figures on 2026-12-25, on commit f730f1d. The row pitch is set by
+the 11 met3 tracks of a row, with met4 between the two row lines that rise on neighbouring
+tracks (0.64 um a track); the string's rows stand 1.38 um apart to meet it.
+
+Wiring against the first design, from the C extraction (``python3 -m measure.extracted_caps``
+on each layout; mean fF of a node, to ground and to its neighbours):
+
+=========================  ======  ==============  ===============
+node                       count   first design    second design
+=========================  ======  ==============  ===============
+row lines E and O          64      29.8            37.2
+taps                       255     24.2            29.6
+chain nodes of the array   288     4.7             4.9
+3-bit tree nodes           56      10.7            11.1
+2-bit tree nodes           4       22.6            23.1
+=========================  ======  ==============  ===============
+
+The row lines and taps carry a quarter more than before because the array slots are 2.6 um
+wider: the taps' met3 tracks and the row lines' met4 cross 18 of them. Placing each group's
+3-bit tree beside its eight rows, which the plan allows, is what the layout already does, so
+it shortens nothing. The levers left are slots of their own width in group 3's rows, which
+need every vertical line to jog at the group's edge, and slots of their own width in the
+tree column, where the 16/10 switch of two rows sets the width of all four slots. Neither is
+drawn.
+
+First design
+~~~~~~~~~~~~
+
+The first design (commit 4309677 and later, to b88fe2d) had low-Vt transmission gates
+everywhere at a 2 um unit: array 4/8 um with p at l = 0.35 um, trees 5/10 um with p at
+0.35 um in groups 0 to 2 and at 1 um in group 3 and the 2-bit tree. It measured 194.05 um x
+257.43 um (50,042 um2) at a 7.16 um pitch, with 7,552 devices.
 
 The decoder's rows start at the outer edge of the string's p-tap ring, so that the p-tap
 strip of every row runs on from the ring. Row r of the string stands in the middle of array
@@ -97,9 +167,9 @@ The rows are the row cell's array stage (blocks/dacrow.tcl draws one with its st
 Two things changed with dac8:
 
 - The tap and the row line of every switch sit on its B strips, which are the two inner
-  diffusion strips of a four-finger switch, and the chain node on the three A strips. The
-  extracted source and drain areas show it: 0.24 um2 on the tap side against 0.365 um2 on
-  the chain side of an outer finger.
+  diffusion strips of a four-finger switch, and the chain node on the three A strips. On the
+  first design the extracted source and drain areas showed it: 0.24 um2 on the tap side
+  against 0.365 um2 on the chain side of an outer finger.
 - E and O rise to met4 over a slot whose three met2 tracks are free, on a met3 track that is
   free there (O over slot 4 on track 3, E over slot 12 on track 2), and run east on met4 to
   the tree column.
@@ -107,7 +177,7 @@ Two things changed with dac8:
 Trees
 -----
 
-The tree column holds four slots a row, each slot as wide as the long switch:
+The tree column holds four slots a row, each slot as wide as the widest switch:
 
 =====  ========================================================================
 slot   switch
@@ -124,9 +194,8 @@ joined B bars. The other nodes run on met2 tracks over their slots, and the seco
 nodes cross to slot 3 on met3. The gate lines DL3 to DL7 and their complements run the full
 height of the column, and the two copies of D3's lines are joined in row 0.
 
-All tree switches are low-Vt, n 5 um and p 10 um in four fingers. The 3-bit trees of groups 0
-to 2 have p-devices at l = 0.35 um, and the top group's tree and the 2-bit tree at l = 1 um
-(84 and 40 switches).
+The switches of each level are those of the table in "Switches". A switch narrower than its
+slot has its bars drawn on to any pad that lies past its end.
 
 Predecoder
 ----------

@@ -17,11 +17,17 @@ whole. The block `rstring256` is dac8's string alone, and `dacrow` is one row of
 switches of array and tree decoders, by formula and from a generated netlist. rom16x8 is not
 built yet.
 
-dac8 is built by blocks/dac8.tcl from three calls:
+dac8 is built by blocks/dac8.tcl from three calls and a table of the decoder's switches,
+`$switches`, which gives each stage's n width, p width and p length in every group of eight
+rows (a width of 0 leaves that device out):
 
-    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 2 -dummies 2 -ring ptap
-    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -wn 4 -wp 8 -lp 0.35 -length 2
+    aca::rstring -name dac8_string -units 256 -device res_high_po_5p73 -length 1.5 -gap 1.38 -dummies 2 -ring ptap
+    aca::decoder -name dac8_decoder -array 3 -tree 3 -tree 2 -design $switches -length 1.5
     aca::dac -name dac8 -string dac8_string -decoder dac8_decoder
+
+Without `-design`, `aca::decoder` draws every array switch at `-wn`, `-wp` and `-lp` and the
+trees at `-tree_wn` and `-tree_wp`, with p length `-tree_lp` below the top group and `-top_lp`
+in it and in the 2-bit tree.
 
 `aca::decoder` builds only `-array 3`, alone or with `-tree 3 -tree 2` in that order, and the
 trees need all 32 rows. doc/dac8_layout.rst describes the layout.
@@ -64,13 +70,13 @@ While working:
                         # one setting of the dc sweep's convergence study, after make dc
     make ladder         # the ladder model on dac8's rc and c extractions, five corners
     make settle-decks   # each corner's slowest settle target and the full-form settle decks
-    make settle         # dac8's settle bench in full, five corners and five crossings, outside
+    make settle         # dac8's settle bench in full, five corners and six crossings, outside
                         # CI, with its report benches/settle/full_report.csv (doc/dac8_settling.rst)
     make settle-short   # CI's short settle deck from that report
     make check-guardring
                         # the p-tap ring around the string of rstring256 and dac8, on the
                         # built layout (doc/dac8_layout.rst, "Guard ring")
-    make crossings      # dac8's dc, step and power-up benches at the five crossings, outside CI,
+    make crossings      # dac8's dc, step and power-up benches at the six crossings, outside CI,
                         # with its report benches/crossings/report.csv (doc/crossings.rst)
     make signoff        # signoff run on every configuration under signoff/
     make recipe RECIPE=path/to/script.tcl
