@@ -221,12 +221,16 @@ Planted fault
 -------------
 
 ``tests/faults/tree_eighth_width.patch`` draws every switch of the 3-bit and 2-bit trees at
-one eighth of its width (n 0.625 um, p 1.25 um), in the layout and the netlist alike. On the
-first full form's deck at ss_lv, six of the thirteen steps do not settle within their 500 ns
-holds (lower bounds of 500 ns), and 0 to 200 reads 417.8 ns. At ff_hv, the fastest corner,
-its slowest step is 0 to 200 at 206.0 ns, so the fault does not fail the row there. The
-patched layout is LVS clean but has met1 spacing errors where the switches' pin bars are
-carried on to the full width (tests/faults/README.md).
+one eighth of its width (n 5 um at 0.625 um, 8 um at 1 um and 16 um at 2 um, p 10 um at
+1.25 um, a switch without a p-device still without one), in the slots of the full-width
+switches and in the netlist alike. The patched layout is DRC and LVS clean.
+
+On the second design's full-form deck at ss_lv (``signoff sim signoff/dac8_settle.toml
+settle_ss_lv --corner ss_lv`` on a patched copy, 2026-12-25), 8 of the 33 steps do not
+settle within their 500 ns holds (lower bounds of 500 ns, 0 to 128 among them), and 0 to
+192 reads 463.8 ns against 271.6 ns without the fault. The fault therefore pushes settling
+well past 250 ns at ss_lv. On the first design it read the same way (six of thirteen steps
+over 500 ns at ss_lv, and 206.0 ns at ff_hv, where it did not fail the row).
 
 It is entered as fault ``tree_eighth_width`` of ``signoff/dac8.toml`` on the settling row,
 which the short form's lower bound of 300 ns fails at ss_lv. The design as built fails the

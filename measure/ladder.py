@@ -17,6 +17,7 @@ LSB = 1.4 / 256
 CODES = 256
 ROWS = 32
 ROW_TAPS = 9
+GROUP_ROWS = 8
 HELD = ("vrefh", "vrefl")
 
 RESISTOR = "sky130_fd_pr__res_"
@@ -456,11 +457,19 @@ def switch_points(netlist):
                 raise LadderError(f"{netlist.path}: {device.name} switches {tap} onto row {row} "
                                   f"M{local}, which reads {tap_net(8 * row + local)}")
             points.setdefault((row, local), []).append((device.kind, tap_side))
-    for row in range(ROWS):
-        for local in range(ROW_TAPS):
-            kinds = {kind for kind, _ in points.get((row, local), [])}
-            for kind in "np":
-                if kind not in kinds:
+    # A group of eight rows may switch with one kind of device, but every switch of a group
+    # has the devices that any of them has.
+    for group in range(0, ROWS, GROUP_ROWS):
+        rows = range(group, min(group + GROUP_ROWS, ROWS))
+        used = {kind for row in rows for local in range(ROW_TAPS)
+                for kind, _ in points.get((row, local), [])}
+        for row in rows:
+            for local in range(ROW_TAPS):
+                kinds = {kind for kind, _ in points.get((row, local), [])}
+                if not kinds:
+                    raise LadderError(f"{netlist.path}: row {row} M{local} has no switch "
+                                      f"to {tap_net(8 * row + local)}")
+                for kind in sorted(used - kinds):
                     raise LadderError(f"{netlist.path}: row {row} M{local} has no {kind}fet "
                                       f"switch to {tap_net(8 * row + local)}")
     return {key: [node for _, node in found] for key, found in points.items()}

@@ -483,6 +483,33 @@ def test_switch_missing(tmp_path):
         switch_points(read_netlist(path))
 
 
+def test_a_group_of_one_device_switches_reads_its_taps(tmp_path):
+    n_only = {(row, local, "p") for row in range(8) for local in range(9)}
+    p_only = {(row, local, "n") for row in range(24, 32) for local in range(9)}
+    netlist = read_netlist(dac_netlist(tmp_path / "dac8.spice", skip=n_only | p_only))
+    assert len(switch_points(netlist)[(0, 3)]) == 1
+    model = model_readings(netlist, {(UNIT, 1): 1000.0})
+    for code in (10, 250):
+        assert model.ref0[code] == pytest.approx(ideal_tap(code + (code & 1)), abs=1e-12)
+
+
+# the odd switch first in its group, and last
+@pytest.mark.parametrize("skip, message", [
+    ({(8, 0, "p")}, "row 8 M0 has no pfet switch to t64"),
+    ({(row, local, "p") for row in range(8, 16) for local in range(9)} - {(15, 8, "p")},
+     "row 8 M0 has no pfet switch to t64"),
+], ids=["lone_n_only", "lone_full"])
+def test_a_group_with_a_lone_odd_switch_fails(tmp_path, skip, message):
+    with pytest.raises(LadderError, match=message):
+        switch_points(read_netlist(dac_netlist(tmp_path / "dac8.spice", skip=skip)))
+
+
+def test_a_tap_with_no_switch_fails(tmp_path):
+    skip = {(row, local, "p") for row in range(8) for local in range(9)} | {(2, 5, "n")}
+    with pytest.raises(LadderError, match="row 2 M5 has no switch to t21"):
+        switch_points(read_netlist(dac_netlist(tmp_path / "dac8.spice", skip=skip)))
+
+
 def test_switch_on_wrong_tap(tmp_path):
     path = dac_netlist(tmp_path / "dac8.spice", wrong={(7, 2)})
     with pytest.raises(LadderError, match="switches t59 onto row 7 M2, which reads t58"):
@@ -616,7 +643,7 @@ def truncated(tmp_path):
 @pytest.mark.parametrize("garbled, message", [
     (lambda tmp_path: CASES / "function_unparsable.spice", "unparsable.spice:3: cannot parse"),
     (lambda tmp_path: CASES / "function_noends.spice", "a second .subckt"),
-    (lambda tmp_path: CASES / "ladder_four.spice", "row 0 M0 has no nfet switch to vrefl"),
+    (lambda tmp_path: CASES / "ladder_four.spice", "row 0 M0 has no switch to vrefl"),
     (truncated, "truncated.spice: .subckt dac8 has no .ends"),
 ], ids=["unparsable", "two_subckts", "not_a_dac", "truncated"])
 @pytest.mark.parametrize("which", ["rc", "c"])
