@@ -6,7 +6,7 @@ INL, DNL, monotonic, string current and the ladder model's agreement. It runs on
 extraction of dac8 in two forms. The full form sweeps all 256 codes and runs outside CI
 (``make dc``, ``make mc``); its committed report names the codes that set each corner's
 figures. The short form, which CI runs at the five corners and for the 40 mismatch samples,
-sweeps 41 codes and the 257 tap nets at each, and bounds every reading that it does not sweep.
+sweeps 38 codes and the 257 tap nets at each, and bounds every reading that it does not sweep.
 
 Bench
 -----
@@ -42,13 +42,13 @@ Short form
 ----------
 
 ``benches/dac8_dc_short.sp`` sweeps a fixed list of codes in one ``.dc`` sweep: an index
-source runs from 0 to 40, and a ``pwl()`` B source turns index n into the n-th code of the
+source runs from 0 to 37, and a ``pwl()`` B source turns index n into the n-th code of the
 list. The list is code 8r of every row r (each row's row lines, its A0, A2 and first O chains
 and every tree branch, which is also where an opened select line of any row shows), codes 63,
 64, 127, 128, 191, 192 and 255 (both sides of every group boundary), and every code that the
 full-form report ``benches/dc/full_report.csv`` names at some corner: the worst INL reading,
 both codes of the worst DNL step, the worst model error and the largest string current.
-Today that is 41 codes. ``make dc-short`` writes the deck and its code list
+Today that is 38 codes (41 on the first design). ``make dc-short`` writes the deck and its code list
 ``benches/dac8_dc_short.codes`` from the report with ``benches/dc/gen_short.tcl``.
 
 The deck saves REF0, REF1, the VREFH current and the 257 tap nets at every swept code.
@@ -101,10 +101,47 @@ extracted netlist that the runs simulated.
 Results
 -------
 
-The full form is ``make dc`` of 2026-12-24, five runs at once, on the layout of commit
-1df93fb. The short form is ``signoff sim signoff/dac8.toml dc --corner C`` on 2026-12-24, on
-the same extracted netlist (the tap labels leave it unchanged), five to seven runs on the
-machine:
+The full form below is ``make dc`` of 2026-12-25 on the second decoder design (layout of
+commit f730f1d), five runs at once beside the settle runs. The ladder model's reader refused
+the one-device switches of group 0 in that run, so the posts of tt, ss_lv, ss_hv and ff_hv
+were rerun on the same raw files and netlists after it was mended (commit 1a1b85f), and the
+report was written from them with ``python3 -m measure.dac8_dc --report``:
+
+======  ========  ====  ========  =========  ==========  ============  ==============
+corner  INL, LSB  code  DNL, LSB  monotonic  string, uA  model error   iterations,
+                                                         LSB (code)    analysis s
+======  ========  ====  ========  =========  ==========  ============  ==============
+tt      0.0036    192   0.00042   1          34.68       0.0040 (192)  13,778, 476
+ss_lv   0.0044    136   0.00048   1          31.21       0.0047 (152)  41,782, 1,416
+ss_hv   0.0046    192   0.00055   1          30.02       0.0053 (192)  13,502, 463
+ff_lv   0.0711    219   0.0156    1          39.43       0.0747 (255)  187,998, 5,672
+ff_hv   0.0027    192   0.00021   1          40.93       0.0030 (192)  110,161, 3,719
+======  ========  ====  ========  =========  ==========  ============  ==============
+
+Every binding row holds at every corner on the full form, model_agreement at ff_lv among
+them: 0.075 LSB against the specification's 0.1. It misses the decoder study's own target of
+0.05 LSB at ff_lv. The stretch row dnl_fine reads 0.016 LSB there. The worst model error at
+ff_lv is at code 255, where the off p-devices of the last level leak from REF toward the
+lower half's cluster, as the study predicts (doc/decoder_study.rst, "What the devices
+do"). The string draws 40.93 uA at ff_hv, under the study's 42.5 uA target and the
+specification's 50 uA.
+
+The study's layout model read -0.0549 LSB at ff_lv, code 255, with every device in four
+fingers. The layout draws the trees' switches in five fingers and the lower half's last
+level in ten, and the kit picks its model bin by the finger's width. With five fingers for
+every device, the same model reads -0.0622 LSB (``run_design.sh`` with ``fingers=5``, dc at
+codes 248, 254 and 255, 2026-12-25), so the narrower fingers account for part of the
+difference to 0.0747 LSB. Ten fingers for every device cannot be modelled, since the
+array's 4 um n-device would fall under the kit's 0.42 um finger.
+
+ff_lv costs 13.6 times tt's iterations, against 5.7 times on the first design, and it ran
+for 1 h 35 min beside five other runs. The short form in CI reads 38 codes of the same sweep.
+
+First design
+~~~~~~~~~~~~
+
+The first design, ``make dc`` of 2026-12-24 on the layout of commit 1df93fb, and the short
+form ``signoff sim signoff/dac8.toml dc --corner C`` on the same netlist:
 
 ======  ==========  ==========  ==========  ==========  =========  ==========  ===========  ===========
 corner  INL full    INL short   DNL full    DNL short   monotonic  string, uA  model error  model error
@@ -117,34 +154,16 @@ ff_lv   0.233       0.249       0.125       0.206       1          33.42       0
 ff_hv   0.0031      0.0032      0.00009     0.00044     1          34.81       0.0032       0.0034
 ======  ==========  ==========  ==========  ==========  =========  ==========  ===========  ===========
 
-The full form reads every figure as on 2026-12-23, with the same iteration counts. Its worst
-codes are 164, 156 and 168 for INL and model error away from ff_lv, 248 at ff_lv, the step 191
-to 192 at tt and the ss corners, 247 to 248 at ff_lv and 251 to 252 at ff_hv, and the largest
-string current at codes 247 to 255. The short form sweeps every one of them.
-
-Every binding row holds at every corner on both forms but model_agreement at ff_lv: 0.124 LSB
-on the full form and 0.139 on the short form, against 0.1. The stretch row dnl_fine misses
-there too (0.125 and 0.206 against 0.1). At ff_lv the short form's decoder error runs from
--0.113 to +0.054 LSB.
-
-At ff_lv (ff, 1.62 V, 85 C) the difference from the model grows along the string, and within
-each group of 8 rows it grows toward the group's top row: 0.06 LSB in row 15, 0.018 LSB in
-row 16. Within row 31 the readings are pulled toward the row's middle, +0.124 LSB at code 248
-and -0.113 LSB at code 255. This points at leakage through the off switches of the selected
-row and of the trees, largest near VREFH, where an off p-device's gate sits only 20 mV above
-its source. The short form's tap nets show part of it in the string itself: the tap nets stand
-up to 0.08 LSB higher at code 255 than at code 0. model_agreement stays open in
-``signoff/pending`` with both figures.
-
-``make mc SEEDS=40 SEED=1`` on 2026-12-23 ran the 40 mismatch samples at tt on the full form.
-The worst INL is 0.208 LSB (sample 10001), the worst DNL 0.038 LSB (sample 10014), and every
-sample is monotonic. CI now runs the same 40 samples on the short form.
+It missed model_agreement at ff_lv (0.124 LSB on the full form, 0.139 on the short form),
+with the readings pulled toward each row's middle by leakage through the off switches near
+VREFH. ``make mc SEEDS=40 SEED=1`` on 2026-12-23 ran 40 mismatch samples at tt on its full
+form: worst INL 0.208 LSB, worst DNL 0.038 LSB, every sample monotonic.
 
 Second reading
 ~~~~~~~~~~~~~~
 
 The tap nets and the decoder error are measured by the project and not by signoff, so both were
-compared once with the full form's REF readings on the same netlist, with ``python3 -m
+compared once with the full form's REF readings on the same netlist of the first design, with ``python3 -m
 measure.dc_compare benches/dac8_dc_short.codes SHORT/dc.raw FULL/dc.raw`` on the runs above:
 
 ======  ==============  ==============================  ==============================

@@ -8,10 +8,10 @@ and each corner's slowest target, with long holds, at the five locked corners an
 crossings. The short form runs in CI on ``signoff/dac8.toml`` and judges the settling row at
 the five locked corners.
 
-On the layout as built (unit length 2 um) the settling row is not met: the full form reads
-291.6 ns at ss_lv against the specification's 250 ns, and the short form in CI reads the
-same step. The other locked corners hold on the full form, ss_hv with 2.8 ns to spare, which
-a different code history can take (section "Short form").
+On the second decoder design as built (doc/dac8_layout.rst, unit length 1.5 um) the settling
+row is not met: the full form reads 274.1 ns at ss_lv (255 to 128) and 256.9 ns at ss_hv (0 to
+192) against the specification's 250 ns. tt, ff_lv and ff_hv hold. The first design, at a
+2 um unit, read 291.6 ns at ss_lv and held ss_hv by 2.8 ns (section "First design").
 
 Bench
 -----
@@ -58,88 +58,169 @@ and a full-form deck for each corner.
 =============  ======  ======  ============
 corner         code    output  path (kohm)
 =============  ======  ======  ============
-tt             192     REF0    20.5
-ss_lv          127     REF0    50.1
-ss_hv          194     REF1    21.8
-ff_lv          152     REF1    19.0
-ff_hv          197     REF0    14.1
-ss_1v62_85c    138     REF1    28.8
-tt_1v62_85c    145     REF0    23.2
-ff_1v98_85c    206     REF1    14.2
-ss_lv_reslow   127     REF0    46.9
-ff_lv_reshigh  151     REF0    22.2
+tt             192     REF0    23.2
+ss_lv          128     REF0    52.0
+ss_hv          194     REF1    25.1
+ff_lv          192     REF0    21.1
+ff_hv          199     REF0    15.8
+ss_1v62_85c    192     REF0    27.4
+tt_1v62_85c    192     REF0    24.0
+ff_1v98_85c    213     REF0    15.5
+ss_lv_reslow   128     REF0    49.3
+ff_lv_reshigh  192     REF0    23.2
+ss_1v98_m40c   192     REF0    26.8
 =============  ======  ======  ============
 
-The cold slow corners put the target at mid-string, where the transmission gates are
-weakest. The other corners put it in the top group, whose p-devices are 1 um long. The path
-resistance names the slowest step only at ss_lv. At the other locked corners a step to
-another corner's target is slower by 3 to 10 ns (0 to 152 at tt, ss_hv and ff_hv, 0 to 127
-at ff_lv), because the load that the tap's neighbours and the tree nodes hang on the path
-does not follow the resistance. Each locked corner's full-form deck therefore holds the
-targets of all five locked corners, from 0 and from 255. A crossing's deck holds its own
-target.
+The ron decks are the study's, with the chosen design's table and a 1.5 um unit
+(``make settle-decks``, 2026-12-25). tt, ff_lv and four crossings put the target at code
+192, the first code of the top group, whose p-devices are 1 um long; ss_hv, ff_hv and
+ff_1v98_85c a few codes above it; the cold slow corners at mid-string, where the transmission
+gates are weakest. The path resistance gives the slowest code at tt, ss_lv, ff_lv and five of the six crossings, but not
+the direction of the step, and at ss_hv, ff_hv and ff_1v98_85c another code is slower, since
+the load that the tap's neighbours and the tree nodes hang on the path does not follow the
+resistance (section "Full form"). Each locked corner's full-form deck therefore holds the
+targets of all five locked corners with the code on either side of each (``around=1``), from
+0 and from 255. A crossing's deck holds its own target and its two neighbours.
 
 Full form
 ---------
 
-``make settle`` of 2026-12-23, on the layout of commit 4309677, gives each step's settling
+``make settle`` of 2026-12-25, on the layout of commit f730f1d, gives each step's settling
 in ns, the slower of REF0 and REF1 (``benches/settle/full_report.csv``, which make settle
-writes):
+writes). Steps marked (2) run a second time later in the chain, as a target:
 
-=============  =====  =====  =====  =====  =====
-step           tt     ss_lv  ss_hv  ff_lv  ff_hv
-=============  =====  =====  =====  =====  =====
-0 to 255       43.5   46.3   53.1   42.3   30.9
-255 to 0       9.0    11.8   10.5   10.1   6.1
-0 to 128       202.6  281.6  235.7  186.8  157.9
-128 to 0       7.5    9.1    8.5    8.0    5.1
-127 to 128     105.0  166.8  122.4  129.4  94.9
-63 to 64       70.2   70.4   75.8   41.7   59.5
-191 to 192     158.8  166.9  182.1  25.9   115.8
-255 to 112     202.0  277.2  230.6  189.6  160.6
-255 to 116     203.9  286.9  232.7  191.8  161.9
-0 to 140       204.9  270.2  234.2  185.4  161.9
-0 to 200       205.3  237.5  236.1  180.7  159.4
-0 to 127       211.4  291.6  243.8  200.5  166.7
-255 to 127     201.6  277.7  228.0  183.6  159.3
-0 to 152       217.3  268.5  247.2  194.0  170.3
-255 to 152     212.3  248.1  240.8  189.0  165.8
-0 to 192       215.0  249.7  243.8  194.8  164.4
-255 to 192     179.3  201.3  209.8  167.9  142.7
-0 to 194       214.3  249.0  244.5  189.8  165.1
-255 to 194     167.2  187.8  194.9  159.3  132.6
-0 to 197       207.8  241.1  238.1  184.9  160.8
-255 to 197     162.5  181.4  190.8  157.4  129.7
-slowest        217.3  291.6  247.2  200.5  170.3
-=============  =====  =====  =====  =====  =====
+==============  ======  ======  ======  ======  ======
+step            tt      ss_lv   ss_hv   ff_lv   ff_hv 
+==============  ======  ======  ======  ======  ======
+0 to 255        61.9    65.3    75.8    59.3    43.1
+255 to 0        9.0     11.9    10.2    9.9     5.7
+0 to 128        185.8   255.5   214.8   172.5   147.4
+128 to 0        7.2     9.2     8.3     7.8     4.8
+127 to 128      105.4   163.1   120.2   89.7    91.7
+63 to 64        60.5    65.8    63.1    13.0    53.2
+191 to 192      185.6   194.6   208.9   147.7   129.1
+255 to 112      183.3   241.2   209.8   164.6   147.9
+255 to 116      184.3   243.0   211.0   166.7   148.3
+0 to 140        188.9   252.6   215.7   173.3   149.3
+0 to 200        223.6   260.5   252.6   202.0   167.9
+0 to 127        192.4   245.8   221.8   175.3   154.0
+255 to 127      181.3   235.4   206.2   166.2   144.4
+0 to 128 (2)    175.6   247.1   201.3   163.2   139.9
+255 to 128      204.4   274.1   233.9   185.7   162.6
+0 to 129        181.4   252.4   209.4   164.1   144.4
+255 to 129      201.3   269.4   229.9   185.0   159.8
+0 to 191        183.1   211.3   211.3   160.0   144.8
+255 to 191      131.6   150.8   154.2   120.4   106.3
+0 to 192        232.6   271.6   256.9   212.5   170.3
+255 to 192      187.7   210.7   218.0   168.3   146.4
+0 to 193        227.3   267.5   252.3   203.7   167.6
+255 to 193      181.2   202.9   210.4   166.6   141.2
+0 to 194        226.6   265.4   252.1   202.7   168.0
+255 to 194      175.4   197.2   204.0   158.5   136.5
+0 to 195        228.4   266.4   254.3   207.2   169.3
+255 to 195      176.6   198.5   207.2   155.2   139.2
+0 to 198        219.7   255.8   247.3   195.3   165.4
+255 to 198      163.8   183.7   192.5   149.0   128.8
+0 to 199        218.6   254.1   246.1   198.0   164.1
+255 to 199      165.7   185.1   196.0   145.9   131.8
+0 to 200 (2)    218.7   253.7   245.6   198.7   163.9
+255 to 200      166.0   186.2   197.0   149.3   132.6
+slowest         232.6   274.1   256.9   212.5   170.3
+==============  ======  ======  ======  ======  ======
 
-Every step was read inside its hold, so no figure is a lower bound. The row fails at ss_lv,
-and ss_hv holds by 2.8 ns. A step's reading depends on the chain before it by a few ns: in
-the first full form, with each corner's own target only, 0 to 194 read 247.3 ns at ss_hv
-against 244.5 ns here, and 0 to 192 read 218.6 ns at tt against 215.0 ns. The park sets the
-stale nodes far from the target, but it does not make them the worst that some code history
-can leave.
+Every step was read inside its hold, so no figure is a lower bound. The row fails at ss_lv
+(274.1 ns, 255 to 128) and at ss_hv (256.9 ns, 0 to 192). tt holds by 17.4 ns, ff_lv by
+37.5 ns and ff_hv by 79.7 ns. The project's own target of 225 ns is missed at tt too.
 
-CROSSINGS
+Two steps set the row. The rise from 0 into the top group's first code, 0 to 192, is the
+slowest at four corners. On the study's model, a run of this step with every node saved
+showed the string's tap sag under REF's charge and recover through the string's own
+resistance, with the top group's 1 um p-devices slowing the last part (doc/decoder_study.rst,
+"What it misses"). At ss_lv the fall from 255 to 128, the first code of the upper half, is
+2.5 ns slower than 0 to 192. The study ran 255 to 127 on the chosen design (217.0 ns on its
+model, 235.4 ns here) but not 255 to 128, so this step was not known to be the slowest there
+before the extraction was run.
 
-Each crossing ran its own deck with its own target:
+Crossings
+~~~~~~~~~
 
-==============  ==========  =============
-crossing        slowest     step
-==============  ==========  =============
-ss_1v62_85c     272.6       255 to 138
-tt_1v62_85c     234.3       0 to 145
-ff_1v98_85c     180.1       0 to 128
-ss_lv_reslow    241.2       0 to 127
-ff_lv_reshigh   259.6       0 to 151
-==============  ==========  =============
+Each crossing ran its own deck with its own target and the codes on either side:
 
-ss at 1.62 V and 85 C and ff at 1.62 V and 85 C with high resistors miss the 250 ns as well. The specification's row is judged at the
-locked corners, so the crossings are printed here and are not in CI's short form.
-``make crossings`` runs the step 0 to 127 alone at each crossing (doc/crossings.rst). It reads
-280.4 ns at ss_1v62_85c and 271.6 ns at ff_lv_reshigh, slower than those decks' own targets,
-and 243.9 ns at ss_lv_reslow, where the full form read 241.2 ns for the same step after
-another history.
+==============  ===========  ===========  ===========  ============  =============  ============
+step            ss_1v62_85c  tt_1v62_85c  ff_1v98_85c  ss_lv_reslow  ff_lv_reshigh  ss_1v98_m40c
+==============  ===========  ===========  ===========  ============  =============  ============
+0 to 255        79.3         68.0         55.7         64.8          59.7           61.1
+255 to 0        14.3         11.4         7.4          11.6          10.1           7.9
+0 to 128        243.3        208.3        164.6        213.3         225.1          184.6
+128 to 0        11.3         9.4          6.3          9.2           8.1            6.4
+127 to 128      111.9        100.8        82.1         139.7         115.8          120.7
+63 to 64        42.6         8.3          6.5          51.0          16.1           70.9
+191 to 192      233.8        200.2        146.7        161.1         181.8          178.7
+255 to 112      231.2        196.4        154.7        197.5         214.8          190.7
+255 to 116      233.5        198.3        155.1        198.9         217.5          192.6
+0 to 140        246.4        209.2        162.3        208.6         224.9          191.8
+0 to 200        278.5        240.3        174.5        215.4         249.5          239.7
+0 to 191        220.9        190.2                                   205.7          199.5
+255 to 191      157.0        136.5                                   154.8          151.0
+0 to 192        289.6        250.2                                   261.2          249.1
+255 to 192      219.8        192.7                                   208.5          212.7
+0 to 193        283.8        243.7                                   252.8          246.8
+255 to 193      212.1        186.5                                   204.2          203.3
+0 to 212                                  164.4
+255 to 212                                93.5
+0 to 213                                  154.2
+255 to 213                                97.5
+0 to 214                                  151.2
+255 to 214                                95.0
+0 to 127                                               199.4
+255 to 127                                             191.1
+0 to 128 (2)                                           207.2
+255 to 128                                             227.7
+0 to 129                                               211.1
+255 to 129                                             223.4
+slowest         289.6        250.2        174.5        227.7         261.2          249.1
+==============  ===========  ===========  ===========  ============  =============  ============
+The crossings are held to 250 ns, the specification's figure. ss_1v62_85c misses it by 39.6 ns, ff_lv_reshigh
+by 11.2 ns and tt_1v62_85c by 0.2 ns, each on 0 to 192; ss_1v98_m40c holds by 0.9 ns. All
+three misses run the string hot and at low supply, where the top group's p-devices are
+weakest. The specification's row is judged at the locked corners, so the crossings are
+printed here and are not in CI's short form.
+
+Against the study's model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder study chose this design on its layout model, whose wiring came from the first
+design's extraction (doc/decoder_study.rst, "Second decoder design"). Its slowest step was 0 to
+192 at every corner. The same step on the extraction:
+
+==============  ==============  ==============  ==========  ===================
+corner          model, ns       extraction, ns  difference  extraction's slowest
+==============  ==============  ==============  ==========  ===================
+tt              231.9           232.6           +0.3 %      0 to 192
+ss_lv           272.3           271.6           -0.3 %      255 to 128, 274.1
+ss_hv           253.7           256.9           +1.3 %      0 to 192
+ff_lv           203.1           212.5           +4.6 %      0 to 192
+ff_hv           168.2           170.3           +1.2 %      0 to 192
+ss_1v62_85c     286.3           289.6           +1.2 %      0 to 192
+tt_1v62_85c     245.8           250.2           +1.8 %      0 to 192
+ff_lv_reshigh   250.3           261.2           +4.4 %      0 to 192
+ss_1v98_m40c    243.4           249.1           +2.3 %      0 to 192
+ss_lv_reslow    225.9           not run         (+0.8 %)    255 to 128, 227.7
+ff_1v98_85c     176.2           not run         (-1.0 %)    0 to 200, 174.5
+==============  ==============  ==============  ==========  ===================
+
+The decks of ss_lv_reslow and ff_1v98_85c hold their own targets (128 and 213) and not 192;
+their bracketed differences are of the extraction's slowest step against the model's 0 to
+192. Every difference is under 5 %, although
+the second design's layout hangs about a quarter more capacitance on the row lines and taps
+than the first design's wiring that the model used (doc/dac8_layout.rst, "Floorplan"), so
+the step does not follow that capacitance.
+
+The ladder model error at ff_lv differs by more than 10 %: 0.0747 LSB on the extraction
+against the model's 0.0549 LSB, both at code 255 (doc/dac8_dc.rst, "Results"). Part of it is the
+finger width, by which the kit picks its model bin: the layout draws the trees in five fingers
+and the lower half's last level in ten, the model every device in four, and the model with
+five fingers for every device reads 0.0622 LSB. The rest, 0.0125 LSB, is not accounted for.
 
 Short form
 ----------

@@ -132,7 +132,7 @@ in the last full-form report, each held 300 ns. `signoff/dac8_settle.toml` holds
 one deck a corner, for `make settle`; CI validates it.
 
 dac8's dc bench runs in CI in a short form too (`benches/dac8_dc_short.sp`, in
-`signoff/dac8.toml`): 41 codes of one sweep with the 257 tap nets saved at each, at the five
+`signoff/dac8.toml`): 38 codes of one sweep with the 257 tap nets saved at each, at the five
 corners and for the 40 mismatch samples. Every reading of the full form that it does not sweep
 is bounded from its tap net and the sweep's range of decoder error, and `make check-dc-bound`
 fails when the short form reads any figure better than the full form's report. `signoff/dac8_dc.toml` holds the full form, every code, for
