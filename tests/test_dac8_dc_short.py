@@ -567,20 +567,20 @@ def report_with(tmp_path, old, new):
 
 
 def test_report_code_joins_the_list(tmp_path):
-    run = generate(tmp_path, report_with(tmp_path, "tt,0.00405777,164,", "tt,0.00405777,7,"))
+    run = generate(tmp_path, report_with(tmp_path, "tt,0.00361029,192,", "tt,0.00361029,7,"))
     assert run.returncode == 0, run.stderr
     codes = read_codes(tmp_path / "short.codes")
-    assert 7 in codes and len(codes) == 42
+    assert 7 in codes and len(codes) == 39
     deck = (tmp_path / "short.sp").read_text()
-    assert "+ 0, 0, 1, 7, 2, 8," in deck and "dc vindex 0 41 1" in deck
+    assert "+ 0, 0, 1, 7, 2, 8," in deck and "dc vindex 0 38 1" in deck
 
 
 @pytest.mark.parametrize("old, new, message", [
     (",model_code,", ",model,", "no column model_code"),
-    ("tt,0.00405777,164,", "tt,0.00405777,16x,", "'16x' is not a code"),
-    ("tt,0.00405777,164,", "tt,0.00405777,256,", "'256' is not a code"),
-    ("tt,0.00405777,164,", "tt,0.00405777,,", "'' is not a code"),
-    ("tt,0.00405777,164,", "tt,0.00405777,164,0,", "has 13 fields, not 12"),
+    ("tt,0.00361029,192,", "tt,0.00361029,16x,", "'16x' is not a code"),
+    ("tt,0.00361029,192,", "tt,0.00361029,256,", "'256' is not a code"),
+    ("tt,0.00361029,192,", "tt,0.00361029,,", "'' is not a code"),
+    ("tt,0.00361029,192,", "tt,0.00361029,192,0,", "has 13 fields, not 12"),
 ], ids=["no_column", "garbled_code", "code_256", "empty_code", "extra_field"])
 def test_generator_refuses_a_bad_report(tmp_path, old, new, message):
     run = generate(tmp_path, report_with(tmp_path, old, new))

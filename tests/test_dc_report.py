@@ -56,7 +56,7 @@ def values_csv(path, rows, changes=None, extra=()):
 def test_committed_report():
     corners = read_report(COMMITTED)
     assert list(corners) == ["tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv"]
-    assert corners["ff_lv"]["inl_lsb"] == 0.233414 and corners["ff_lv"]["inl_code"] == 248
+    assert corners["ff_lv"]["inl_lsb"] == 0.0711464 and corners["ff_lv"]["inl_code"] == 219
     assert corners["ss_lv"]["monotonic"] == 1.0
 
 
@@ -176,12 +176,13 @@ def test_committed_code_list_holds_every_report_code():
 
 
 @pytest.mark.parametrize("code, named", [
-    (156, "156 (inl_code of ss_lv), 156 (model_code of ss_lv)"),
-    (191, "191 (dnl_code_low of ss_hv), 191 (dnl_code_low of ss_lv), 191 (dnl_code_low of tt)"),
-    (252, "252 (dnl_code_high of ff_hv), 252 (string_code of ff_hv), 252 (string_code of ss_hv), "
-          "252 (string_code of ss_lv)"),
-    (247, "247 (dnl_code_low of ff_lv), 247 (string_code of tt)"),
-    (255, "255 (string_code of ff_lv)"),
+    (136, "136 (inl_code of ss_lv)"),
+    (191, "191 (dnl_code_low of ff_hv), 191 (dnl_code_low of ss_hv), 191 (dnl_code_low of ss_lv), "
+          "191 (dnl_code_low of tt)"),
+    (252, "252 (string_code of ff_hv), 252 (string_code of ss_hv), 252 (string_code of ss_lv), "
+          "252 (string_code of tt)"),
+    (219, "219 (inl_code of ff_lv)"),
+    (255, "255 (model_code of ff_lv), 255 (string_code of ff_lv)"),
 ])
 def test_code_list_lacking_a_report_code(code, named):
     codes = [each for each in read_codes(ROOT / "benches/dac8_dc_short.codes") if each != code]
