@@ -28,8 +28,11 @@ array, tap side (array)         n 4             4/8, l 0.35     4/8, l 0.35     
 array, row-line side (array2)   n 4             4/8, l 0.35     4/8, l 0.35     4/8, l 1
 3-bit tree, three levels        n 5             5/10, l 0.35    5/10, l 0.35    5/10, l 1
 2-bit tree, first level         n 5             5/10, l 0.35    8/10, l 1       5/10, l 1
-2-bit tree, last level          16/10, l 1 (lower half)         8/10, l 1 (upper half)
+2-bit tree, last level, half    lower: 16/10    lower: 16/10    upper: 8/10     upper: 8/10
+                                l 1             l 1             l 1             l 1
 ==============================  ==============  ==============  ==============  ==============
+
+The last level's switches serve a half of the string each, groups 0 and 1 or groups 2 and 3.
 
 Group 0 passes T0 to T64, where an n-device alone conducts well. The p-devices of group 3
 and of the 2-bit tree's outer switches are 1 um long because they leak least there (the

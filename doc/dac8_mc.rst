@@ -5,6 +5,10 @@ dac8's mismatch rows (inl_mc, dnl_mc, monotonic_mc and the stretch row dnl_fine_
 dc bench's figures on every sample at tt. CI runs their 40 samples on the dc bench's short
 form (doc/dac8_dc.rst). This note gives those samples and the runs with more samples.
 
+Every figure below but the last section's is of the first decoder design, whose string has
+2 um units. The second design's string has 1.5 um units (doc/dac8_layout.rst), and no
+mismatch run outside CI has been made on it (section "Second design").
+
 Commands
 --------
 
@@ -107,3 +111,14 @@ sample monotonic. A sample took 2,291 to 2,621 iterations, 69 to 94 s of analysi
 so each sample's figures are those of its 257 tap nets. Whether signoff run's samples 1 to 40
 draw as ``make mc SEED=1``'s samples 10001 to 10040 was not checked, so the two sets of 40 are
 not compared sample by sample.
+
+Second design
+-------------
+
+The units of the second design are 1.5 um long at the same 5.73 um width. The kit's mismatch
+of a unit scales as one over the square root of its area, so its sigma grows by the square
+root of 2 / 1.5, 15 %, and with it every figure of the hand check above: a mean worst INL of
+about 0.142 LSB with a sigma of 0.044 LSB, and a mean worst DNL of about 0.032 LSB. The 40
+samples that CI runs at tt on the short form are the rows' only reading on this design.
+``make mc`` and ``make mc-taps`` were not run on it; ``make mc SEEDS=40`` alone costs about
+40 x 800 CPU-s.

@@ -180,6 +180,7 @@ step            ss_1v62_85c  tt_1v62_85c  ff_1v98_85c  ss_lv_reslow  ff_lv_reshi
 255 to 129                                             223.4
 slowest         289.6        250.2        174.5        227.7         261.2          249.1
 ==============  ===========  ===========  ===========  ============  =============  ============
+
 The crossings are held to 250 ns, the specification's figure. ss_1v62_85c misses it by 39.6 ns, ff_lv_reshigh
 by 11.2 ns and tt_1v62_85c by 0.2 ns, each on 0 to 192; ss_1v98_m40c holds by 0.9 ns. All
 three misses run the string hot and at low supply, where the top group's p-devices are
@@ -227,55 +228,27 @@ Short form
 
 ``benches/dac8_settle.sp`` holds the steps through the most tree branches (127 to 128, 63 to
 64, 191 to 192, 0 to 255 and 255 to 0) and each locked corner's slowest step in the
-committed report (0 to 152 and 0 to 127), 17 codes of 300 ns, 5.1 us in all. ``make
+committed report (0 to 192 and 255 to 128), 17 codes of 300 ns, 5.1 us in all. ``make
 settle-short`` writes it from the report, and a test fails when it lacks a locked corner's
-slowest step of the committed report.
+slowest step of the committed report. Each step is held 300 ns, so a step over 300 ns reads as
+a lower bound of 300 ns, which fails the row all the same.
 
-The first short form came from the first full form and held 0 to 192, 0 to 127, 0 to 194,
-0 to 152 and 0 to 197 (26 codes, 7.8 us). On the clean-clone CI run of commit 4309677 it read:
-
-======  ==========  =============
-corner  step        settling (ns)
-======  ==========  =============
-tt      0 to 192    220.8
-ss_lv   0 to 127    293.7
-ss_hv   0 to 152    250.5
-ff_lv   0 to 127    201.2
-ff_hv   0 to 152    171.4
-======  ==========  =============
-
-That run found 0 to 152 slower than the full form's slowest step at ss_hv, and 0 to 127 at
-ff_lv, which led to the second full form above. At ss_hv it read 0 to 152 at 250.5 ns,
-3.3 ns slower than the full form, after a different history of codes.
-
-The short form of 17 codes, on the clean-clone CI run of commit ebb9324:
-
-======  ==========  =============  =============
-corner  step        settling (ns)  full form (ns)
-======  ==========  =============  =============
-tt      0 to 152    219.7          217.3
-ss_lv   0 to 127    293.0          291.6
-ss_hv   0 to 152    249.8          247.2
-ff_lv   0 to 127    201.9          200.5
-ff_hv   0 to 152    170.9          170.3
-======  ==========  =============  =============
-
-The row fails at ss_lv. At ss_hv it holds by 0.2 ns, and the same step read 250.5 ns in the
-first short form, so ss_hv has no margin either. The short form reads 0.6 to 2.6 ns slower
-than the full form, since in its chain 0 to 152 and 0 to 127 follow the branch steps.
+On the first design the short form read 0.6 to 2.6 ns slower than the full form at every
+locked corner (clean-clone CI run of commit ebb9324: 293.0 ns at ss_lv on 0 to 127 against
+291.6 ns, 249.8 ns at ss_hv on 0 to 152 against 247.2 ns), since in its chain the slowest
+steps follow the branch steps.
 
 Checks against a second simulation
 ----------------------------------
 
-- The step 0 to 128 at ss_lv reads 246.7 ns on the decoder study's schematic model with its
-  estimated wiring (``make study-ci``) and 281.6 ns on the extracted dac8. The extraction
-  adds 14 %, which is in keeping with its wiring capacitance beyond the study's estimates.
+- The step 0 to 192 reads within 5 % of the decoder study's layout model at every corner
+  run (section "Against the study's model").
 - The hand sum of the path resistances above is checked on a table of round values in the
-  tests, and the slowest target by path resistance is the slowest measured step at every
-  locked corner.
-- The string current at ff_hv from the kit's unit resistance (157.10 ohm at l = 2 um, from
-  the ron deck) is 1.4 V / (256 x 157.10 ohm) = 34.81 uA, against 34.8 uA of the dc bench's
-  full run (doc/dac8_dc.rst).
+  tests. On the second design it names the slowest code at tt, ss_lv and ff_lv.
+- The string current at ff_hv from the kit's unit resistance (133.61 ohm at l = 1.5 um, from
+  the ron deck of ``make settle-decks``) is 1.4 V / (256 x 133.61 ohm) = 40.93 uA, against
+  40.93 uA of the dc bench's full run (doc/dac8_dc.rst). The first design's 2 um unit gave
+  157.10 ohm and 34.81 uA by hand, against 34.8 uA.
 
 rc and c extraction
 -------------------
@@ -329,8 +302,9 @@ ff_hv must stay at or under 42.5 uA.
 =====  ===================================  =====================  ===================  ================
 try    lever                                settling, ss_lv (ns)   string, ff_hv (uA)   worst INL, 40 mc
 =====  ===================================  =====================  ===================  ================
-0      as built, l = 2 um                   291.6 (0 to 127)       34.8                 0.208 LSB
-1      l = 1.4 um, gap 1.37 um              253.5 (0 to 127)       42.42 (kit, hand)    not run
+0      first design, l = 2 um               291.6 (0 to 127)       34.8                 0.208 LSB
+1      first design, l = 1.4 um, gap 1.37   253.5 (0 to 127)       42.42 (kit, hand)    not run
+2      second design, l = 1.5 um, gap 1.38  274.1 (255 to 128)     40.93                not run
 =====  ===================================  =====================  ===================  ================
 
 Try 0 is ``make settle`` above and the dc bench's full run and 40 samples (doc/dac8_dc.rst).
@@ -352,8 +326,21 @@ than the study because of the extracted wiring capacitance (0 to 128 reads 247.3
 1.4 um against the study's 213 ns at that length), so the tree and row-line wiring is where the
 next attempt goes.
 
+Try 2 is the second decoder design, which the decoder study chose with a 1.5 um unit, as
+built (sections "Full form" and "Short form"). Its row pitch carries met4 between the row
+lines (7.04 um), which mends try 1's met4 spacing errors, and it is DRC and LVS clean. It
+reads 17.5 ns faster than try 0 at ss_lv, but its slowest step moved to 255 to 128 and ss_hv
+now fails too. The study's model read every corner within 5 %, so the next attempt can again
+be chosen on the model; the wiring levers that the layout note names (slots of their own
+width for group 3 and in the tree column) are the ones left untried.
+
 Cost
 ----
+
+The second design's full form, 33 steps and 34.8 us at each locked corner, took 66,046 to
+70,433 Newton iterations and 2,637 to 3,055 s of analysis, five to seven runs at once on
+2026-12-25; a crossing's 17 steps and 17.5 us took 33,155 to 34,689 iterations and 1,260 to
+1,399 s. That is 72 to 88 s a microsecond of chain, as on the first design.
 
 Each run on the extracted dac8 holds 3.49 GB. The first full form's thirteen steps, 13.1 us
 of chain, took 24,757 to 25,934 Newton iterations and 935 to 978 s of analysis at each
@@ -390,3 +377,41 @@ and faults 847 s, of which tree_eighth_width is the rebuild, the extraction and 
 in two waves. The earlier run of commit 4309677, with the 7.8 us short form and three
 full-form runs of ``make settle`` beside it, took 2,405 s, with spec 659 s and faults
 1,292 s.
+
+First design
+------------
+
+``make settle`` of 2026-12-23 on the first design (layout of commit 4309677, 2 um unit,
+transmission gates in every group), with each locked corner's slowest target by path
+resistance on its ron decks then:
+
+=============  =====  =====  =====  =====  =====
+step           tt     ss_lv  ss_hv  ff_lv  ff_hv
+=============  =====  =====  =====  =====  =====
+0 to 255       43.5   46.3   53.1   42.3   30.9
+255 to 0       9.0    11.8   10.5   10.1   6.1
+0 to 128       202.6  281.6  235.7  186.8  157.9
+128 to 0       7.5    9.1    8.5    8.0    5.1
+127 to 128     105.0  166.8  122.4  129.4  94.9
+63 to 64       70.2   70.4   75.8   41.7   59.5
+191 to 192     158.8  166.9  182.1  25.9   115.8
+255 to 112     202.0  277.2  230.6  189.6  160.6
+255 to 116     203.9  286.9  232.7  191.8  161.9
+0 to 140       204.9  270.2  234.2  185.4  161.9
+0 to 200       205.3  237.5  236.1  180.7  159.4
+0 to 127       211.4  291.6  243.8  200.5  166.7
+255 to 127     201.6  277.7  228.0  183.6  159.3
+0 to 152       217.3  268.5  247.2  194.0  170.3
+255 to 152     212.3  248.1  240.8  189.0  165.8
+0 to 192       215.0  249.7  243.8  194.8  164.4
+255 to 192     179.3  201.3  209.8  167.9  142.7
+0 to 194       214.3  249.0  244.5  189.8  165.1
+255 to 194     167.2  187.8  194.9  159.3  132.6
+0 to 197       207.8  241.1  238.1  184.9  160.8
+255 to 197     162.5  181.4  190.8  157.4  129.7
+slowest        217.3  291.6  247.2  200.5  170.3
+=============  =====  =====  =====  =====  =====
+
+It failed the row at ss_lv (291.6 ns, 0 to 127) and held ss_hv by 2.8 ns. At the crossings,
+ss_1v62_85c read 272.6 ns (255 to 138) and ff_lv_reshigh 259.6 ns (0 to 151) on their own
+decks, and 280.4 and 271.6 ns on the step 0 to 127 of ``make crossings``.

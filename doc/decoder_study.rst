@@ -730,9 +730,18 @@ charge that REF and the top group's floating row lines and tree draw from it, th
 string's own resistance with 24 fF of wiring on every tap, and by the gate charge of the
 top group's long p-devices, which the leakage target needs. The levers left are the layout's:
 less wiring on the taps and row lines (halving the taps' capacitance took 10.8 ns off on D),
-and shorter row lines and tree nodes, which the next issue's floorplan can give. The
+and shorter row lines and tree nodes. The
 first design, for comparison, reads 291.6 ns at ss_lv on its extraction and +0.124 LSB at
 ff_lv.
+
+dac8 is now built with E (doc/dac8_layout.rst). On its extraction, ``make settle`` and
+``make dc`` of 2026-12-25 read 0 to 192 within 5 % of this model at every corner run, and
+255 to 128, which the study did not run on E, is the slowest step at ss_lv at 274.1 ns. The
+model error at ff_lv reads 0.0747 LSB at code 255, 36 % more than here, partly because
+the layout draws the trees in five and ten fingers (doc/dac8_settling.rst, "Against the
+study's model"). The layout's row lines and taps carry about a quarter more capacitance
+than the first design's, since the group-3 switches widen every array slot, and the
+settling did not follow it.
 
 Power-up
 ~~~~~~~~

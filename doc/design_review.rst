@@ -310,8 +310,8 @@ Review of the second decoder design and the dc short form
 
 A review of the plan's second decoder design, the settle bench's neighbour codes, the dc short
 form and the budget found five faults. D1, D4 and D5 concern the second decoder design, which
-the decoder study has chosen (doc/decoder_study.rst, "Second decoder design") and which is
-not laid out yet.
+the decoder study chose (doc/decoder_study.rst, "Second decoder design") and which dac8 is
+now built with (doc/dac8_layout.rst).
 
 .. list-table::
    :header-rows: 1
@@ -334,8 +334,11 @@ not laid out yet.
        112, 116, 127) at every locked corner and crossing, not on Ron alone. That run
        caught attempt D's n-only last level, which reads 255 to 127 in 422.7 ns at ss_lv (doc/decoder_study.rst, "Second decoder
        design", runs of 2026-12-24 and 25). ss_1v98_m40c is among the study's crossings.
-       Not covered yet: the layout of the second design and its settle runs on the
-       extraction.
+       On the layout of the second design, ``make settle`` of 2026-12-25 runs every
+       locked corner's targets with their neighbours from 0 and from 255 (33 steps a
+       corner) and each crossing's own: the rise 0 to 192 into the top group is the
+       slowest step at four locked corners and four crossings, and the fall 255 to 128 at
+       ss_lv (274.1 ns) and ss_lv_reslow (doc/dac8_settling.rst, "Full form").
    * - D2
      - Moving every unread tap by the single largest decoder error reads a step between two
        unread taps as 0 LSB whatever the decoder does there, so the short form can read
@@ -379,8 +382,11 @@ not laid out yet.
        design within 4.1 % (ss_hv 256.4 ns against 247.2 ns, doc/decoder_study.rst, "The
        model against the layout"). The chosen second design is judged against 225 ns at
        all five locked corners, ss_hv included, and misses it (doc/decoder_study.rst,
-       "What it misses"); the rows stay in signoff/pending. Not covered yet: the rc
-       extraction's difference for each corner's slowest step, which needs the new layout.
+       "What it misses"); the rows stay in signoff/pending. On the extracted second design
+       ``make settle`` of 2026-12-25 reads ss_hv at 256.9 ns and ss_lv at 274.1 ns, so the
+       row fails at both, and the model read every corner's 0 to 192 within 5 %
+       (doc/dac8_settling.rst, "Against the study's model"). The rc runs of each locked
+       corner's slowest step are in doc/dac8_settling.rst, "rc and c extraction".
    * - D5
      - At a 1.16 um unit, which 45 uA would allow, half_length_unit reads about -0.225 LSB
        and is no longer caught.
@@ -392,6 +398,8 @@ not laid out yet.
        string at the five locked corners and -0.263 to -0.273 LSB at the crossings, and the
        string draws 40.93 uA at ff_hv (doc/decoder_study.rst, "The unit length", halfunit
        decks of 2026-12-24). At 1.32 um it would read -0.247 LSB at ff_hv and draw 43.7 uA.
-       The built dac8 still has 2 um units, and half_length_unit is caught at all five
-       corners on the dc short form in CI (0.299 to 0.471 LSB, doc/dac8_dc.rst). Not covered
-       yet: the fault on the new layout.
+       dac8 is now built at 1.5 um (doc/dac8_layout.rst) and draws 40.93 uA at ff_hv on
+       the full dc form (doc/dac8_dc.rst, "Results"). The fault patch applies to the new
+       layout, which stays DRC and LVS clean with it; it is read at the five corners by
+       the faults check of every CI run on the dc short form. On the first design, at
+       2 um, it read 0.299 to 0.471 LSB there.
