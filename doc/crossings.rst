@@ -19,9 +19,8 @@ ss_1v98_m40c   ss       1.98    -40     high
 
 ss_1v98_m40c joined with the second decoder design (design review D1): a low-Vt p-device
 passing the top of the string is weakest there. The decoder study reads it
-(doc/decoder_study.rst, "Second decoder design"); ``make crossings`` and the figures below
-do not include it yet, since the first design's extraction is not run there, and
-``measure.crossings`` still judges the other five.
+(doc/decoder_study.rst, "Second decoder design"), and ``make crossings`` and ``make settle``
+run it with the other five.
 
 Benches
 -------
@@ -30,10 +29,11 @@ Benches
 of dac8 at each crossing, one ``signoff sim`` run a bench and corner:
 
 - **dc**: the dc bench of doc/dac8_dc.rst, all 256 codes with the ladder model's check.
-- **step**: the step from 0 to 127 after a park at 128, held 500 ns. On the full form of the
-  settle bench this is the slowest step at ss_lv (doc/dac8_settling.rst). The deck
-  ``benches/crossings/step_0_127.sp`` is written by ``gen_settle.tcl steps`` and read by the
-  settle bench's own post.
+- **step**: the step from 255 to 128 after a park at 127, held 500 ns. On the full form of
+  the settle bench this is the slowest step at ss_lv (doc/dac8_settling.rst). The deck
+  ``benches/crossings/step_255_128.sp`` is written by ``gen_settle.tcl steps`` and read by
+  the settle bench's own post. The first design's deck held 0 to 127, its slowest step
+  there.
 - **powerup**: ``benches/crossings/powerup.sp``. VREFL and VREFH rise to 0.2 V and 1.6 V over
   the first microsecond with D0..D7 tied to VDD (code 255). The supply is off until 5 us,
   modelled as 10 kohm to ground, and then ramps to the corner's VDD by 6 us through the same
@@ -41,18 +41,94 @@ of dac8 at each crossing, one ``signoff sim`` run a bench and corner:
   the peak of that current, and VREFH's current once VDD is up (7 to 8 us).
 
 ``measure/crossings.py`` then writes ``benches/crossings/report.csv``: every figure of the
-fifteen runs against its row's limit, where the step is held to the settling row, and the
+eighteen runs against its row's limit, where the step is held to the settling row, and the
 worst crossing of each figure. It fails on a missing run, a missing figure or a value that
 is not a number.
 
-The runs below were made on 2026-12-24 with the command lines of ``make crossings``, started
-one by one while the target was written, beside the runs of doc/dac8_mc.rst. The dc run at
-ff_lv_reshigh was made twice: the kernel's out-of-memory killer ended the first when too
-many runs shared the machine. The report comes from ``python3 -m measure.crossings
-build/crossings signoff/dac8.limits.toml``, the last step of the target.
+The runs below were made on 2026-12-25 on the second decoder design (layout of commit
+f730f1d) with the command lines of ``make crossings``, in two invocations that named their
+runs with ``CROSSINGS_RUN``, beside the full settle runs and the rc runs of
+doc/dac8_settling.rst.
 
 Results
 -------
+
+=============  ========  ========  =========  ============  =======  ===========
+crossing       INL, LSB  DNL, LSB  monotonic  model error,  string,  step 255 to
+                                              LSB           uA       128, ns
+=============  ========  ========  =========  ============  =======  ===========
+ss_1v62_85c    0.0041    0.0006    1          0.0062        30.02    247.0
+tt_1v62_85c    0.0096    0.0022    1          0.0139        33.97    212.2
+ff_1v98_85c    0.0036    0.0001    1          0.0040        39.39    162.3
+ss_lv_reslow   0.0034    0.0005    1          0.0038        41.09    221.3
+ff_lv_reshigh  not run   not run   not run    not run       not run  234.9
+ss_1v98_m40c   0.0038    0.0005    1          0.0043        31.21    206.3
+limit          0.5       0.25      1          0.1           50       250
+=============  ========  ========  =========  ============  =======  ===========
+
+INL, DNL, monotonic, the model agreement and the string current hold at every crossing whose
+dc run finished; the largest model error is 0.0139 LSB at tt_1v62_85c, and the largest
+string current 41.09 uA at ss_lv_reslow, where the resistors are low. The dc run at
+ff_lv_reshigh, the crossing that missed model agreement on the first design, had read about
+half of its codes when this note was written, so its figures are not here and the report
+``benches/crossings/report.csv``, which needs all eighteen runs, was not written.
+
+The step 255 to 128 holds 250 ns at every crossing, the slowest 247.0 ns at ss_1v62_85c. It
+is not the slowest step at the crossings: on the settle bench's full form, 0 to 192 reads
+289.6 ns at ss_1v62_85c, 261.2 ns at ff_lv_reshigh and 250.2 ns at tt_1v62_85c
+(doc/dac8_settling.rst, "Crossings"), and those misses stand in ``signoff/pending`` under
+unbuilt/dac8:crossings.
+
+Power-up
+--------
+
+=============  =============  ===========  =============  ==============
+crossing       VREFH, supply  VREFH peak,  VDD pulled up  VREFH, VDD up,
+               off, uA        uA           to, V          uA
+=============  =============  ===========  =============  ==============
+ss_1v62_85c    133.1          194.3        0.862          30.0
+tt_1v62_85c    144.5          181.8        0.864          33.9
+ff_1v98_85c    158.8          184.0        0.864          39.4
+ss_lv_reslow   126.9          131.6        0.626          41.1
+ff_lv_reshigh  147.1          174.7        0.860          29.9
+ss_1v98_m40c   114.3          118.6        0.622          31.2
+=============  =============  ===========  =============  ==============
+
+With VREFH up and the supply off, the p+ of the switches on the high taps forward-biases into
+their n-wells. VDD rises to 0.86 V at 85 C and 0.62 to 0.63 V at -40 C, and VREFH supplies
+114 to 159 uA, three to five times the string's own current. The decoder study's model of
+the same design read 157.4 uA and 0.88 V at ff_1v98_85c (doc/decoder_study.rst, "Power-up"),
+against 158.8 uA and 0.864 V here.
+Once VDD is up, VREFH's current falls to the string current of the corner. dac8 therefore
+needs VDD on first and off last, with neither reference above VDD + 0.3 V. The dac8
+datasheet, not written yet, must state this rule.
+
+Cost
+----
+
+Analysis time of each run of 2026-12-25, from its log, with six to eight runs sharing the
+eight cores:
+
+=============  ==============  =======  ===========
+crossing       dc, s (iter.)   step, s  power-up, s
+=============  ==============  =======  ===========
+ss_1v62_85c    1,018 (35,057)  76       89
+tt_1v62_85c    2,029 (69,494)  92       93
+ff_1v98_85c    402 (13,685)    76       89
+ss_lv_reslow   1,222 (40,032)  79       86
+ff_lv_reshigh  not run         89       83
+ss_1v98_m40c   1,368 (45,389)  84       90
+=============  ==============  =======  ===========
+
+On the first design the dc runs took 383 to 2,157 s, the steps 63 to 85 s and the power-up
+runs 73 to 83 s. Reading and expanding the netlist adds about 25 s to each run, and
+``signoff sim`` extracts dac8 once a run, about a minute.
+
+First design
+------------
+
+``make crossings`` of 2026-12-24 on the first design (2 um unit, transmission gates in every
+group), with the step 0 to 127:
 
 ========  =========  =========  ==========  ============  =========  ==========
 crossing  INL, LSB   DNL, LSB   monotonic   model error,  string,    step 0 to
@@ -66,31 +142,9 @@ ff_lv_rh  0.2552     0.1380     1           **0.1457**    25.33      **271.6**
 limit     0.5        0.25       1           0.1           50         250
 ========  =========  =========  ==========  ============  =========  ==========
 
-INL, DNL, monotonic and the string current hold at every crossing. ff_lv_reshigh misses
-the model agreement row: its readings stand 0.146 LSB from the ladder model at code 248, and
-its INL (0.255 LSB) and DNL (0.138 LSB) are the largest of any corner run so far. It is ff_lv with the
-resistors high. The off p-switches near VREFH leak as at ff_lv, which reads 0.124 LSB from
-the model (doc/dac8_dc.rst, "Results"), and the higher string resistance turns the same
-leakage into a larger voltage error. tt at 1.62 V and 85 C, also hot at low supply, reads
-0.021 LSB from the model. The other three crossings read under 0.008 LSB. The stretch row dnl_fine
-(0.1 LSB) is missed at ff_lv_reshigh too, as at ff_lv.
-
-The step misses the settling row at two crossings, both with the resistors high and the
-supply low: 280.4 ns at ss_1v62_85c and 271.6 ns at ff_lv_reshigh. ss_lv reads 291.6 ns for
-the same step on the full form, and ss_lv_reslow, with slow devices but the resistors low,
-reads 243.9 ns, so the resistor corner alone moves this step by 48 ns. The
-three misses stand in ``signoff/pending`` under unbuilt/dac8:crossings with their figures.
-They were not mended here: the levers left for the settling row (doc/dac8_settling.rst,
-"Unit length") serve the two steps too, and the model agreement miss is the leakage of
-ff_lv, which is open in ``signoff/pending`` as dac8:spec:model_agreement.
-
-On the full form of the settle bench, which holds each crossing's own slowest target by path
-resistance, ss_1v62_85c read 272.6 ns (255 to 138) and ff_lv_reshigh 259.6 ns (0 to 151).
-The step 0 to 127 is slower at both by 8 and 12 ns, so the path-resistance target is not the
-slowest step at the crossings either.
-
-Power-up
---------
+It missed model agreement at ff_lv_reshigh (0.146 LSB, leakage near VREFH turned into a
+larger error by the high string resistance) and the settling row on the step at
+ss_1v62_85c and ff_lv_reshigh. Its power-up runs:
 
 =============  ================  ============  ===============  ==============
 crossing       VREFH, supply     VREFH peak,   VDD pulled up    VREFH, VDD up,
@@ -102,34 +156,3 @@ ff_1v98_85c    159.4             177.8         0.886            33.4
 ss_lv_reslow   134.5             138.5         0.641            34.9
 ff_lv_reshigh  150.2             168.4         0.883            25.3
 =============  ================  ============  ===============  ==============
-
-With VREFH up and the supply off, the p+ of the switches on the high taps forward-biases into
-their n-wells. VDD rises to 0.88 V at 85 C and 0.64 V at -40 C, and VREFH supplies 132 to
-159 uA, four to six times the string's own current. Once VDD is up, VREFH's current falls
-to the string current of the corner. dac8 therefore needs VDD on first and off last, with
-neither reference above VDD + 0.3 V. The dac8 datasheet, not written yet, must state this
-rule.
-
-The extracted figures agree with the decoder study's schematic model at ff_1v98_85c, which
-read 0.90 V and 158 uA (doc/decoder_study.rst, "Power-up"), against 0.886 V and 159.4 uA here.
-
-Cost
-----
-
-Analysis time of each run, from its log, with six to eight runs sharing the eight cores:
-
-=============  ==============  ==========  ===========
-crossing       dc, s (iter.)   step, s     power-up, s
-=============  ==============  ==========  ===========
-ss_1v62_85c    807 (30,863)    71          79
-tt_1v62_85c    1,666 (64,654)  70          73
-ff_1v98_85c    383 (13,714)    63          75
-ss_lv_reslow   1,035 (40,271)  70          83
-ff_lv_reshigh  2,157 (83,453)  85          75
-=============  ==============  ==========  ===========
-
-Alone on the machine, the step at ss_1v62_85c took 68.7 s of analysis and 108 s of wall
-time for the whole ``signoff sim``, at 3.49 GB, and read the same 280.42 ns (2026-12-24).
-Reading and expanding the netlist adds about 25 s to each run, and ``signoff sim`` extracts
-dac8 once a run, about a minute. At four runs at once a whole ``make crossings`` should take about 45 minutes
-of wall time, set by the dc run at ff_lv_reshigh; the target was not run whole.

@@ -253,23 +253,39 @@ Checks against a second simulation
 rc and c extraction
 -------------------
 
-The slowest step at ss_lv, 0 to 127 after a park at 128, ran once on each extraction
-(``benches/settle/rc_ss_lv.sp``; bench ``settle_rc`` of ``signoff/dac8_rc.toml`` and
-``settle_c`` of ``signoff/dac8_settle.toml``):
+Each locked corner's slowest step of the full form has a deck of its own, with its park and
+start as in the full form's chain (``benches/settle/rc_CORNER.sp``), for one run on the rc
+extraction (bench ``settle_rc_CORNER`` of ``signoff/dac8_rc.toml``) and one on the C
+extraction (``settle_c_CORNER`` of ``signoff/dac8_settle.toml``). Those of ss_lv and ss_hv
+ran on 2026-12-25:
 
-===============  ==========  ==========  ==========  ==========
-step             c, REF0     c, REF1     rc, REF0    rc, REF1
-===============  ==========  ==========  ==========  ==========
-0 to 127         294.98      295.47      306.13      306.09
-255 to 116       277.78      279.46      283.35      285.14
-===============  ==========  ==========  ==========  ==========
+======  ==========  ============  =======  =======  ==========  ==============
+corner  step        full form, c  c, ns    rc, ns   rc - c, ns  rc analysis, s
+======  ==========  ============  =======  =======  ==========  ==============
+tt      0 to 192    232.6         not run  not run
+ss_lv   255 to 128  274.1         265.9    266.3    +0.4        1,554
+ss_hv   0 to 192    256.9         276.3    286.0    +9.7        1,476
+ff_lv   0 to 192    212.5         not run  not run
+ff_hv   0 to 192    170.3         not run  not run
+======  ==========  ============  =======  =======  ==========  ==============
 
-The 255 to 116 pair ran first, with 139 as its park, from the study's slowest step, before
-the full form named 0 to 127. The wire resistance adds 10.7 ns to the slowest step at
-ss_lv, 3.6 %, so the settling row needs more than 11 ns of margin on the C extraction. It has
-none today, since it is not met at ss_lv. The same step alone reads 295.5 ns against 291.6 ns
-inside the full form's chain, where it follows other steps. The rc run cost 2,566 iterations
-and 1,450 s of analysis for 1.1 us, against 2,033 and 81 s on the C extraction.
+The wire resistance adds 0.4 ns at ss_lv and 9.7 ns at ss_hv, 0.2 % and 3.5 %. The rc runs
+of tt, ff_lv and ff_hv were not made: each takes about 1,500 s of analysis beside other runs,
+and the machine was needed for the CI pass.
+
+Each deck runs its step alone, after the park and the start code only, and reads differently
+from the same step inside the full form's chain: 8.2 ns faster at ss_lv, and 19.4 ns slower
+at ss_hv, where the park at 63 follows a hold at 191 in the chain, and the deck starts at 63
+from its operating point. The code history before the park therefore moves the slowest step
+by up to 19 ns at ss_hv, more than the full form's neighbours of each target do, and the
+full form's figure is not the worst that some history can give. On the rc extraction, alone,
+ss_hv reads 286.0 ns. The settling row is open at ss_hv whatever the history, so this
+changes no verdict today, but a design that meets the row needs its margin set against this
+spread as well as the rc difference.
+
+On the first design the wire resistance added 10.7 ns, 3.6 %, to the slowest step at ss_lv
+(0 to 127: 306.1 ns on rc against 295.5 ns on c), and the rc run cost 1,450 s of analysis for
+1.1 us against 81 s on the C extraction.
 
 Planted fault
 -------------

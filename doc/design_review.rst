@@ -26,12 +26,13 @@ which would show the fault is not built; its row stays in ``signoff/pending``.
      - The decoder study's dc readings at every corner and crossing and its leakage deck
        (doc/decoder_study.rst: 0.049 LSB at worst), the dc readings at ff_lv in every CI
        run, and the row cell's select bench near VREFH (signoff/dacrow.toml). The dac8
-       layout draws the long p-devices where the study put them, which the tree test
-       counts (tests/tcl/tree.test: 40 switches at l = 1 um). The dc bench on the extracted
-       dac8, run outside CI at ff_lv, reads INL 0.233 LSB but stands 0.124 LSB from the
-       ladder model against the 0.1 LSB of model_agreement, which stays open
-       (doc/dac8_dc.rst, section "Results"). At the crossing ff_lv_reshigh it reads INL
-       0.255 LSB and 0.146 LSB from the model (doc/crossings.rst).
+       layout draws the second decoder design, whose long p-devices stand in the top
+       group's array and trees and in the 2-bit tree (144 array switches and 36 tree
+       switches at l = 1 um in the built netlist; tests/tcl/tree.test builds the table).
+       The full dc bench on the extracted dac8 reads INL 0.071 LSB at ff_lv and stands
+       0.075 LSB from the ladder model, inside model_agreement's 0.1 LSB
+       (doc/dac8_dc.rst, "Results"); the first design read 0.124 LSB there. The crossing
+       ff_lv_reshigh is in doc/crossings.rst.
    * - R2
      - Code 0 to 128 at ss, res high, 1.62 V with both outputs loaded: 231 to 284 ns,
        because every row's chains hang on the string.
@@ -385,8 +386,11 @@ now built with (doc/dac8_layout.rst).
        "What it misses"); the rows stay in signoff/pending. On the extracted second design
        ``make settle`` of 2026-12-25 reads ss_hv at 256.9 ns and ss_lv at 274.1 ns, so the
        row fails at both, and the model read every corner's 0 to 192 within 5 %
-       (doc/dac8_settling.rst, "Against the study's model"). The rc runs of each locked
-       corner's slowest step are in doc/dac8_settling.rst, "rc and c extraction".
+       (doc/dac8_settling.rst, "Against the study's model"). On the rc extraction the
+       slowest step reads 0.4 ns slower at ss_lv and 9.7 ns slower at ss_hv than on the C
+       extraction, and run alone it reads 19.4 ns slower at ss_hv than inside the full
+       form's chain, so the code history is a margin of its own (doc/dac8_settling.rst,
+       "rc and c extraction"). Not covered yet: the rc runs at tt, ff_lv and ff_hv.
    * - D5
      - At a 1.16 um unit, which 45 uA would allow, half_length_unit reads about -0.225 LSB
        and is no longer caught.
