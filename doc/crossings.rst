@@ -61,17 +61,17 @@ ss_1v62_85c    0.0041    0.0006    1          0.0062        30.02    247.0
 tt_1v62_85c    0.0096    0.0022    1          0.0139        33.97    212.2
 ff_1v98_85c    0.0036    0.0001    1          0.0040        39.39    162.3
 ss_lv_reslow   0.0034    0.0005    1          0.0038        41.09    221.3
-ff_lv_reshigh  not run   not run   not run    not run       not run  234.9
+ff_lv_reshigh  0.0720    0.0197    1          0.0747        29.94    234.9
 ss_1v98_m40c   0.0038    0.0005    1          0.0043        31.21    206.3
 limit          0.5       0.25      1          0.1           50       250
 =============  ========  ========  =========  ============  =======  ===========
 
-INL, DNL, monotonic, the model agreement and the string current hold at every crossing whose
-dc run finished; the largest model error is 0.0139 LSB at tt_1v62_85c, and the largest
-string current 41.09 uA at ss_lv_reslow, where the resistors are low. The dc run at
-ff_lv_reshigh, the crossing that missed model agreement on the first design, had read about
-half of its codes when this note was written, so its figures are not here and the report
-``benches/crossings/report.csv``, which needs all eighteen runs, was not written.
+INL, DNL, monotonic, the model agreement and the string current hold at every crossing. The
+largest model error is 0.0747 LSB at ff_lv_reshigh, code 255, as at ff_lv (0.0747 LSB,
+doc/dac8_dc.rst); the first design read 0.146 LSB there against 0.124 LSB at ff_lv. The largest string current is 41.09 uA at ss_lv_reslow,
+where the resistors are low. ``benches/crossings/report.csv`` holds every figure of the
+eighteen runs; the dc run at ff_lv_reshigh, the last, ended after commit 5b87b4d, whose note
+listed it as unfinished.
 
 The step 255 to 128 holds 250 ns at every crossing, the slowest 247.0 ns at ss_1v62_85c. It
 is not the slowest step at the crossings: on the settle bench's full form, 0 to 192 reads
@@ -109,16 +109,16 @@ Cost
 Analysis time of each run of 2026-12-25, from its log, with six to eight runs sharing the
 eight cores:
 
-=============  ==============  =======  ===========
-crossing       dc, s (iter.)   step, s  power-up, s
-=============  ==============  =======  ===========
-ss_1v62_85c    1,018 (35,057)  76       89
-tt_1v62_85c    2,029 (69,494)  92       93
-ff_1v98_85c    402 (13,685)    76       89
-ss_lv_reslow   1,222 (40,032)  79       86
-ff_lv_reshigh  not run         89       83
-ss_1v98_m40c   1,368 (45,389)  84       90
-=============  ==============  =======  ===========
+=============  ===============  =======  ===========
+crossing       dc, s (iter.)    step, s  power-up, s
+=============  ===============  =======  ===========
+ss_1v62_85c    1,018 (35,057)   76       89
+tt_1v62_85c    2,029 (69,494)   92       93
+ff_1v98_85c    402 (13,685)     76       89
+ss_lv_reslow   1,222 (40,032)   79       86
+ff_lv_reshigh  5,314 (188,514)  89       83
+ss_1v98_m40c   1,368 (45,389)   84       90
+=============  ===============  =======  ===========
 
 On the first design the dc runs took 383 to 2,157 s, the steps 63 to 85 s and the power-up
 runs 73 to 83 s. Reading and expanding the netlist adds about 25 s to each run, and

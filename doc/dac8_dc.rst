@@ -136,6 +136,11 @@ array's 4 um n-device would fall under the kit's 0.42 um finger.
 
 ff_lv costs 13.6 times tt's iterations, against 5.7 times on the first design, and it ran
 for 1 h 35 min beside five other runs. The short form in CI reads 38 codes of the same sweep.
+In the clean-clone CI run of commit 5b87b4d it read, at tt, ss_lv, ss_hv, ff_lv and ff_hv:
+INL 0.0040, 0.0047, 0.0052, 0.087 and 0.0031 LSB; DNL 0.0009, 0.0009, 0.0012, 0.084 and
+0.0006 LSB; model error 0.0043, 0.0051, 0.0057, 0.079 and 0.0033 LSB; the string current as
+the full form. Every figure reads no better than the full form's, and model_agreement holds
+at ff_lv with 0.021 LSB to spare.
 
 First design
 ~~~~~~~~~~~~
@@ -276,6 +281,12 @@ ff_hv   157.10      0.0227      0.0277      < 1e-12     0.0227      0.0277
 
 Both differences are under 0.05 LSB at every corner, the largest 0.028 LSB (DNL, ff_hv). The
 string draws 28.8 uA on the rc netlist and 29.4 uA on the c netlist at tt.
+
+On the second design (1.5 um units), ``make ladder`` in the clean-clone CI run of commit
+5b87b4d on 2026-12-25 gave INL differences of 0.019 to 0.026 LSB and DNL differences of 0.011
+to 0.015 LSB, the largest both at ff_hv; the c netlist's figures are again zero to rounding.
+Against the first design the INL share rose a little and the DNL share nearly halved; the
+cause of the DNL change was not looked into.
 
 Shunt resistance
 ----------------
@@ -514,8 +525,22 @@ half_length_unit  0.304   0.303   0.308   0.471   0.299   dnl, at most 0.25 LSB
 open_select       4.67    4.70    4.60    4.76    4.66    inl, at most 0.5 LSB
 ================  ======  ======  ======  ======  ======  =========================
 
+On the second design (1.5 um units) the faults check of the clean-clone CI run of commit
+5b87b4d read the same figures on the short form, 2026-12-25:
+
+================  ======  ======  ======  ======  ======  =========================
+fault             tt      ss_lv   ss_hv   ff_lv   ff_hv   row and limit
+================  ======  ======  ======  ======  ======  =========================
+half_length_unit  0.269   0.268   0.274   0.349   0.263   dnl, at most 0.25 LSB
+open_select       4.29    4.33    4.14    4.33    4.07    inl, at most 0.5 LSB
+================  ======  ======  ======  ======  ======  =========================
+
+half_length_unit is caught at every corner with 0.013 to 0.099 LSB to spare, close to the
+decoder study's -0.263 to -0.273 LSB on the schematic string (design review D5); a unit
+shorter than 1.5 um would lose it first at ff_hv.
+
 The full form of 2026-12-23 read half_length_unit at 0.298 to 0.309 LSB and open_select at
-4.60 to 4.76 LSB. The short form catches both at every corner, and no code was added to the
+4.60 to 4.76 LSB on the first design. The short form catches both at every corner, and no code was added to the
 list for either fault. At ff_lv half_length_unit reads higher on the short form because the
 unit lies in row 12, whose unswept steps carry the decoder error's range of that corner.
 

@@ -260,11 +260,13 @@ VSS     inout       met2    top of the array's VSS line, and the ring
 Checks
 ------
 
-- ``signoff run signoff/dac8.toml``: DRC, LVS (7,552 devices and 14 ports), extraction and
-  LEF pass, and so does the area row. The other rows wait for the dc and settle benches and
-  stand in signoff/pending. The rc extraction took 152 to 225 s in three runs on a shared
-  machine, and 183 s in the whole CI run under ``taskset -c 0,1``, and gives 13.6 pF and
-  about 139,200 resistors of wiring.
+- ``signoff run signoff/dac8.toml``: DRC, LVS (7,064 devices and 14 ports on the second
+  design, 7,552 on the first), extraction and LEF pass, and so does the area row. The rows
+  that are not met stand in signoff/pending. On the first design the rc extraction took 152
+  to 225 s in three runs on a shared machine, and 183 s in the whole CI run under
+  ``taskset -c 0,1``, and gave 13.6 pF and about 139,200 resistors of wiring.
+- ``python3 -m measure.function build/netlist/dac8.spice dac8`` passes all 256 codes on the
+  second design, whose group 0 switches with n-devices alone.
 - ``python3 -m measure.function build/netlist/dac8.spice dac8`` walks the written netlist at
   switch level for every code: the predecoder and decoder-row logic settles from D0..D7, and
   REF0 must reach exactly T[k + D0] and REF1 exactly T[k | 1] through conducting switches. It

@@ -119,6 +119,10 @@ The units of the second design are 1.5 um long at the same 5.73 um width. The ki
 of a unit scales as one over the square root of its area, so its sigma grows by the square
 root of 2 / 1.5, 15 %, and with it every figure of the hand check above: a mean worst INL of
 about 0.142 LSB with a sigma of 0.044 LSB, and a mean worst DNL of about 0.032 LSB. The 40
-samples that CI runs at tt on the short form are the rows' only reading on this design.
+samples that CI runs at tt on the short form are the rows' only reading on this design. In
+the clean-clone CI run of commit 5b87b4d (2026-12-25) they read a worst INL of 0.264 LSB
+(sample 21), an INL mean of 0.149 LSB and sigma of 0.047 LSB, a worst DNL of 0.044 LSB
+(sample 11), every sample monotonic. The mean and sigma lie within 7 % of the hand figures
+above, and every sample holds inl_mc, dnl_mc and the stretch row dnl_fine_mc.
 ``make mc`` and ``make mc-taps`` were not run on it; ``make mc SEEDS=40`` alone costs about
 40 x 800 CPU-s.

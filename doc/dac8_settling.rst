@@ -233,6 +233,10 @@ settle-short`` writes it from the report, and a test fails when it lacks a locke
 slowest step of the committed report. Each step is held 300 ns, so a step over 300 ns reads as
 a lower bound of 300 ns, which fails the row all the same.
 
+In the clean-clone CI run of commit 5b87b4d (2026-12-25) it read 237.7 ns at tt, 281.2 ns at
+ss_lv, 262.7 ns at ss_hv, 211.1 ns at ff_lv and 173.4 ns at ff_hv, against the full form's
+232.6, 274.1, 256.9, 212.5 and 170.3 ns, so the row fails at ss_lv and ss_hv on both forms.
+
 On the first design the short form read 0.6 to 2.6 ns slower than the full form at every
 locked corner (clean-clone CI run of commit ebb9324: 293.0 ns at ss_lv on 0 to 127 against
 291.6 ns, 249.8 ns at ss_hv on 0 to 152 against 247.2 ns), since in its chain the slowest

@@ -372,7 +372,9 @@ now built with (doc/dac8_layout.rst).
        one core, so tree_eighth_width's five settle runs go in series and dac8's run alone
        takes at least 3,734 s. doc/dac8_dc.rst, "Budget", gives the figures and the levers
        tried (4 ns time points and ``bypass=1`` both move the settle readings, so neither is
-       taken), and the budget goes to review. Not covered yet: the pass within 60 minutes.
+       taken), and the budget goes to review. On the second design the clean-clone run of
+       commit 5b87b4d took 4,321 s (signoff 3,720 s at -j 5, dac8's spec 1,539 s and faults
+       2,144 s). Not covered yet: the pass within 60 minutes.
    * - D4
      - At ss_hv the step 0 to 152 reads 247.2 ns on the full settle form and 249.8 to 250.5 ns
        on CI's short forms, with about 9 ns more on the rc extraction.
@@ -405,5 +407,6 @@ now built with (doc/dac8_layout.rst).
        dac8 is now built at 1.5 um (doc/dac8_layout.rst) and draws 40.93 uA at ff_hv on
        the full dc form (doc/dac8_dc.rst, "Results"). The fault patch applies to the new
        layout, which stays DRC and LVS clean with it; it is read at the five corners by
-       the faults check of every CI run on the dc short form. On the first design, at
-       2 um, it read 0.299 to 0.471 LSB there.
+       the faults check of every CI run on the dc short form: 0.263 to 0.349 LSB in the
+       clean-clone run of commit 5b87b4d, caught at every corner, ff_hv with 0.013 LSB to
+       spare. On the first design, at 2 um, it read 0.299 to 0.471 LSB there.
