@@ -95,6 +95,34 @@ test tree-dac8-frame "dac8's tree switches share a 1.6/2 um outline, each at its
     }
 } -result {{5 0 0.35} {f4 {1.6 2}} {5 10 0.35} {f5 {1.6 2}} {5 10 1} {f5 {1.6 2}} {8 10 1} {f5 {1.6 2}} {16 10 1} {f10 {1.6 2}}}
 
+# fingers and frame of each spec, for specs in the order given
+proc tree_frame_of {specs height} {
+    set cells [aca::decoder_frame test $specs lvt $height 7.04]
+    lsort -stride 2 -index 0 [dict map {spec layout} $cells {
+        regexp {_f(\d+)(_in\w+)?$} [dict get $layout cell] -> fingers
+        list f$fingers [dict get $layout frame]
+    }]
+}
+
+test tree-frame-order "the outline and fingers do not hang on the order of the switches" -body {
+    set specs {{5 0 0.35} {5 10 1} {16 10 1} {8 10 1}}
+    set height [expr {[dict get [aca::leaf::tgate_rows 1.6 2] height]}]
+    expr {[tree_frame_of $specs $height] eq [tree_frame_of [lreverse $specs] $height]}
+} -result 1
+
+test tree-frame-limit "one grid step under the 1.6/2 um outline's height takes another outline" -body {
+    set specs {{5 0 0.35} {5 10 1} {16 10 1} {8 10 1}}
+    set height [expr {[dict get [aca::leaf::tgate_rows 1.6 2] height]}]
+    set at [tree_frame_of $specs $height]
+    set under [tree_frame_of $specs [expr {$height - $aca::rule(grid)}]]
+    list [lindex $at 1 1] [expr {[lindex $under 1 1] ne [lindex $at 1 1]}] \
+        [expr {[dict get [aca::leaf::tgate_rows {*}[lindex $under 1 1]] height] <= $height - $aca::rule(grid) + 1e-6}]
+} -result {{1.6 2} 1 1}
+
+test tree-frame-none "no outline in a height that holds no finger pair refuses" -body {
+    aca::decoder_frame test {{16 10 1}} lvt [expr {[dict get [aca::leaf::tgate_rows 0.42 0.42] height] - 0.005}] 7.04
+} -returnCodes error -result "test: switches of -wn/-wp 16/10 um do not fit one outline in the 7.04 um row pitch"
+
 test tree-dac8-drc "a tree column of dac8's switches is DRC clean in Magic's full rules" -body {
     decoder_full_drc [dict get [tree_build tree_dac8_drc [tree_dac8_switches] 1.5] cell]
 } -result {}
